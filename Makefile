@@ -1,8 +1,3 @@
-# ulvane: views, benches, sign-off and tests.
-#   make          every view of the built cells, then `signoff run signoff/ulvane.toml`
-#   make test     the tests (pytest), the views rebuilt, and the same sign-off
-# One run folder per worker under build/.
-
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 PDK        ?= sky130A
@@ -12,10 +7,9 @@ PY         := $(VENV)/bin/python
 MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
-# xschem and Magic write into HOME; a private one keeps CI's empty HOME and parallel runs apart.
+# xschem and Magic write into HOME: a private one keeps an empty HOME and parallel runs apart
 TOOLHOME   := $(CURDIR)/build/home
 
-# Built cells, read from cells/cells.toml (built = true).
 CELLS      = $(shell $(PY) -m ulvane.cells built)
 
 export PDK_ROOT PDK
@@ -33,7 +27,6 @@ $(VENV)/.done: pyproject.toml
 
 venv: $(VENV)/.done
 
-# ---- views: built into build/views/, then compared with the committed ones by signoff's [[rebuilt]] ----
 views: venv
 	$(PY) -m ulvane.cells check
 	$(MAKE) cdl mag lef gds
@@ -43,8 +36,7 @@ mag: $(foreach c,$(CELLS),build/views/$(c).mag)
 lef: $(foreach c,$(CELLS),build/views/$(c).lef)
 gds: $(foreach c,$(CELLS),build/gds/$(c).gds)
 
-# CDL from the xschem schematic (architecture section 3; design review R8).
-# The .sym sets the .subckt port order; a stale netlist from an earlier run is removed before xschem runs.
+# the .sym sets the .subckt port order; a stale netlist from an earlier run is removed first
 build/views/%.cdl: cells/%/*.sch cells/%/*.sym src/ulvane/cdl.py
 	@test -f cells/$*/$*.sch -a -f cells/$*/$*.sym || { echo "cells/$*: needs $*.sch and $*.sym"; exit 1; }
 	@mkdir -p build/views build/xschem/$* $(TOOLHOME)/.xschem
@@ -54,8 +46,6 @@ build/views/%.cdl: cells/%/*.sch cells/%/*.sym src/ulvane/cdl.py
 	  $(CURDIR)/cells/$*/$*.sch >xschem.out 2>&1 || { cat xschem.out; exit 1; }
 	$(PY) -m ulvane.cdl build/xschem/$*/$*.spice $* > $@
 
-# Layout: cells/CELL/layout.tcl, with the shared procedures of cells/template.tcl, writes build/views/CELL.mag;
-# `make commit-views` copies it to cells/CELL/CELL.mag, which signoff judges and [[rebuilt]] compares.
 define cell_rules
 build/views/$(1).mag: cells/$(1)/layout.tcl cells/template.tcl cells/scripts/layout.tcl cells/cells.toml
 	@mkdir -p build/views build/magic/$(1) $$(TOOLHOME)
@@ -65,7 +55,7 @@ build/views/$(1).mag: cells/$(1)/layout.tcl cells/template.tcl cells/scripts/lay
 	@grep -q '^ULVANE LAYOUT DONE' build/magic/$(1)/layout.out || { cat build/magic/$(1)/layout.out; exit 1; }
 	@grep '^magic drc' build/magic/$(1)/layout.out
 
-# LEF and GDS from the committed .mag.
+# lef and gds from the committed .mag
 build/views/$(1).lef build/gds/$(1).gds &: cells/$(1)/$(1).mag cells/scripts/abstract.tcl
 	@mkdir -p build/views build/gds build/magic/$(1)
 	cd build/magic/$(1) && HOME=$$(TOOLHOME) ULVANE_ROOT=$$(CURDIR) ULVANE_CELL=$(1) \
@@ -74,19 +64,15 @@ build/views/$(1).lef build/gds/$(1).gds &: cells/$(1)/$(1).mag cells/scripts/abs
 endef
 $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
 
-# Copy the rebuilt CDL and LEF over the committed ones (after a deliberate change of a schematic or layout).
 commit-views: views
 	for c in $(CELLS); do for v in cdl mag; do cp build/views/$$c.$$v cells/$$c/$$c.$$v; done; done
 	$(MAKE) lef
 	for c in $(CELLS); do cp build/views/$$c.lef cells/$$c/$$c.lef; done
 
-# ---- benches ----
-# ul_axs3_1's swing at three corners on its extracted netlist; writes reports/swing.md.
 swing: venv
 	signoff extract signoff/ulvane.toml ul_axs3_1
 	$(PY) -m ulvane.swing --run-dir build/swing --report reports/swing.md
 
-# ---- sign-off ----
 signoff: views
 	signoff run signoff/ulvane.toml
 

@@ -1,21 +1,5 @@
-* ul_axs3_1 idle borrow chain: does BIN of bit 0 falling from a full 1 reach ul_fs_1's BIN gate through N = 1..4
-* ul_axs3_1 cells within one 10 ns clock period? Architecture, section 1 (GDI in bulk SKY130, rules 4 and 5) and
-* section 8 (idle vector, APPROX_BITS 1 to 4).
-* Circuit: four chains, N = 1, 2, 3, 4 extracted ul_axs3_1 cells, BOUT of bit k on BIN of bit k+1; X = 0 and Y = 0
-* on every cell (the idle vector, divisor clear), so each pass pfet_01v8 (OR, G=Y, P=BIN) carries the borrow.
-* BIN of bit 0 is driven by a kit sky130_fd_sc_hd__inv_1 whose input rises at 1.00 ns (50 ps linear edge), so BIN
-* falls from a full 1. The last BOUT drives the gate of one kit sky130_fd_sc_hd__inv_1 (stand-in for ul_fs_1's BIN
-* input; its output Y carries 2 fF). Each cell's D carries 2 fF. VGND and VNB at 0, VPB and VPWR at VDD.
-* Measures, per chain N: bout_nN = v(last BOUT) at 11.00 ns (10 ns after the edge); sw_nN = time from the edge
-* (1.00 ns) until the last BOUT falls through the receiving inverter's switching point; rcv_nN = time from the edge
-* until that inverter's output rises through VDD/2. The switching point inv_vm is found by a DC sweep of a separate
-* kit inv_1 in the same deck (v(Y) = v(A), 1 mV steps). Transient to 100 ns; a crossing absent by 100 ns is
-* reported by ngspice as a failed measurement ("not within 100 ns").
-* Fields: @PDK_ROOT@, @CORNER@ (tt, ss, ff), @TEMP@ in C, @VDD@ in V, @NETLIST@ (ul_axs3_1 extracted netlist,
-* .subckt ul_axs3_1 X Y BIN VGND VNB VPB VPWR BOUT D).
-* Run (tt_025C_1v80; ss_100C_1v60: ss, 100, 1.6; ff_n40C_1v95: ff, -40, 1.95):
-*   sed "s|@PDK_ROOT@|$PDK_ROOT|;s|@NETLIST@|build/extracted/ul_axs3_1.spice|" FILE \
-*     | sed 's/@CORNER@/tt/;s/@TEMP@/25/;s/@VDD@/1.8/' > probe.sp && ngspice -b probe.sp
+* ul_axs3_1 idle borrow chains, N = 1 to 4 cells
+* fields: @PDK_ROOT@, @CORNER@ (tt ss ff), @TEMP@ in C, @VDD@ in V, @NETLIST@ (extracted ul_axs3_1)
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@
 .include @PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include @NETLIST@

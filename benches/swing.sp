@@ -1,10 +1,6 @@
-* ul_axs3_1 swing: the highest 0 and lowest 1 of D and BOUT 10 ns after each single-input edge, and the
-* settled levels (operating point). Architecture, section 1, GDI in bulk SKY130, rule 3.
-* A template: `python -m ulvane.swing` (src/ulvane/swing.py) fills the fields between @ signs (NETLIST: the cell's
-* netlist, .subckt ul_axs3_1 X Y BIN VGND VNB VPB VPWR BOUT D; LIB and CORNER: the combined models and their section;
-* KIT: the kit's sky130_fd_sc_hd SPICE; TEMP in C; VDD in V; LOAD in pF on each output) and runs ngspice -b on it.
-* Inputs: ideal sources, 50 ps linear edges from 1.00 ns; levels read at 11.00 ns, 10 ns after the edge starts.
-* Each copy starts from the operating point of its first input state, i.e. from that state's settled levels.
+ul_axs3_1 output swing: D and BOUT 10 ns after each single-input edge, and settled
+* fields filled by src/ulvane/swing.py: LIB, CORNER, KIT, NETLIST, TEMP (C), VDD (V), LOAD (pF on each output)
+* the weak levels of a GDI cell (library reference, GDI cells, rule 3); each copy starts at its first state's operating point
 .lib @LIB@ @CORNER@
 .include @KIT@
 .include @NETLIST@

@@ -1,8 +1,6 @@
-* Second simulation of one stated level of ul_axs3_1 (architecture section 9: a GDI swing against a second way):
-* BOUT's highest 0 at tt_025C_1v80, the transition X = 0, Y = 0, BIN falling. One cell copy, its own stimulus and
-* a finer time step than benches/swing.sp; tests/test_swing_crosscheck.py runs it and compares the figure with
-* cells/cells.toml's bout_hi0_v within 10 %.
-* Fields: @PDK_ROOT@, @NETLIST@ (the extracted ul_axs3_1). Load 0.0157 pF on BOUT and on D (max_load_pf).
+ul_axs3_1 BOUT highest 0 at tt_025C_1v80, BIN falling with X = Y = 0, one copy
+* a second deck for one level of benches/swing.sp (library reference, Cross-checks)
+* fields filled by tests/test_swing_crosscheck.py: PDK_ROOT, NETLIST; load 0.0157 pF (max_load_pf) on BOUT and on D
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include @NETLIST@
 .temp 25

@@ -1,29 +1,15 @@
-# ulvane hd template: Magic 8.3 procedures shared by every cells/CELL/layout.tcl (sky130A tech).
-#
-# Sizes are in um on the 5 nm grid; Magic's internal unit is 5 nm (200 to the um). The template holds the
-# kit's heights (architecture section 2), read from the kit's GDS:
-#   height 2.72 um, width a multiple of the 0.46 um unithd site, origin lower left, SYMMETRY X Y, CLASS CORE
-#   nwell -0.19 .. W+0.19 x 1.305 .. 2.91      psdm 0 .. W x 1.355 .. 2.91     nsdm 0 .. W x -0.19 .. 1.015
-#   hvtp  0 .. W x 1.25 .. 2.72                li1 rails y -0.085 .. 0.085 and 2.635 .. 2.805
-#   met1 rails y -0.24 .. 0.24 and 2.48 .. 2.96, with mcon on the 0.46 um pitch
-# Implants are written as Magic mask hints (MASKHINTS_*), which `gds write` adds to what Magic generates.
-# areaid.standardc comes from the sc device types inside FIXED_BBOX.
-#
-# The caller sets cell_name, cell_ports, cell_sites and cell_devices (python -m ulvane.cells tcl CELL).
-# Devices are drawn by name (ul::fet), with model, W and L from cells.toml; a size with no model is refused.
-
 namespace eval ul {
     variable height 2.72
     variable site 0.46
     variable hvtp_cuts {}
     variable width 0
-    # mask hints, written into the .mag by cells/scripts/layout.tcl: Magic 8.3.629's `property` keeps a
-    # MASKHINTS_ value for `gds write` but saves it empty, so the driver writes these lines itself.
+    # magic 8.3.629's `property` keeps a MASKHINTS_ value for `gds write` but saves it empty, so
+    # cells/scripts/layout.tcl writes these lines into the .mag itself
     variable hints
     array set hints {}
 }
 
-# um on the 5 nm grid -> Magic internal units; anything off the grid is an error.
+# um to magic units, on the 5 nm grid
 proc ul::u {value} {
     set units [expr {$value * 200.0}]
     set rounded [expr {round($units)}]
@@ -41,18 +27,12 @@ proc ul::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A 0.17 um contact (licon on diffusion or poly, or mcon) with its lower left at (x, y).
-# type: ndiffc pdiffc polycont viali
+# 0.17 um contact, lower left at x y: ndiffc pdiffc polycont viali
 proc ul::con {type x y} {
     ul::rect $type $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]
 }
 
-# Which models exist at which sizes (architecture section 2; design review R6). Returns the error text, or "".
-#   special_nfet_01v8   W 0.36 .. 0.42 (below 0.42 Magic extracts this model), L 0.15 .. 0.18 only
-#   nfet_01v8           W >= 0.42, L >= 0.15
-#   pfet_01v8           W >= 0.42, L >= 0.15 (the one GDI pass pFET of rule 2)
-#   pfet_01v8_hvt       W >= 0.42 (below, Magic extracts special_pfet_01v8_hvt, which has no model here);
-#                       L >= 0.15 but not 0.5: W 0.42 / L 0.5 stops ngspice at ss (a BSIM4 parameter check)
+# sizes with a model (library reference, Template, Devices); returns the error text, or ""
 proc ul::model_error {model w l} {
     foreach {name value} [list W $w L $l] {
         if {![string is double -strict $value] || $value <= 0} {
@@ -105,7 +85,7 @@ proc ul::check_device {model w l} {
     }
 }
 
-# Magic's paint type for a model (the standard-cell device types, as the kit's cells use).
+# paint type of a model
 proc ul::fet_type {model} {
     switch -- $model {
         nfet_01v8 - special_nfet_01v8 { return scnfet }
@@ -115,7 +95,7 @@ proc ul::fet_type {model} {
     error "ulvane template: no device type for model '$model'"
 }
 
-# Look a device up in cell_devices (from cells.toml): returns {model w l}.
+# model w l of a device in cells.toml
 proc ul::device {name} {
     global cell_devices
     foreach d $cell_devices {
@@ -126,8 +106,7 @@ proc ul::device {name} {
     error "ulvane template: device $name is not in cells.toml for this cell"
 }
 
-# Draw device NAME's channel with its lower left at (x, y): L across (x), W up (y). The caller draws the
-# diffusion around it and the poly beyond it. Returns the channel's upper right {x y}.
+# a channel, lower left at x y, L across and W up; returns its upper right
 proc ul::fet {name x y} {
     variable drawn
     lassign [ul::device $name] model w l
@@ -137,8 +116,7 @@ proc ul::fet {name x y} {
     return [list [expr {$x + $l}] [expr {$y + $w}]]
 }
 
-# The frame of a cell of cell_sites sites: rails on li1 and met1 with mcon, nwell, the bounding box, LEF
-# properties. Implants are set by ul::finish (after the cell's HVTP cuts are known).
+# rails, nwell, bounding box and lef properties; implants wait for ul::finish
 proc ul::frame {} {
     global cell_sites
     variable width
@@ -171,23 +149,21 @@ proc ul::frame {} {
     property LEFsymmetry "X Y"
 }
 
-# Leave HVTP out over x1 .. x2 (um), from the band's foot (y 1.25) up to y_top, around a standard-Vt pFET
-# (rule 2 of section 1). The band keeps the kit's extents at both sides of the cell and along its top edge, so
-# that any neighbour abuts in any flip; the strips that stay must be 0.38 um (hvtp.1).
+# hvtp cut from y 1.25 up to y_top around a standard-Vt pFET (library reference, Template, Layers)
 proc ul::hvtp_cut {x1 x2 y_top} {
     variable hvtp_cuts
     lappend hvtp_cuts [list $x1 $x2 $y_top]
 }
 
-# NPC across the whole width over y1 .. y2 (um), as the kit's cells draw it: a poly contact's NPC that stopped
-# short of the cell's side would sit under 0.27 um (npc.2) from a neighbour's band.
+# npc across the whole width, as the kit draws it: npc stopping short of the side would sit under
+# 0.27 um (npc.2) from a neighbour's band
 proc ul::npc_band {y1 y2} {
     variable width
     variable hints
     set hints(NPC) "0 [ul::u $y1] [ul::u $width] [ul::u $y2]"
 }
 
-# A pin: a label on li1 (or met1) over the rectangle, made a port numbered by its place in cell_ports.
+# signal pin, numbered by its place in cell_ports
 proc ul::pin {name layer x1 y1 x2 y2} {
     global cell_ports
     set index [lsearch -exact $cell_ports $name]
@@ -218,8 +194,7 @@ proc ul::supply {name layer x1 y1 x2 y2 class use} {
     port shape abutment
 }
 
-# The HVTP mask hint of a cell W um wide: the band y 1.25 .. 2.72 less each cut {x1 x2 y_top}, as rectangles in
-# Magic units. Every strip left and every gap must be 0.38 um (hvtp.1, hvtp.2), or the cell is refused.
+# hvtp band less its cuts; every strip and gap at least 0.38 um (hvtp.1, hvtp.2)
 proc ul::hvtp_band {w cuts} {
     variable height
     set band {}
@@ -243,7 +218,7 @@ proc ul::hvtp_band {w cuts} {
     return [join $band " "]
 }
 
-# Supplies, implants, and the check that every device of cells.toml was drawn.
+# supplies, implants, every device drawn
 proc ul::finish {} {
     global cell_devices cell_name
     variable width

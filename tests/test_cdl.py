@@ -1,9 +1,3 @@
-"""CDL views: the committed cells/CELL/CELL.cdl against cells/cells.toml, and the cleaner ulvane.cdl.
-
-The committed CDL is xschem's LVS netlist of cells/CELL/CELL.sch (`make build/views/CELL.cdl`, then copied).
-Its .subckt port list is cells.toml's `ports`; its device lines carry cells.toml's `devices` (name, model, W, L in
-um), in the kit symbols' lvs_format: `XMP1 n1 X VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1`.
-"""
 from __future__ import annotations
 
 import re
@@ -14,7 +8,7 @@ import pytest
 from ulvane import cdl, cells
 
 ROOT = Path(__file__).resolve().parents[1]
-DATA = Path(__file__).resolve().parent / "data" / "cdl"
+DATA = Path(__file__).resolve().parent / "cases" / "cdl"
 TABLE = cells.load()
 BUILT = [name for name, entry in TABLE.items() if entry["built"]]
 PREFIX = "sky130_fd_pr__"
@@ -133,7 +127,7 @@ def test_bodies_on_their_rails(cell):
 
 
 def test_axs3_bin_reaches_diffusion_only():
-    """Architecture section 1, rule 1: in ul_axs3_1 gates see only X and Y; BIN enters through diffusion."""
+    """Library reference, GDI cells, rule 1: in ul_axs3_1 gates see only X and Y; BIN enters through diffusion."""
     _, _, devices = parse(committed("ul_axs3_1"))
     gates = {device["nets"][1] for device in devices.values()}
     diffusion = {net for device in devices.values() for net in (device["nets"][0], device["nets"][2])}

@@ -1,4 +1,3 @@
-"""cells/cells.toml: the committed table, and garbled entries that must stop every use with a clear error."""
 import re
 import tomllib
 from pathlib import Path
@@ -8,7 +7,7 @@ import pytest
 from ulvane import cells
 
 ROOT = Path(__file__).resolve().parents[1]
-ARCHITECTURE_CELLS = {"ul_dfrsbq_1", "ul_fs_1", "ul_axs3_1", "ul_tgmux2_1", "ul_dfrsbp_1", "ul_dfrsbq_2",
+LIBRARY_CELLS = {"ul_dfrsbq_1", "ul_fs_1", "ul_axs3_1", "ul_tgmux2_1", "ul_dfrsbp_1", "ul_dfrsbq_2",
                       "ul_dfrq_1", "ul_axs1_1", "ul_axs2_1", "ul_fs_2"}
 
 GOOD = '''
@@ -30,9 +29,9 @@ def load_text(tmp_path, text):
     return cells.load(path)
 
 
-def test_committed_table_lists_every_cell_of_the_architecture():
+def test_committed_table_lists_every_cell_of_the_library():
     table = cells.load()
-    assert set(table) == ARCHITECTURE_CELLS
+    assert set(table) == LIBRARY_CELLS
     assert sorted(n for n, e in table.items() if e["built"]) == ["ul_axs3_1", "ul_tgmux2_1"]
 
 

@@ -1,13 +1,3 @@
-"""benches/swing.sp and its runner, src/ulvane/swing.py.
-
-All tests but the last run without ngspice: they parse stored ngspice output (tests/data/swing/) or run the
-runner with a fake ngspice, a shell script that prints a stored output. The last one, marked slow, runs ngspice
-on the hand netlist below at tt_025C_1v80 (about 12 s); `pytest -m "not slow"` leaves it out.
-
-Stored outputs: good_tt.out is benches/swing.sp on the hand netlist at tt_025C_1v80, MP3 as pfet_01v8;
-meas_failed_tt.out the same with d_c111b read at 13 ns, past the 12 ns transient; no_model_tt.out the same with
-MP3 at W 0.10, for which the kit has no model.
-"""
 from __future__ import annotations
 
 import os
@@ -18,13 +8,15 @@ from pathlib import Path
 
 import pytest
 
-from ulvane import cells, swing
+from ulvane import cells, spice, swing
 
-DATA = Path(__file__).parent / "data" / "swing"
+# ngspice 45 on benches/swing.sp with HAND at tt_025C_1v80, MP3 as pfet_01v8; meas_failed_tt.out reads d_c111b
+# at 13 ns, past the 12 ns transient; no_model_tt.out has MP3 at W 0.10 um, which the kit does not model
+DATA = Path(__file__).parent / "cases" / "swing"
 GOOD = (DATA / "good_tt.out").read_text()
 FUNCTION = cells.load()["ul_axs3_1"]["function"]
 
-# The six devices of cells.toml, wired as the architecture's section 1 says (no parasitics).
+# the six devices of cells.toml, wired as a GDI cell (library reference, GDI cells), no parasitics
 HAND = """* ul_axs3_1, hand netlist of the six devices in cells/cells.toml
 .subckt ul_axs3_1 X Y BIN VGND VNB VPB VPWR BOUT D
 XMP1 n1 X VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
@@ -38,7 +30,7 @@ XMN3 VPWR Y BOUT VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 
 def good_levels(text: str = GOOD) -> dict:
-    return swing.levels(swing.parse(text, 0, "test"), FUNCTION, 1.8, "test")
+    return swing.levels(spice.parse(text, 0, swing.expected_names(), "test"), FUNCTION, 1.8, "test")
 
 
 def replace_value(text: str, name: str, value: str) -> str:
@@ -46,8 +38,6 @@ def replace_value(text: str, name: str, value: str) -> str:
     assert count == 1
     return new
 
-
-# ---- parsing ----
 
 def test_good_output_parses_to_the_levels():
     levels = good_levels()
@@ -102,64 +92,34 @@ def test_settled_worst_over_both_outputs():
 
 def test_missing_measure_fails():
     text = "\n".join(line for line in GOOD.splitlines() if not line.startswith("bout_c101y "))
-    with pytest.raises(swing.SwingError, match="measure bout_c101y is missing"):
-        swing.parse(text, 0, "test")
+    with pytest.raises(spice.SpiceError, match="measure bout_c101y is missing"):
+        spice.parse(text, 0, swing.expected_names(), "test")
 
 
 def test_missing_settled_level_and_end_mark_fail():
     for name in ("dc_bout_s000", "swing_end", "inv_vm_v"):
         text = "\n".join(line for line in GOOD.splitlines() if not line.startswith(name + " "))
-        with pytest.raises(swing.SwingError, match=f"measure {name} is missing"):
-            swing.parse(text, 0, "test")
+        with pytest.raises(spice.SpiceError, match=f"measure {name} is missing"):
+            spice.parse(text, 0, swing.expected_names(), "test")
+
+
+def test_bench_prints_exactly_the_expected_measures():
+    names = swing.expected_names()
+    assert len(names) == 66 and len(set(names)) == 66
+    printed = re.findall(r"^([a-z_][a-z0-9_]*)\s*=", GOOD, re.M)
+    assert sorted(printed) == sorted(names)
 
 
 def test_failed_measure_fails():
-    with pytest.raises(swing.SwingError, match="out of interval"):
-        swing.parse((DATA / "meas_failed_tt.out").read_text(), 0, "test")
-
-
-@pytest.mark.parametrize("line", [
-    "Error: measure  d_c000x  find(AT) : out of interval",
-    "could not find a valid modelname",
-    "    Simulation interrupted due to error!",
-    "doAnalyses: TRAN:  Timestep too small; time = 1.0e-09, timestep = 1.25e-22: trouble with node \"d_c000x\"",
-    "tran simulation(s) aborted",
-    " meas tran d_c000x find v(d_c000x) at=11n failed!",
-])
-def test_ngspice_error_line_fails(line):
-    lines = GOOD.splitlines()
-    text = "\n".join(lines[:20] + [line] + lines[20:])
-    with pytest.raises(swing.SwingError, match="ngspice: "):
-        swing.parse(text, 0, "test")
+    with pytest.raises(spice.SpiceError, match="out of interval.*; measure d_c111b is missing$"):
+        spice.parse((DATA / "meas_failed_tt.out").read_text(), 0, swing.expected_names(), "test")
 
 
 def test_no_model_output_fails():
-    with pytest.raises(swing.SwingError, match="exited with 1"):
-        swing.parse((DATA / "no_model_tt.out").read_text(), 1, "test")
-    with pytest.raises(swing.SwingError, match="could not find a valid modelname"):
-        swing.parse((DATA / "no_model_tt.out").read_text(), 0, "test")
-
-
-@pytest.mark.parametrize("code", [1, 2, -9])
-def test_nonzero_exit_fails(code):
-    with pytest.raises(swing.SwingError, match=f"exited with {code}"):
-        swing.parse(GOOD, code, "test")
-
-
-@pytest.mark.parametrize("garbled", ["1.8e+0x", "nan", "-nan", "inf", "1.8.0", "1,8", "--1.0", "e+00"])
-def test_garbled_number_fails(garbled):
-    with pytest.raises(swing.SwingError, match="is not a number"):
-        swing.parse(replace_value(GOOD, "d_c000x", garbled), 0, "test")
-
-
-def test_value_printed_twice_fails():
-    with pytest.raises(swing.SwingError, match="printed twice"):
-        swing.parse(GOOD + "d_c000x = 1.0\n", 0, "test")
-
-
-def test_empty_output_fails():
-    with pytest.raises(swing.SwingError, match="printed nothing"):
-        swing.parse("\n", 0, "test")
+    with pytest.raises(spice.SpiceError, match="exited with 1"):
+        spice.parse((DATA / "no_model_tt.out").read_text(), 1, swing.expected_names(), "test")
+    with pytest.raises(spice.SpiceError, match="could not find a valid modelname"):
+        spice.parse((DATA / "no_model_tt.out").read_text(), 0, swing.expected_names(), "test")
 
 
 def test_wrong_function_fails():
@@ -167,8 +127,6 @@ def test_wrong_function_fails():
     with pytest.raises(swing.SwingError, match="the netlist is not ul_axs3_1"):
         good_levels(replace_value(GOOD, "dc_d_s110", "1.8"))
 
-
-# ---- the netlist and its hvt variant ----
 
 def test_hvt_variant_renames_the_one_pass_pfet():
     text = swing.variant(HAND, swing.RECORD, "hand")
@@ -212,12 +170,25 @@ def test_subckt_ports_are_checked():
         swing.check_ports(HAND.replace("ul_axs3_1", "ul_axs2_1"), "hand")
 
 
-def test_bench_fields_are_all_filled():
-    with pytest.raises(swing.SwingError, match="fields left unfilled: @VDD@"):
-        swing.fill(swing.BENCH.read_text(), {k: "1" for k in ("LIB", "CORNER", "KIT", "NETLIST", "TEMP", "LOAD")})
+@pytest.mark.parametrize("corner", list(swing.CORNERS))
+def test_bench_fields_are_all_filled(corner):
+    fields = swing.fields(corner, Path("/pdk"), 0.0157)
+    deck = spice.fill(swing.BENCH.read_text(), fields, "swing.sp")
+    spice.check_threads(deck, "swing.sp")
+    assert f".lib /pdk/{swing.MODELS} {swing.CORNERS[corner][0]}\n" in deck
+    del fields["VDD"]
+    with pytest.raises(spice.SpiceError, match="fields left unfilled: @VDD@$"):
+        spice.fill(swing.BENCH.read_text(), fields, "swing.sp")
 
 
-# ---- the whole runner, with a fake ngspice ----
+def test_prepare_gives_the_deck_its_measures(tmp_path):
+    (tmp_path / "runs" / "tt_025C_1v80" / swing.RECORD).mkdir(parents=True)
+    (tmp_path / "runs" / "tt_025C_1v80" / swing.RECORD / "ngspice.out").write_text("a former run's\n")
+    run = swing.prepare(tmp_path / "runs", "tt_025C_1v80", swing.RECORD, HAND, "hand", 0.0157, Path("/pdk"))
+    assert sorted(p.name for p in run.folder.iterdir()) == ["netlist.spice"]
+    assert run.deck.name == "swing.sp" and run.deck.measures == tuple(swing.expected_names())
+    assert ".param vdd=1.8\n" in run.deck.text and ".include netlist.spice\n" in run.deck.text
+
 
 @pytest.fixture
 def setup(tmp_path, monkeypatch):
@@ -337,8 +308,6 @@ def test_missing_models_fail(setup, capsys):
     (setup / "pdk" / swing.MODELS).unlink()
     assert_failed(run(setup), capsys, setup, "sky130.lib.spice: no such file")
 
-
-# ---- ngspice itself ----
 
 @pytest.mark.slow
 def test_slow_ngspice_at_tt_on_the_hand_netlist(tmp_path):

@@ -1,9 +1,5 @@
-"""A second simulation of one stated swing figure (architecture section 9).
+from __future__ import annotations
 
-benches/swing_check.sp is a separate deck, one ul_axs3_1 copy on a freshly extracted netlist, read here without
-ulvane.swing. It must give cells.toml's tt_025C_1v80 bout_hi0_v (BOUT's highest 0, 10 ns after BIN falls with
-X = Y = 0) within 10 %: close enough to catch a factor of 2 or a level taken from the wrong edge.
-"""
 import os
 import re
 import shutil
@@ -12,15 +8,16 @@ from pathlib import Path
 
 import pytest
 
-from ulvane import cells
+from ulvane import cells, spice
 
 ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "swing_check.sp"
+MEASURES = ("check_bout_at_11ns", "check_bin_at_11ns")
 
 
-def read_measure(text, name):
-    found = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
-    assert len(found) == 1, f"{name} printed {len(found)} times"
-    return float(found[0])
+def filled(netlist: Path) -> spice.Deck:
+    fields = {"PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "NETLIST": str(netlist)}
+    return spice.Deck(spice.fill(DECK.read_text(), fields, DECK.name), MEASURES, "check.sp")
 
 
 @pytest.mark.slow
@@ -30,23 +27,18 @@ def test_bout_highest_zero_at_tt_agrees_with_a_second_simulation(tmp_path):
     extract = subprocess.run(["signoff", "extract", "signoff/ulvane.toml", "ul_axs3_1", "--to", str(tmp_path / "x"),
                               "--out", str(tmp_path / "log")], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert extract.returncode == 0, extract.stdout + extract.stderr
-    netlist = tmp_path / "x" / "ul_axs3_1.spice"
-    deck = (ROOT / "benches" / "swing_check.sp").read_text()
-    deck = deck.replace("@PDK_ROOT@", os.environ.get("PDK_ROOT", "/opt/pdk")).replace("@NETLIST@", str(netlist))
-    (tmp_path / "check.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output
-    assert not re.search(r"\berror\b|failed", output, re.I), output
-    assert read_measure(output, "check_bin_at_11ns") < 0.01  # the edge was applied
-    second = read_measure(output, "check_bout_at_11ns")
+    values = spice.run(tmp_path / "check", filled(tmp_path / "x" / "ul_axs3_1.spice"), 600).values
+    assert values["check_bin_at_11ns"] < 0.01  # the edge was applied
+    second = values["check_bout_at_11ns"]
     stated = cells.load()["ul_axs3_1"]["swing"]["tt_025C_1v80"]["bout_hi0_v"]
+    # 10 % catches a factor of 2 or a level read from the wrong edge
     assert abs(second - stated) <= 0.10 * stated, f"second simulation {second:.3f} V, stated {stated:.3f} V"
 
 
-def test_read_measure_refuses_a_missing_or_doubled_figure():
-    with pytest.raises(AssertionError):
-        read_measure("check_bout_at_11ns = failed\n", "check_bout_at_11ns")
-    with pytest.raises(AssertionError):
-        read_measure("check_bout_at_11ns = 0.7\ncheck_bout_at_11ns = 0.7\n", "check_bout_at_11ns")
-    assert read_measure("check_bout_at_11ns =  7.04e-01\n", "check_bout_at_11ns") == 0.704
+def test_second_deck_is_one_copy_that_prints_its_measures():
+    deck = filled(Path("ul_axs3_1.spice"))
+    spice.check_threads(deck.text, DECK.name)
+    assert len(re.findall(r"^X\S* .* ul_axs3_1$", deck.text, re.M)) == 1
+    for name in MEASURES:
+        assert len(re.findall(rf"^meas tran {name} ", deck.text, re.M)) == 1, name
+    assert "@" not in deck.text

@@ -1,8 +1,3 @@
-"""cells/template.tcl refuses a device size that has no model (architecture section 2; design review R6).
-
-The size check is plain Tcl, run here in tclsh; one case runs the whole layout driver in Magic and sees the
-refusal stop it with no .mag written.
-"""
 import os
 import shutil
 import subprocess
@@ -43,7 +38,7 @@ def test_modelled_sizes_pass(model, w, l):
     ("special_nfet_01v8", 0.355, 0.15, "has no model"),     # just under W 0.36
     ("special_nfet_01v8", 0.36, 0.185, "has no model"),     # just over L 0.18
     ("special_nfet_01v8", 0.36, 0.145, "has no model"),     # just under L 0.15
-    ("special_nfet_01v8", 0.36, 0.25, "has no model"),      # design review R6's storage node
+    ("special_nfet_01v8", 0.36, 0.25, "has no model"),      # a storage node drawn long
     ("special_nfet_01v8", 0.42, 0.15, "as nfet_01v8"),
     ("nfet_01v8", 0.415, 0.15, "special_nfet_01v8"),        # just under W 0.42
     ("pfet_01v8_hvt", 0.42, 0.5, "ngspice stops at ss"),
@@ -65,7 +60,7 @@ def test_check_device_raises():
 
 
 def test_layout_driver_stops_on_an_unmodelled_device(tmp_path):
-    """ul_axs3_1's layout with MN1 at W 0.36 / L 0.25 (design review R6): Magic prints the refusal, no .mag."""
+    """ul_axs3_1's layout with MN1 at W 0.36 / L 0.25: Magic prints the refusal and writes no .mag."""
     magic = shutil.which("magic")
     assert magic, "magic is not on PATH"
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")

@@ -1,7 +1,3 @@
-# Writes the LEF abstract and the GDS of one committed cell, cells/CELL/CELL.mag, into build/views and build/gds.
-# Run by the Makefile as magic -dnull -noconsole -rcfile ...sky130A.magicrc < cells/scripts/abstract.tcl, with
-# ULVANE_ROOT and ULVANE_CELL set. FIXED_BBOX in the .mag keeps the well and rail overhang out of the LEF's
-# SIZE and ORIGIN (design review R9). Prints ULVANE ABSTRACT DONE on success.
 proc ulvane_abstract {} {
     global env
     set root $env(ULVANE_ROOT)
@@ -11,6 +7,7 @@ proc ulvane_abstract {} {
     select top cell
     file mkdir $root/build/views $root/build/gds
     set lef $root/build/views/$cell.lef
+    # FIXED_BBOX in the .mag keeps the well and rail overhang out of SIZE and ORIGIN
     lef write $lef
     set handle [open $lef r]
     set text [read $handle]

@@ -1,7 +1,3 @@
-# Draws one cell: reads the cell's settings (cell.tcl, from python -m ulvane.cells tcl CELL), the shared template
-# and cells/CELL/layout.tcl, and writes CELL.mag into $ULVANE_OUT. Run by the Makefile as
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc < cells/scripts/layout.tcl
-# from the cell's run folder. Prints ULVANE LAYOUT DONE on success, ULVANE ERROR: ... otherwise.
 proc ulvane_layout {} {
     global env cell_name
     set root $env(ULVANE_ROOT)
@@ -17,7 +13,7 @@ proc ulvane_layout {} {
     ul::finish
     set out [file join $env(ULVANE_OUT) $cell_name.mag]
     save $out
-    # Magic stamps the save time into the file; the committed view must not change from run to run.
+    # magic stamps the save time; the committed view must not change from run to run
     set handle [open $out r]
     set text [read $handle]
     close $handle

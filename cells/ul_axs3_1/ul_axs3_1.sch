@@ -7,12 +7,12 @@ E {}
 T {ul_axs3_1  GDI subtractor cell, Proposed-3: D = !X | !Y | BIN, BOUT = Y | BIN
 F2(G=X, P=VPWR, N=BIN) -> n1;  F2(G=Y, P=VPWR, N=n1) -> D;  OR(G=Y, P=BIN, N=VPWR) -> BOUT} 160 -560 0 0 0.3 0.3 {}
 T {BIN reaches diffusion only: source of MN1 and source of MP3. Gates see X and Y alone
-(architecture, section 1, rule 1).
+(library reference, GDI cells, rule 1).
 MP3 passes BIN to BOUT and carries the borrow ripple along the subtractor chain, so it is
 a signal device, not a pull-up: W 0.65 um for the ripple, and sky130_fd_pr__pfet_01v8, not
-pfet_01v8_hvt. With hvt the weak 0 it passes sits on a kit-sized inverter's switching point
-at ss_100C_1v60 (0.77 V against about 0.76 V, minimum GDI OR, W 0.42 / L 0.15 um, 3 fF,
-10 ns after the edge; pfet_01v8 gives 0.57 V) (architecture, section 1, rule 2).
+pfet_01v8_hvt. With hvt, BOUT's highest 0 10 ns after an edge at 0.0157 pF is 0.782 V at
+ss_100C_1v60, above inv_1's switching point of 0.733 V; with pfet_01v8 it is 0.627 V
+(make swing at commit d6fd19d; library reference, GDI cells, rule 2).
 Every pull-up (MP1, MP2) is pfet_01v8_hvt. MN3 passes VPWR to BOUT: a weak 1.
 VGND is a port for abutment; no device here connects to it.
 W 0.65 um is the widest MP3 whose diffusion ends 0.57 um below the cell's top edge, so that

@@ -8,7 +8,7 @@ T {ul_tgmux2_1  X = S ? A1 : A0
 inverter MPI/MNI makes SB; transmission gate MN0/MP0 passes A0 while S = 0, MN1/MP1 passes A1 while S = 1} 160 -560 0 0 0.3 0.3 {}
 T {X is not buffered: it passes the level of the selected input (A0 or A1) through a full
 transmission gate, nFET and pFET in parallel. No pFET here passes a weak 0 alone, so every
-pFET is pfet_01v8_hvt (architecture, section 1, rule 2).} -120 -60 0 0 0.25 0.25 {}
+pFET is pfet_01v8_hvt (library reference, GDI cells, rule 2).} -120 -60 0 0 0.25 0.25 {}
 N 260 -420 260 -390 {lab=VPWR}
 N 260 -210 260 -180 {lab=VGND}
 N 260 -330 260 -300 {lab=SB}

@@ -1,21 +1,3 @@
-"""Clean xschem's LVS netlist of one cell into the committed CDL view.
-
-    python -m ulvane.cdl RAW CELL      RAW: xschem's output for cells/CELL/CELL.sch; the CDL goes to stdout
-
-xschem runs in batch as architecture section 3 says (`-n -s -q -x` with `set top_is_subckt 1; set lvs_netlist 1`),
-so RAW holds one `.subckt CELL ...` line, one device line for each transistor in the kit symbol's lvs_format
-(`XMP1 n1 X VPWR VPB sky130_fd_pr__pfet_01v8_hvt L=0.15 W=0.42 nf=1 m=1`) and `.ends`.
-
-Cleaning. The `** sch_path:` comment, and any other comment line that carries an absolute path or a date, is
-dropped: two runs, and runs from two clone folders, give byte-equal files. A first comment line names the source.
-
-Refused, with exit 1 and nothing on stdout:
-- a missing or empty file; no `.subckt`; a commented `**.subckt` (top_is_subckt and lvs_netlist not set);
-- a second `.subckt`, a missing or second `.ends`, a `.subckt` for another cell, a device outside the `.subckt`;
-- a symbol that xschem did not find (its `IS MISSING` comment);
-- an ngspice-only line (`.include`, `.lib`, `.control`, `.end` ...), a continuation line, an element other than an
-  X or M instance, any other comment line.
-"""
 from __future__ import annotations
 
 import re
@@ -111,7 +93,8 @@ def clean(text: str, cell: str, source: str = "netlist") -> str:
 
 def main(argv: list[str]) -> int:
     if len(argv) != 2:
-        print(__doc__, file=sys.stderr)
+        print("usage: python -m ulvane.cdl RAW CELL  (RAW: xschem's netlist of cells/CELL/CELL.sch; CDL to stdout)",
+              file=sys.stderr)
         return 2
     raw, cell = Path(argv[0]), argv[1]
     try:

@@ -1,12 +1,3 @@
-"""Read and check cells/cells.toml, the cell table.
-
-    python -m ulvane.cells built          names of the built cells, one line
-    python -m ulvane.cells tcl CELL       Tcl settings for CELL's layout.tcl (name, ports in order, width, devices)
-    python -m ulvane.cells check          reads the whole table; exit 1 with the reason on a garbled entry
-
-A garbled entry (a missing key, a port order that breaks the kit's rule, a device size off the 5 nm grid, a
-function that names no port) stops every use with a message naming the cell and the key.
-"""
 from __future__ import annotations
 
 import re
@@ -22,6 +13,12 @@ HEIGHT_UM = 2.72
 MODELS = {"nfet_01v8", "special_nfet_01v8", "pfet_01v8", "pfet_01v8_hvt"}
 REQUIRED = {"ports": list, "function": dict, "style": str, "kit": list, "drive": int, "built": bool}
 BUILT_REQUIRED = {"sites": int, "devices": list}
+
+
+USAGE = """usage: python -m ulvane.cells built | tcl CELL | check
+  built      names of the built cells, one line
+  tcl CELL   Tcl settings for CELL's layout.tcl
+  check      read the whole table; exit 1 naming a garbled entry"""
 
 
 class CellTableError(ValueError):
@@ -159,7 +156,7 @@ def main(argv: list[str]) -> int:
         elif argv[:1] == ["check"]:
             print(f"cells.toml: {len(table)} cells, {sum(e['built'] for e in table.values())} built")
         else:
-            print(__doc__, file=sys.stderr)
+            print(USAGE, file=sys.stderr)
             return 2
     except CellTableError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,19 +1,3 @@
-"""ul_axs3_1's output swing at three corners: fills benches/swing.sp, runs ngspice, states the levels.
-
-    python -m ulvane.swing [--netlist build/extracted/ul_axs3_1.spice] [--run-dir build/swing]
-                           [--report reports/swing.md] [-j 6] [--timeout 900]
-
-Architecture, section 1 (GDI in bulk SKY130, rule 3). For each corner and each model of MP3, the OR's pass pFET
-(sky130_fd_pr__pfet_01v8: the design; pfet_01v8_hvt: for the record), one ngspice session (ngspice -b, one thread)
-runs the bench in RUN_DIR/CORNER/MODEL: 24 copies of the cell, one for each single-input edge from each of the 8
-input states, read 10 ns after the edge, and 8 held copies whose operating point gives the settled levels. The load
-on D and on BOUT is the cell's max_load_pf in cells/cells.toml.
-
-Prints the tables and a TOML fragment for cells.toml ([ul_axs3_1.swing.CORNER], the design only), writes the
-fragment to RUN_DIR/swing.toml and, with --report, a markdown report. Any failure (ngspice not on PATH, a non-zero
-exit, an error line, a missing or failed measure, a value that is no number, a run missing, a netlist that is not
-the cell) exits 1 with the reason and prints no level.
-"""
 from __future__ import annotations
 
 import argparse
@@ -26,11 +10,11 @@ import shlex
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
-from ulvane import cells
+from ulvane import cells, spice
 
+DESCRIPTION = "ul_axs3_1's output swing at three corners: fills benches/swing.sp, runs ngspice, states the levels."
 ROOT = cells.ROOT
 CELL = "ul_axs3_1"
 BENCH = ROOT / "benches" / "swing.sp"
@@ -52,14 +36,10 @@ INPUTS = ("X", "Y", "BIN")
 OUTPUTS = ("D", "BOUT")
 TAG = {"X": "x", "Y": "y", "BIN": "b"}
 EDGE_NS, READ_NS, EDGE_PS = 1.0, 11.0, 50
-ERRORS = re.compile(r"\berror\b|could not find a valid modelname|simulation interrupted|doanalyses|\baborted\b|"
-                    r"\bfailed\b|timestep too small|singular matrix|no such vector|\bfatal\b|unknown subckt", re.I)
-VALUE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 MODEL_TOKEN = re.compile(r"(?<![\w.=])" + PASS_PFET + r"(?!\w)", re.I)
 
 
-class SwingError(RuntimeError):
+class SwingError(spice.SpiceError):
     """The bench could not state the swing; the message says why."""
 
 
@@ -103,8 +83,6 @@ def expected_names() -> list[str]:
     return names + ["inv_vm_v", "swing_end"]
 
 
-# ---- the cell ----
-
 def evaluate(expression: str, state: tuple[int, int, int]) -> int:
     """A Liberty expression (! & | ^, names of INPUTS) at one input state: 0 or 1."""
     values = dict(zip(INPUTS, state))
@@ -131,8 +109,6 @@ def cell_entry() -> dict:
         raise SwingError(f"cells.toml: [{CELL}] has no max_load_pf")
     return entry
 
-
-# ---- the netlist ----
 
 def _code(line: str) -> str:
     """A SPICE line without its inline comment ($ or ; or //)."""
@@ -196,48 +172,6 @@ def variant(text: str, model: str, where: str) -> str:
     return "".join(lines)
 
 
-# ---- one run ----
-
-def fill(template: str, fields: dict[str, str]) -> str:
-    text = template
-    for key, value in fields.items():
-        if f"@{key}@" not in template:
-            raise SwingError(f"{BENCH.name} has no field @{key}@")
-        text = text.replace(f"@{key}@", value)
-    left = sorted(set(re.findall(r"@[A-Z_]+@", text)))
-    if left:
-        raise SwingError(f"{BENCH.name}: fields left unfilled: {' '.join(left)}")
-    return text
-
-
-def parse(output: str, returncode: int, where: str) -> dict[str, float]:
-    """The bench's 'name = value' lines, once each, as numbers. Raises SwingError on any sign of a failed run."""
-    errors = [line.strip() for line in output.splitlines() if ERRORS.search(line)]
-    said = " | ".join(errors[:3]) + (" | ..." if len(errors) > 3 else "")
-    if returncode != 0:
-        raise SwingError(f"{where}: ngspice exited with {returncode}" + (f": {said}" if errors else ""))
-    if errors:
-        raise SwingError(f"{where}: ngspice: {said}")
-    if not output.strip():
-        raise SwingError(f"{where}: ngspice printed nothing")
-    raw: dict[str, str] = {}
-    for line in output.splitlines():
-        match = VALUE_LINE.match(line)
-        if match:
-            name = match.group(1).lower()
-            if name in raw:
-                raise SwingError(f"{where}: {name} is printed twice")
-            raw[name] = match.group(2)
-    values = {}
-    for name in expected_names():
-        if name not in raw:
-            raise SwingError(f"{where}: measure {name} is missing")
-        if not NUMBER.fullmatch(raw[name]):
-            raise SwingError(f"{where}: {name} = {raw[name]!r} is not a number")
-        values[name] = float(raw[name])
-    return values
-
-
 def highest(candidates: list[tuple[float, str]]) -> tuple[float, str]:
     """The greatest value and its label; the first listed on a tie."""
     if not candidates:
@@ -290,42 +224,39 @@ class Run:
     folder: Path
     seconds: float = 0.0
     levels: dict = dataclasses.field(default_factory=dict)
+    deck: spice.Deck | None = None
+
+
+def fields(corner: str, pdk_root: Path, load_pf: float) -> dict[str, str]:
+    """The values of benches/swing.sp's @FIELD@s at CORNER; the netlist sits beside the deck."""
+    section, vdd, temp = CORNERS[corner]
+    return {"LIB": str(pdk_root / MODELS), "CORNER": section, "KIT": str(pdk_root / KIT_SPICE),
+            "NETLIST": "netlist.spice", "TEMP": f"{temp:g}", "VDD": f"{vdd:g}", "LOAD": f"{load_pf:g}"}
 
 
 def prepare(run_dir: Path, corner: str, model: str, netlist: str, where: str, load_pf: float,
             pdk_root: Path) -> Run:
-    """Write RUN_DIR/CORNER/MODEL/{netlist.spice,swing.sp}, removing what a former run left."""
+    """A fresh RUN_DIR/CORNER/MODEL with netlist.spice, and the filled deck that spice.run writes as swing.sp."""
     folder = run_dir / corner / model
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "netlist.spice").write_text(variant(netlist, model, where))
-    section, vdd, temp = CORNERS[corner]
     try:
         template = BENCH.read_text()
     except OSError as error:
         raise SwingError(f"{BENCH}: {error}") from None
-    (folder / "swing.sp").write_text(fill(template, {
-        "LIB": str(pdk_root / MODELS), "CORNER": section, "KIT": str(pdk_root / KIT_SPICE),
-        "NETLIST": "netlist.spice", "TEMP": f"{temp:g}", "VDD": f"{vdd:g}", "LOAD": f"{load_pf:g}",
-    }))
-    return Run(corner, model, folder)
+    text = spice.fill(template, fields(corner, pdk_root, load_pf), BENCH.name)
+    return Run(corner, model, folder, deck=spice.Deck(text, expected_names(), BENCH.name))
 
 
 def simulate(run: Run, ngspice: str, function: dict[str, str], timeout: float) -> Run:
     where = f"{run.corner} {run.model} ({run.folder})"
-    start = time.monotonic()
-    with open(run.folder / "ngspice.out", "w") as out:
-        try:
-            done = subprocess.run([ngspice, "-b", "swing.sp"], cwd=run.folder, stdout=out, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise SwingError(f"{where}: ngspice ran over {timeout:g} s") from None
-        except OSError as error:
-            raise SwingError(f"{where}: ngspice did not start: {error}") from None
-    run.seconds = time.monotonic() - start
-    values = parse((run.folder / "ngspice.out").read_text(errors="replace"), done.returncode, where)
-    run.levels = levels(values, function, CORNERS[run.corner][1], where)
+    if run.deck is None:
+        raise SwingError(f"{where}: no deck; swing.prepare makes it")
+    result = spice.run(run.folder, run.deck, timeout, ngspice=ngspice, where=where)
+    run.seconds = result.seconds
+    run.levels = levels(result.values, function, CORNERS[run.corner][1], where)
     return run
 
 
@@ -338,8 +269,6 @@ def complete(runs: list[Run]) -> dict[tuple[str, str], Run]:
                 raise SwingError(f"no run for {corner} with MP3 as {model}")
     return found
 
-
-# ---- output ----
 
 def volts(value: float) -> str:
     rounded = round(value, 3)
@@ -425,7 +354,7 @@ def write(path: Path, text: str) -> None:
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(prog="python -m ulvane.swing", description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(prog="python -m ulvane.swing", description=DESCRIPTION)
     parser.add_argument("--netlist", type=Path, default=NETLIST, help=f"the cell's netlist (default {NETLIST})")
     parser.add_argument("--run-dir", type=Path, default=Path("build/swing"), help="one folder per run under it")
     parser.add_argument("--report", type=Path, help="write the markdown report here (e.g. reports/swing.md)")
@@ -445,7 +374,7 @@ def main(argv: list[str] | None = None) -> int:
                 write(args.report, f"# {CELL}: output swing\n\n{header}\n{body}\n## For cells.toml\n\n```toml\n{fragment}```\n")
         except OSError as error:
             raise SwingError(f"can't write the results: {error}") from None
-    except SwingError as error:
+    except spice.SpiceError as error:
         print(f"swing: error: {error}", file=sys.stderr)
         print("swing: no levels stated", file=sys.stderr)
         return 1
@@ -461,9 +390,7 @@ def run_all(args: argparse.Namespace) -> tuple[dict[tuple[str, str], Run], str, 
         stale.unlink()
     if args.jobs < 1:
         raise SwingError("-j must be at least 1")
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        raise SwingError("ngspice is not on PATH")
+    ngspice = spice.find_ngspice()
     if not os.environ.get("PDK_ROOT"):
         raise SwingError("PDK_ROOT is not set")
     pdk_root = Path(os.environ["PDK_ROOT"])
@@ -486,7 +413,7 @@ def run_all(args: argparse.Namespace) -> tuple[dict[tuple[str, str], Run], str, 
         for future in futures:
             try:
                 future.result()
-            except SwingError as error:
+            except spice.SpiceError as error:
                 failures.append(str(error))
     if failures:
         raise SwingError("\n  ".join([f"{len(failures)} of {len(runs)} runs failed:", *failures]))

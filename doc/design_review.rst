@@ -1,0 +1,152 @@
+ulvane design review
+====================
+
+One row for each finding against the library's design: the case that fails, how much it matters, what was done,
+and the test or run that covers it now. Where nothing covers it yet the row says "not built yet" and names the
+part of the work that will.
+
+Severity: **high**, a cell, the divider or a sign-off figure is wrong; **medium**, a check can pass while the
+design is wrong, or a run cannot complete; **low**, a file or a figure is out of place and nothing is wrong in
+the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - ul_axs3_1's BOUT with Y = 0 and BIN falling: with MP3 as pfet_01v8_hvt the weak 0 is still 0.844 V
+       10 ns after the edge at 0.0157 pF (tt_025C_1v80), above a kit inv_1's switching point of 0.797 V, so
+       ul_fs_1's BIN would read a 1 (``make swing`` at commit d6fd19d). A swing taken from a DC point is a level
+       that a 10 ns cycle never reaches.
+     - high
+     - MP3 is pfet_01v8, a signal device in a cut of the hvtp band, and the swing is stated from a transient on
+       the extracted cell one period after each edge (library reference, GDI cells, rules 2 and 3).
+     - MP3's model in the schematic, checked by lvs and by tests/test_cdl.py. ``make swing`` writes
+       reports/swing.md, which tests/test_cells.py holds equal to cells/cells.toml. tests/test_swing.py, and
+       tests/test_swing_crosscheck.py, a second deck within 10 %. Not built yet: ``levels``, ``step_ns`` and the
+       GDI Liberty thresholds (characterisation, part 1), ul_fs_1's BIN switching point (the exact subtractor),
+       the datapath bench (the approximate datapath).
+   * - R2
+     - Any leakage figure at 25 C under ngspice's default gmin of 1e-12 S: the gmin current on each node is
+       larger than a flop's own leakage, so the figure measures the simulator.
+     - high
+     - ``gmin=1e-15`` in every simulation, signoff's and the benches' alike (library reference, Simulation
+       conditions).
+     - [spice] options in signoff/ulvane.toml. tests/test_docs.py checks that every deck in benches/ sets it. Not
+       built yet: the cross-check of each leakage state at gmin 1e-18 within 2 % (the flop).
+   * - R3
+     - Planted fault F4 (the master latch's feedback cut) with the clock stopped high and D equal to the stored
+       bit: the floating node stays at D through the off transmission gate, no bit is lost and F4 escapes.
+     - medium
+     - The retention bench drives D to the complement of the stored bit for the whole hold, with the clock
+       stopped at each level, and F4 names the 125 C items.
+     - Not built yet (the flop).
+   * - R4
+     - ul_axs1_1 needs !BIN, so BIN drives a gate. ul_axs2_1 held in idle with X = 1 passes a weak 1 onto
+       ul_fs_1's BIN gate, whose current at ff, 125 C is then far above that of a full-rail input.
+     - high
+     - Only ul_axs3_1 meets the idle vector. The other GDI cells state which weak levels reach a gate and stay
+       out of the production build's sleep figure until a transistor-level idle check passes (library
+       reference, GDI cells, rules 1 and 5).
+     - signoff/pending rows library:cell:ul_axs1_1 and library:cell:ul_axs2_1. Not built yet (the two cells).
+   * - R5
+     - Planted fault F6 (the worst state taken from the lower of the two stored states) changed a figure that no
+       check reads: the leakage row is a maximum, which a lower figure can never fail.
+     - medium
+     - The leakage bench prints each state's current, and the leakage module picks the worst as the bench's post
+       script. F6 patches that module and runs its tests.
+     - Not built yet (the flop).
+   * - R6
+     - A storage-node nFET drawn at W 0.36 / L 0.25 um extracts as special_nfet_01v8, whose model stops at
+       L 0.18 um, so every ngspice run aborts. pfet_01v8_hvt at W 0.42 / L 0.5 um stops ngspice at ss. A longer
+       L does not always leak less.
+     - high
+     - The template refuses a size with no model (library reference, Template, Devices). L is chosen from
+       measured off currents, not assumed.
+     - ``ul::model_error`` in cells/template.tcl, called for every device. tests/test_template.py: each limit and
+       the size just past it, off-grid and garbled sizes, and the Magic layout run stopping with no .mag. Not
+       built yet: the off-current table and the flop's choice of L (the flop).
+   * - R7
+     - Rebuilding the Liberty in CI: about 7,500 transients a corner take longer than CI's time limit on 2 cores.
+     - medium
+     - ``make lib`` characterises outside CI. Each Liberty header holds a hash of its inputs, which CI checks,
+       and signoff's arcs check simulates a sample of every table again.
+     - Not built yet (characterisation, part 1).
+   * - R8
+     - xschem's batch netlist had a commented top-level ``**.subckt``, was written into HOME/.xschem and carried
+       an absolute path: lvs found no subcircuit, F2 had no line to patch, and the CDL differed between clones.
+     - medium
+     - The CDL rule runs xschem with ``-o DIR`` and ``top_is_subckt`` and ``lvs_netlist`` set, under a private
+       HOME, and the cleaner drops the path (library reference, Views).
+     - The Makefile's CDL rule and src/ulvane/cdl.py. tests/test_cdl.py: the .subckt ports equal cells.toml's
+       order for each built cell, and the cleaner's refusals. signoff's rebuilt check compares the committed
+       CDL with a fresh export. F2 patches the .subckt line and lvs catches it.
+   * - R9
+     - Magic's ``lef write`` put the well and rail overhang into SIZE and ORIGIN, so a placer would set the
+       cell too wide and the lef check would fail.
+     - medium
+     - ``ul::frame`` sets ``FIXED_BBOX 0 0 W 544`` (library reference, Template).
+     - ul_axs3_1.lef reads SIZE 3.680 BY 2.720 and ORIGIN 0 0. signoff's lef check passes for both built cells,
+       and its rebuilt check compares the committed LEF with a fresh one.
+   * - R10
+     - ul_dfrsbq_1 with SET_B and RESET_B both low and released tens of ps apart: the later release decides Q,
+       while a Liberty and a Verilog model that say Q stays 1 would be wrong.
+     - medium
+     - Non-sequential setup and hold between SET_B and RESET_B, as dfbbp_1 has them.
+     - Not built yet (characterisation, part 2).
+   * - L1
+     - From the idle vector with divisor 0, BIN of bit 0 falls and the weak 0 must cross every approximate bit in
+       the first period. Through four extracted ul_axs3_1 cells into a kit inv_1 the receiver switches 10.69 ns
+       after the edge at tt_025C_1v80 and 15.88 ns at ff_n40C_1v95 (reports/idle_borrow.md), so a 10 ns period
+       fails with four approximate bits.
+     - high
+     - The datapath bench starts every operand pair from the idle vector and holds divisor 0 for every number of
+       approximate bits. MP3 may become pfet_01v8_lvt. The period search is bounded and its misses are listed.
+     - reports/idle_borrow.md, from benches/probe_idle_borrow.sp. signoff/pending row library:bench:datapath.
+       Not built yet (the approximate datapath).
+   * - L2
+     - The review table stood in docs/, and the test inputs and planted faults outside tests/cases/.
+     - low
+     - The review table is this file, the reference manual is doc/library.rst, test inputs written here are in
+       tests/cases/ (faults in tests/cases/faults/), and files taken from elsewhere go in tests/fixtures/.
+     - tests/test_docs.py: no project file names the old places, and both documents parse as reStructuredText.
+   * - L3
+     - The kit's cold slow corner, ss_n40C_1v60, is in no bench, while a pFET's weak 0 is slowest when cold: there
+       a standard-Vt OR may need far longer than a period, and a period search with no bound would not stop.
+     - high
+     - The swing is stated at ss_n40C_1v60 too, the datapath bench runs there, and the period search stops at
+       40 ns and lists the corner that fails (library reference, Simulation conditions).
+     - Not built yet (the approximate datapath).
+   * - L4
+     - A nominal pass at tt does not show the margin of a GDI borrow into a gate: a chain can sit a few mV under
+       the switching point, and mismatch then fails it.
+     - high
+     - The locked row axs3_idle_borrow_margin judges the margin at -40 C and 100 C at each corner and over 30
+       mismatch samples at tt (library reference, GDI cells, rule 4).
+     - signoff/pending row ulvane:spec:axs3_idle_borrow_margin. Not built yet: its bench ``borrow`` (the
+       approximate datapath).
+   * - L5
+     - A crossing time read from t = 0 while the edge starts at 1 ns is 1 ns late.
+     - medium
+     - Every delay is measured from the edge itself, with ``trig`` on the edge.
+     - tests/test_spice.py: a trig/targ measure whose edge is not at t = 0 gives the hand value. The idle
+       borrow bench triggers at the driver's edge.
+   * - L6
+     - ngspice exits 0 when a ``when`` measure never crosses, printing no value: exactly the case of a weak 0
+       that stalls.
+     - high
+     - One runner, src/ulvane/spice.py: each deck names the measures it must print, and a missing one, an error
+       line or a non-zero exit fails the run (library reference, Simulation conditions).
+     - tests/test_spice.py: a deck whose ``when`` never crosses, an ngspice error, a garbled number, a time-out.
+   * - L7
+     - The current that a held weak 1 draws in a receiver at ff, 125 C was stated for an hvt pass device, while
+       MP3 is drawn standard-Vt, which lowers the weak 1 and raises that current.
+     - low
+     - The reference manual states no such current until it is measured for the device as drawn. Idle is not
+       affected: both terminals of MP3 sit at VDD there.
+     - Not built yet: the held-state receiver current with MP3 as drawn (the approximate datapath).

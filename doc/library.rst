@@ -1,0 +1,313 @@
+ulvane library reference
+========================
+
+ulvane is a library of SKY130 standard cells (sky130A, unithd site) for the critical path of an 8-bit iterative
+restoring divider that sits idle most of the time with its state held. Sleep leakage comes first, then area,
+delay and energy. The cells abut sky130_fd_sc_hd, use its tap and fill cells, and are compared after extraction
+with their nearest kit cells.
+
+Template
+--------
+
+Every cell is drawn by Magic 8.3 in batch from cells/CELL/layout.tcl, which calls the procedures of
+cells/template.tcl. The template fixes the frame so that any kit cell abuts on either side, in either flip.
+
+======================  ==============================================================
+item                    value
+======================  ==============================================================
+height                  2.72 um
+width                   a whole number of unithd sites of 0.46 um
+origin                  lower left, at 0 0
+symmetry, class         SYMMETRY X Y, CLASS CORE, SITE unithd
+bounding box            ``string FIXED_BBOX 0 0 W 544`` in Magic's 5 nm units
+grid                    5 nm; the template refuses any size off it
+======================  ==============================================================
+
+FIXED_BBOX keeps the well and rail overhang out of the LEF: without it Magic's ``lef write`` puts them into
+SIZE and ORIGIN, and a placer would set the cell too wide.
+
+Layers
+~~~~~~
+
+The wells and implants sit at the heights of the kit's own cells, so that a neighbour's layers join with no
+notch. W is the cell's width; all values in um.
+
+=================================  ===================  =====================================
+layer                              x                    y
+=================================  ===================  =====================================
+nwell (64/20)                      -0.19 .. W + 0.19    1.305 .. 2.91
+psdm (94/20)                       0 .. W               1.355 .. 2.91
+nsdm (93/44)                       0 .. W               -0.19 .. 1.015
+hvtp (78/44)                       0 .. W               1.25 .. 2.72
+areaid.standardc (81/4)            0 .. W               0 .. 2.72
+li1 rails (67/20)                  0 .. W               -0.085 .. 0.085 and 2.635 .. 2.805
+met1 rails (68/20)                 0 .. W               -0.24 .. 0.24 and 2.48 .. 2.96
+diffusion rows, typical            inside the cell      n 0.235 .. 0.885, p 1.485 .. 2.485
+=================================  ===================  =====================================
+
+pwell is not drawn, and no cell holds a tap: the kit's tapvpwrvgnd_1 ties the wells in the row. The implants
+are written as Magic mask hints, which ``gds write`` adds to what Magic generates.
+
+A standard-Vt pFET (GDI cells, rule 2) sits in a cut of the hvtp band. The band keeps its full extent at both
+sides of the cell and along the top edge, and every strip and every gap left by a cut is at least 0.38 um
+(hvtp.1, hvtp.2); the template refuses a cut that breaks this.
+
+Rails and pins
+~~~~~~~~~~~~~~
+
+=====  ======  ===============================================  =========
+pin    layer   shape                                            use
+=====  ======  ===============================================  =========
+VGND   met1    0.48 um wide, centred on y = 0, full width        ground
+VPWR   met1    0.48 um wide, centred on y = 2.72, full width     power
+VNB    pwell   label under VGND's first mcon                     ground
+VPB    nwell   label under VPWR's first mcon                     power
+=====  ======  ===============================================  =========
+
+The met1 rails lie over li1 rails, joined by mcon on the 0.46 um pitch (x = 0.145 + 0.46 k). Supply pins are
+ports of shape abutment.
+
+Signal pins are on li1, each covering at least one crossing of the hd routing tracks (x = 0.23 + 0.46 k,
+y = 0.17 + 0.34 j). Only li1 and met1 are used inside a cell. Inner wires keep off the cell's sides. Inner met1
+is an obstruction in the LEF and leaves the tracks that the pins need reachable.
+
+Port order follows the kit: inputs, then VGND VNB VPB VPWR, then outputs. The CDL's .subckt line, the layout's
+port numbers and the LEF pins all follow the order in cells/cells.toml.
+
+Devices
+~~~~~~~
+
+Every pull-up is pfet_01v8_hvt, every nFET nfet_01v8. The only exception is a GDI pass pFET (GDI cells,
+rule 2). A device whose size has no model in the kit is refused by the template before anything is drawn, with
+the device named:
+
+=======================  ==========================  ===========================================
+model                    W (um)                      L (um)
+=======================  ==========================  ===========================================
+nfet_01v8                0.42 and over               0.15 and over
+special_nfet_01v8        0.36 to 0.42, 0.42 not       0.15 to 0.18
+                         included
+pfet_01v8                0.42 and over               0.15 and over
+pfet_01v8_hvt            0.42 and over               0.15 and over, but not 0.5
+=======================  ==========================  ===========================================
+
+Below W 0.42 um Magic extracts sky130_fd_pr__special_nfet_01v8 for an nFET, so such a device is drawn and
+named special_nfet_01v8 in the schematic (``model=special_nfet_01v8`` on the kit's nfet_01v8 symbol). Below
+W 0.42 um a pfet_01v8_hvt would extract as special_pfet_01v8_hvt, which has no model. pfet_01v8_hvt at
+L 0.5 um stops ngspice at ss with a BSIM4 parameter check. A longer L is chosen for leakage only from
+measured off currents, per device and corner; the flop's leakage work brings that table.
+
+Cells
+-----
+
+==============  ==========================================  =========  =====  ===========  =================
+cell            function                                    built      sites  area (um2)   nearest kit cell
+==============  ==========================================  =========  =====  ===========  =================
+ul_axs3_1       D = !X | !Y | BIN, BOUT = Y | BIN           yes        8      10.01        fa_1 + inv_1
+ul_tgmux2_1     X = S ? A1 : A0                             yes        6      7.51         mux2_1
+ul_fs_1         D = X ^ Y ^ BIN,                            no                             fa_1 + inv_1
+                BOUT = !X&Y | !X&BIN | Y&BIN
+ul_dfrsbq_1     rising-edge D flop, async SET_B and         no                             dfbbp_1
+                RESET_B, both low gives Q = 1
+ul_dfrsbp_1     as ul_dfrsbq_1, with Q_N                    no                             dfbbp_1
+ul_dfrsbq_2     as ul_dfrsbq_1, double drive                no                             dfbbp_1
+ul_dfrq_1       D flop, async RESET_B only                  no                             dfrtp_1
+ul_axs1_1       D = X ^ Y ^ BIN, BOUT = Y | BIN (GDI)       no                             fa_1 + inv_1
+ul_axs2_1       D = X | !Y | BIN, BOUT = !X | BIN | Y       no                             fa_1 + inv_1
+                (GDI)
+ul_fs_2         as ul_fs_1, double drive                    no                             fa_2 + inv_1
+==============  ==========================================  =========  =====  ===========  =================
+
+Areas are signoff's ``CELL.area_um2`` from ``signoff run signoff/ulvane.toml`` at commit ad195f7. The kit
+references, from the kit's LEF: fa_1 + inv_1 23.77 um2, mux2_1 11.26 um2, dfbbp_1 32.53 um2. Each cell's area
+must stay at or below that of the kit cells it stands in for.
+
+The "fa_1 + inv_1" reference is inv_1 on X driving fa_1's A, Y on B and BIN on CIN. COUT is then BOUT exactly and
+SUM is !D.
+
+ul_tgmux2_1's output is not buffered: X passes the level of the selected input through a transmission gate, so
+its delay from A0 or A1 depends on what drives that pin.
+
+cells/cells.toml holds the same table in full, one TOML table a cell. Every use of it checks it first and stops,
+naming the cell and the key, on a garbled entry.
+
+=============  ==========================================================================================
+key            value
+=============  ==========================================================================================
+ports          the kit's order: inputs, then VGND VNB VPB VPWR, then outputs
+function       one Boolean expression an output, in Liberty syntax (``! & | ^``), inputs by name
+style          how the cell is built
+kit            the nearest kit cell or cells, for comparison after extraction
+drive          1 or 2, as the name's suffix
+built          true once the cell has a schematic, CDL, layout and LEF
+sites          width in unithd sites, built cells only
+max_load_pf    the largest load characterised at the output in pF, GDI and pass-gate cells only
+devices        the transistors of a built cell: name, model, W and L in um, equal to the schematic's
+swing          a GDI cell's stated swing per corner in V, equal to reports/swing.md
+=============  ==========================================================================================
+
+Views
+-----
+
+===========  ================================================================  =========  ==============================
+view         source or generator                                               committed  checked by
+===========  ================================================================  =========  ==============================
+schematic    cells/CELL/CELL.sch and .sym, xschem 3.4 with the kit's symbols   yes        lvs
+CDL          xschem in batch, cleaned by ``python -m ulvane.cdl``              yes        lvs, rebuilt
+layout       cells/CELL/layout.tcl, Magic 8.3 -> cells/CELL/CELL.mag           yes        drc, abutment, lvs, original
+GDS          Magic ``gds write`` from the .mag, into build/gds/                no         drc, abutment
+LEF          Magic ``lef write`` from the .mag                                 yes        lef, rebuilt
+Liberty      the project's characteriser (not built yet)                       yes        liberty, arcs
+Verilog      written from the Liberty (not built yet)                          yes        logic, rebuilt
+datasheet    written from the Liberty and the benches (not built yet)          yes        read with the cell
+===========  ================================================================  =========  ==============================
+
+The schematic is the source of truth. The CDL is exported with
+``xschem -n -s -q -x -o DIR --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory'`` and the kit's
+xschemrc, under a private HOME whose .xschem folder is made first. The cleaner drops xschem's ``sch_path``
+comment, which holds an absolute path, and refuses a commented top-level ``**.subckt``.
+
+``make views`` rebuilds every view into build/views/, and signoff's rebuilt check compares them with the committed
+ones. ``make commit-views`` copies them over after a deliberate change.
+
+GDI cells
+---------
+
+Bodies stay on the rails: nFET body VNB, pFET body VPB. A pFET passing a 0 stalls near its threshold and an
+nFET passing a 1 near VDD less its threshold, both raised by body effect, and the last part of such an edge
+takes from nanoseconds to microseconds. Five rules follow.
+
+1. In ul_axs3_1 gates see only X and Y. BIN enters through diffusion only: the first F2 (G = X, N = BIN), the
+   second F2 (G = Y, N = the first output) and the OR (G = Y, P = BIN, N = VPWR). ul_axs1_1 needs !BIN, so BIN
+   drives a gate there. ul_axs1_1 and ul_axs2_1 each state which weak levels reach a gate.
+2. The pFET that passes BIN in the OR (MP3) is a signal device, not a pull-up. It is pfet_01v8, W 0.65 um,
+   L 0.15 um, in a cut of the hvtp band. Only such a pass pFET may be pfet_01v8, and only ul_axs3_1's OR may
+   use it; every pull-up is pfet_01v8_hvt. Where the borrow margin of rule 4 needs a faster weak 0, MP3 may
+   become pfet_01v8_lvt at L 0.35 um or more, with lvtn drawn and hvtp cut; that choice is under study with the
+   datapath bench. In idle both terminals of MP3 sit at VDD, so a faster device adds no sleep leakage there.
+3. Each GDI cell states its swing per corner from a transient on its extracted netlist: the highest 0 and lowest
+   1 one clock period after the input edge at its largest characterised load, and the settled levels. signoff's
+   ``levels``, the cell's ``step_ns`` and its Liberty slew thresholds come from that statement.
+4. Where a GDI output meets a gate, the receiver's switching point lies inside that output's window with margin.
+   The borrow margin row holds it: from the idle vector, BIN of bit 0 falls, and one block period later the last
+   approximate BOUT must sit below ul_fs_1's BIN switching point, at -40 C and 100 C at each corner and in each
+   of 30 mismatch samples at tt.
+5. The idle vector: in idle the divisor register is clear (Y = 0 at every bit) and BIN of bit 0 is 1. Then every
+   ul_axs3_1 node that reaches a gate is at a full rail. D is pulled up by MP2, and BOUT passes the strong 1 of
+   bit 0 through MP3. ul_axs1_1 and ul_axs2_1 do not meet this in every held state, and are kept out of the
+   production build's sleep figure until a transistor-level idle check passes for them.
+
+ul_axs3_1 as built
+~~~~~~~~~~~~~~~~~~
+
+=====  ==============  ===========  ===========  ================================
+name   model           W (um)       L (um)       part
+=====  ==============  ===========  ===========  ================================
+MP1    pfet_01v8_hvt   0.42         0.15         first F2, pull-up (G = X)
+MN1    nfet_01v8       0.42         0.15         first F2, passes BIN (G = X)
+MP2    pfet_01v8_hvt   0.42         0.15         second F2, pull-up on D (G = Y)
+MN2    nfet_01v8       0.42         0.15         second F2, passes n1 to D (G = Y)
+MP3    pfet_01v8       0.65         0.15         OR, passes BIN to BOUT (G = Y)
+MN3    nfet_01v8       0.42         0.15         OR, passes VPWR to BOUT (G = Y)
+=====  ==============  ===========  ===========  ================================
+
+BOUT's 0 comes through MP3 and is weak. BOUT's 1 comes through MN3 when Y = 1 and is weak, or through MP3 from a
+strong BIN = 1. D's 0 comes through MN1 and MN2 from BIN and is strong; D's 1 is weak when it is BIN passed by the
+nFETs, and full when a pull-up drives it.
+
+Stated swing of ul_axs3_1, in V, 10 ns after the input edge at 0.0157 pF on D and on BOUT, MP3 as pfet_01v8,
+from ``make swing`` at commit d6fd19d (reports/swing.md names every transition). The hvt column is the same bench
+with MP3 as pfet_01v8_hvt, for the record:
+
+=============  ============  ===========  ==============  =============  ==========  ==========  ==============
+corner         BOUT highest  BOUT lowest  D lowest 1      inv_1          settled     settled     BOUT highest 0,
+               0             1                            switching      worst 0     worst 1     MP3 hvt
+                                                          point
+=============  ============  ===========  ==============  =============  ==========  ==========  ==============
+tt_025C_1v80   0.704         1.069        1.010           0.797          0.055       1.524       0.844
+ss_100C_1v60   0.627         0.864        0.805           0.733          0.052       1.310       0.782
+ff_n40C_1v95   0.747         1.225        1.160           0.841          0.134       1.601       0.874
+=============  ============  ===========  ==============  =============  ==========  ==========  ==============
+
+D's highest 0 is 0.000 V at every corner. With MP3 as pfet_01v8_hvt the weak 0 would sit above a kit inverter's
+switching point at every corner, which is why MP3 is a standard-Vt device. The swing at ss_n40C_1v60 and the
+settled levels at ff, 125 C are not stated yet.
+
+The borrow from idle through chains of ul_axs3_1 is measured in reports/idle_borrow.md. With four cells the
+receiving inverter switches after 10 ns at tt_025C_1v80 and at ff_n40C_1v95, so a 10 ns period does not hold with
+four approximate bits and standard-Vt pass pFETs.
+
+Simulation conditions
+---------------------
+
+=============  =======  ========  ============  =============================================
+corner         process  VDD (V)   temperature   used for
+=============  =======  ========  ============  =============================================
+tt_025C_1v80   tt       1.80      25 C          Liberty, swing, logic, leakage
+ss_100C_1v60   ss       1.60      100 C         Liberty, swing, logic, leakage
+ff_n40C_1v95   ff       1.95      -40 C         Liberty for hold in the block, swing, logic
+ss_n40C_1v60   ss       1.60      -40 C         GDI swing and datapath, the kit's cold slow corner
+=============  =======  ========  ============  =============================================
+
+Leakage runs at tt, ss and ff, each at 25 C and at 125 C, with VDD as the corner. Retention runs at -40 C and
+125 C at each corner. The borrow margin runs at -40 C and 100 C at each corner and over 30 mismatch samples at tt.
+
+Every simulation, signoff's and the project's benches alike, sets ``gmin=1e-15``. With ngspice's default of
+1e-12 S the gmin current is most of a cell's leakage at 25 C.
+
+Models are $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice with the corner's section. Kit cells come from
+the kit's sky130_fd_sc_hd SPICE netlist, and ulvane's cells from ``signoff extract signoff/ulvane.toml CELL``:
+flat, in the schematic's port order, with Magic's parasitics.
+
+Every ngspice run is ``ngspice -b`` on one deck, with ``set num_threads=1``, in its own run folder, under a
+time-out that fails the run. The runner (``ulvane.spice``) fails a run on a non-zero exit, on any error line and
+on a measure that the deck must print and did not. ngspice exits 0 when a ``when`` or ``trig``/``targ`` measure
+never crosses, printing no value, so a missing measure is a failure, never a zero.
+
+Loads. A GDI or pass-gate cell is characterised up to its ``max_load_pf`` in cells/cells.toml: 0.0157 pF for
+ul_axs3_1 and ul_tgmux2_1. Liberty tables will be 7 input slews by 7 loads on the kit's index ranges (slew
+0.01 to 1.5 ns, load 0.0005 to 0.2 pF or the cell's limit). Delay is measured at 50 % of VDD and slew between
+20 % and 80 %, as in the kit's Liberty. A GDI output does not reach 80 % of VDD within a period, so the GDI cells
+go into a Liberty of their own whose slew thresholds lie inside the stated window.
+
+Cross-checks
+------------
+
+Each figure that signoff does not simulate again is compared once with a second way.
+
+================================  =====================================================  ==========================
+figure                            second way                                             state
+================================  =====================================================  ==========================
+GDI swing                         a separate one-copy deck (benches/swing_check.sp) on   built, within 10 %
+                                  a fresh extraction, BOUT's highest 0 at tt
+GDI swing                         the same node and time in the datapath bench,          not built yet
+                                  within 10 %
+cell leakage                      the same state at gmin 1e-18 within 2 %, and a long    not built yet
+                                  quiet transient's mean supply current within 5 %
+kit comparison delay and energy   the characterised Liberty value at one table point,    not built yet
+                                  within 5 %
+ER, NMED, MRED of a cell          hand values                                            not built yet
+divider NMED                      Icarus against the Python model, exactly               not built yet
+block sleep leakage               the sum of per-cell leakages in the same states,       not built yet
+                                  kit-only build, within 10 %
+critical path delay               OpenSTA's path against the datapath bench's, at tt     not built yet
+                                  and ss, within 10 %
+================================  =====================================================  ==========================
+
+Planted faults
+--------------
+
+Each fault is a patch under tests/cases/faults/ whose first lines say that it is a deliberate test bug. signoff
+applies it to a copy of the project, never to the project itself, and the named check must turn from pass to
+fail.
+
+====  ===============================================================  ==============================  =============
+id    fault                                                            must fail                       state
+====  ===============================================================  ==============================  =============
+F1    X and Y swapped in a subtractor's layout                         lvs or logic of that cell       ul_axs3_1
+F2    X and Y swapped in a subtractor's .subckt line                   lvs or logic of that cell       ul_axs3_1
+F3    SET_B and RESET_B exchanged in a flop, schematic and layout      logic                           not built yet
+F4    the master latch's feedback node cut in a flop                   retention at 125 C              not built yet
+F5    the restore-mux select inverted in the divider's RTL             the divider bench               not built yet
+F6    worst-state leakage taken from the lower of the two states       the leakage module's tests      not built yet
+====  ===============================================================  ==============================  =============

@@ -1,0 +1,192 @@
+from __future__ import annotations
+
+import dataclasses
+import math
+import os
+import re
+import shutil
+import signal
+import subprocess
+import time
+from collections.abc import Mapping, Sequence
+from pathlib import Path
+
+OUTPUT = "ngspice.out"
+FIELD = re.compile(r"@[A-Z][A-Z0-9_]*@")
+MEASURE_NAME = re.compile(r"[a-z_][a-z0-9_]*")
+ERRORS = re.compile(r"\berror\b|could not find a valid modelname|simulation interrupted|doanalyses|\baborted\b|"
+                    r"\bfailed\b|timestep too small|singular matrix|no such vector|\bfatal\b|unknown subckt", re.I)
+# a measure's line: "name = value", then for some kinds "targ= t trig= t", "at= t" or "from= t to= t"
+NAMED_LINE = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=")
+VALUE_LINE = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)((?:\s+[a-z]+=\s*\S+)*)\s*")
+PAIR = re.compile(r"([a-z]+)=\s*(\S+)")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+NUM_THREADS = re.compile(r"\bnum_threads\s*=\s*([^\s;]*)", re.I)
+ONE_THREAD = re.compile(r"set\s+num_threads\s*=\s*1", re.I)
+
+
+class SpiceError(RuntimeError):
+    """A deck or an ngspice run gave no figures; the message names the deck or the run, and the reason."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Deck:
+    """A filled deck, the measures it must print (lower case, as ngspice prints them) and its file name."""
+    text: str
+    measures: tuple[str, ...]
+    name: str = "deck.sp"
+
+    def __post_init__(self) -> None:
+        object.__setattr__(self, "measures", tuple(self.measures))
+        check_names(self.measures, self.name)
+        if "/" in self.name or self.name in ("", ".", "..", OUTPUT):
+            raise SpiceError(f"{self.name!r} can't be a deck's file name in its run folder")
+
+
+@dataclasses.dataclass(frozen=True)
+class Result:
+    values: dict[str, float]
+    seconds: float
+    output: Path
+
+
+def check_names(measures: Sequence[str], where: str) -> None:
+    if not measures:
+        raise SpiceError(f"{where}: no measures named; a run that reads nothing states nothing")
+    for name in measures:
+        if not isinstance(name, str) or not MEASURE_NAME.fullmatch(name):
+            raise SpiceError(f"{where}: measure name {name!r} is not a lower-case SPICE name")
+    doubled = sorted({name for name in measures if measures.count(name) > 1})
+    if doubled:
+        raise SpiceError(f"{where}: measure {' '.join(doubled)} named twice")
+
+
+def fill(template: str, fields: Mapping[str, str], where: str) -> str:
+    """TEMPLATE with each @KEY@ replaced; every key must be in the template and no @FIELD@ may be left."""
+    text = template
+    for key, value in fields.items():
+        if f"@{key}@" not in template:
+            raise SpiceError(f"{where} has no field @{key}@")
+        if "\n" in value or "\r" in value:
+            raise SpiceError(f"{where}: the value for @{key}@ runs over more than one line")
+        text = text.replace(f"@{key}@", value)
+    left = sorted(set(FIELD.findall(text)))
+    if left:
+        raise SpiceError(f"{where}: fields left unfilled: {' '.join(left)}")
+    return text
+
+
+def check_threads(text: str, where: str) -> None:
+    """The first command of the deck's .control block is `set num_threads=1`, and no line sets another count."""
+    statements = [line.strip() for line in text.splitlines() if line.strip() and not line.strip().startswith("*")]
+    for statement in statements:
+        if any(match.group(1) != "1" for match in NUM_THREADS.finditer(statement)):
+            raise SpiceError(f"{where}: '{statement}'; a run takes one thread (set num_threads=1)")
+    starts = [i for i, statement in enumerate(statements) if statement.lower() == ".control"]
+    if not starts:
+        raise SpiceError(f"{where}: no .control block, so no 'set num_threads=1' before the analyses")
+    first = statements[starts[0] + 1] if starts[0] + 1 < len(statements) else ""
+    if not ONE_THREAD.fullmatch(first):
+        raise SpiceError(f"{where}: the .control block does not begin with 'set num_threads=1'")
+
+
+def find_ngspice() -> str:
+    found = shutil.which("ngspice")
+    if not found:
+        raise SpiceError("ngspice is not on PATH")
+    return found
+
+
+def run(folder: Path, deck: Deck, timeout: float, *, ngspice: str | None = None, where: str | None = None) -> Result:
+    """`ngspice -b` on DECK in FOLDER (its own run folder), output in FOLDER/ngspice.out; the measures or SpiceError."""
+    folder = Path(folder)
+    where = where or str(folder)
+    check_threads(deck.text, where)
+    if not (timeout > 0 and math.isfinite(timeout)):
+        raise SpiceError(f"{where}: time limit {timeout!r} s; a run needs a finite one")
+    program = ngspice or find_ngspice()
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / OUTPUT
+    for path in (folder / deck.name, output):
+        if path.exists():
+            raise SpiceError(f"{where}: {path} is there already; each run needs a folder of its own")
+    try:
+        with open(folder / deck.name, "x") as file:
+            file.write(deck.text)
+        out = open(output, "x")
+    except OSError as error:
+        raise SpiceError(f"{where}: {error}") from None
+
+    start = time.monotonic()
+    with out:
+        try:
+            process = subprocess.Popen([program, "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL, stdout=out,
+                                       stderr=subprocess.STDOUT, start_new_session=True,
+                                       env={**os.environ, "OMP_NUM_THREADS": "1"})
+        except OSError as error:
+            raise SpiceError(f"{where}: ngspice did not start: {error}") from None
+        try:
+            returncode = process.wait(timeout=timeout)
+        except BaseException as error:
+            # ngspice runs in a session of its own: end it and anything it started
+            try:
+                os.killpg(process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+            process.wait()
+            if not isinstance(error, subprocess.TimeoutExpired):
+                raise
+            timed_out = True
+        else:
+            timed_out = False
+    seconds = time.monotonic() - start
+
+    if timed_out:
+        # a line the parser refuses, should the output be read again
+        with open(output, "a") as file:
+            file.write(f"\nError: ulvane.spice ended ngspice after {timeout:g} s, its time limit\n")
+        raise SpiceError(f"{where}: ngspice ran over {timeout:g} s")
+    values = parse(output.read_text(errors="replace"), returncode, deck.measures, where)
+    return Result(values, seconds, output)
+
+
+def parse(output: str, returncode: int, measures: Sequence[str], where: str) -> dict[str, float]:
+    """Each of MEASURES printed once as a plain number; SpiceError on any sign of a failed run."""
+    check_names(measures, where)
+    reasons = []
+    if returncode != 0:
+        reasons.append(f"ngspice exited with {returncode}")
+    errors = [line.strip() for line in output.splitlines() if ERRORS.search(line)]
+    if errors:
+        reasons.append("ngspice: " + " | ".join(errors[:3]) + (" | ..." if len(errors) > 3 else ""))
+    if not output.strip():
+        reasons.append("ngspice printed nothing")
+
+    found: dict[str, list[str]] = {name: [] for name in measures}
+    for number, line in enumerate(output.splitlines(), start=1):
+        named = NAMED_LINE.match(line)
+        if not named or named.group(1).lower() not in found:
+            continue
+        match = VALUE_LINE.fullmatch(line)
+        if not match:
+            reasons.append(f"line {number} not understood: {line.strip()!r}")
+            continue
+        found[match.group(1).lower()].append(match.group(2))
+        for key, value in PAIR.findall(match.group(3)):
+            if not NUMBER.fullmatch(value):
+                reasons.append(f"{match.group(1).lower()}'s {key} = {value!r} is not a number")
+
+    missing = [name for name, raw in found.items() if not raw]
+    for name, raw in found.items():
+        if len(raw) > 1:
+            reasons.append(f"{name} is printed " + ("twice" if len(raw) == 2 else f"{len(raw)} times"))
+        elif raw and not NUMBER.fullmatch(raw[0]):
+            reasons.append(f"{name} = {raw[0]!r} is not a number")
+    if len(missing) == 1:
+        reasons.append(f"measure {missing[0]} is missing")
+    elif missing:
+        shown = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
+        reasons.append(f"measures {shown} are missing")
+    if reasons:
+        raise SpiceError(f"{where}: " + "; ".join(reasons))
+    return {name: float(raw[0]) for name, raw in found.items()}

@@ -1,0 +1,11 @@
+RC with a subcircuit the deck does not define
+Vin in 0 PWL(0 0 1n 0 1.05n 1.8)
+R1 in out 10k
+C1 out 0 100f
+X1 out 0 nosuch_cell
+.control
+set num_threads=1
+tran 1p 6n 0 1p
+meas tran t_d trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1
+.endc
+.end

@@ -1,0 +1,314 @@
+from __future__ import annotations
+
+import math
+import re
+import stat
+import time
+from pathlib import Path
+
+import pytest
+
+from ulvane import spice
+
+# each NAME.out is ngspice 45's output (ngspice -b) on NAME.sp beside it
+CASES = Path(__file__).parent / "cases" / "spice"
+RC = (CASES / "rc.sp").read_text()
+GOOD = (CASES / "rc.out").read_text()
+MEASURES = ("t_d", "t_out", "v_end", "rc_end")
+
+
+def replace_value(text: str, name: str, value: str) -> str:
+    new, count = re.subn(rf"^{name} .*$", f"{name} = {value}", text, flags=re.M)
+    assert count == 1
+    return new
+
+
+def without(text: str, name: str) -> str:
+    return "\n".join(line for line in text.splitlines() if not line.startswith(name + " "))
+
+
+def fake_ngspice(tmp_path: Path, body: str) -> str:
+    path = tmp_path / "bin" / "ngspice"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text("#!/bin/sh\n" + body)
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+    return str(path)
+
+
+def ended(pid: int) -> bool:
+    """The process is gone or a zombie, within 100 looks 10 ms apart."""
+    for _ in range(100):
+        try:
+            if Path(f"/proc/{pid}/stat").read_text().split(") ")[1].startswith("Z"):
+                return True
+        except FileNotFoundError:
+            return True
+        time.sleep(0.01)
+    return False
+
+
+def test_good_output_parses():
+    values = spice.parse(GOOD, 0, MEASURES, "rc")
+    assert values == {"t_d": 6.932514e-10, "t_out": 1.718251e-09, "v_end": 1.787563, "rc_end": 1.0}
+    assert list(values) == list(MEASURES)
+
+
+def test_only_the_measure_is_read_from_a_trig_targ_line():
+    # "t_d = 6.932514e-10 targ= 1.718251e-09 trig= 1.025000e-09": the figure, not the targ time
+    assert spice.parse(GOOD, 0, ["t_d"], "rc") == {"t_d": 6.932514e-10}
+
+
+def test_names_are_matched_whatever_their_case():
+    text = GOOD.replace("rc_end = 1", "RC_End = 1")
+    assert spice.parse(text, 0, MEASURES, "rc")["rc_end"] == 1.0
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  t_d  find(AT) : out of interval",
+    "could not find a valid modelname",
+    "    Simulation interrupted due to error!",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.0e-09, timestep = 1.25e-22: trouble with node \"out\"",
+    "tran simulation(s) aborted",
+    " meas tran t_out when v(out)=0.9 rise=1 failed!",
+    "Warning: singular matrix:  check node out",
+    "Error: no such vector v(nosuch)",
+    "Fatal error in tran",
+    "Error: unknown subckt: x1 out 0 nosuch_cell",
+])
+def test_failure_line_fails(line):
+    lines = GOOD.splitlines()
+    text = "\n".join(lines[:20] + [line] + lines[20:])
+    with pytest.raises(spice.SpiceError, match="rc: ngspice: "):
+        spice.parse(text, 0, MEASURES, "rc")
+
+
+@pytest.mark.parametrize("case, returncode, reason", [
+    ("never", 0, r"out of interval .*; measure t_low is missing$"),
+    ("unknown_subckt", 1, r"exited with 1; ngspice: Error: unknown subckt: x1 out 0 nosuch_cell"),
+    ("bad_model", 1, r"exited with 1; .*could not find a valid modelname"),
+])
+def test_stored_failures_fail(case, returncode, reason):
+    output = (CASES / f"{case}.out").read_text()
+    measures = {"never": ("v_end", "t_low", "never_end")}.get(case, ("t_d",))
+    with pytest.raises(spice.SpiceError, match=reason):
+        spice.parse(output, returncode, measures, case)
+
+
+@pytest.mark.parametrize("case", ["unknown_subckt", "bad_model"])
+def test_error_lines_fail_even_with_exit_zero(case):
+    with pytest.raises(spice.SpiceError, match=f"^{case}: ngspice: Error"):
+        spice.parse((CASES / f"{case}.out").read_text(), 0, ["t_d"], case)
+
+
+@pytest.mark.parametrize("code", [1, 2, -9])
+def test_nonzero_exit_fails(code):
+    with pytest.raises(spice.SpiceError, match=f"^rc: ngspice exited with {code}$"):
+        spice.parse(GOOD, code, MEASURES, "rc")
+
+
+@pytest.mark.parametrize("garbled", ["1.8e+0x", "nan", "-nan", "inf", "1.8.0", "1,8", "--1.0", "e+00", "failed"])
+def test_garbled_number_fails(garbled):
+    with pytest.raises(spice.SpiceError, match=re.escape(f"v_end = {garbled!r} is not a number")):
+        spice.parse(replace_value(GOOD, "v_end", garbled), 0, MEASURES, "rc")
+
+
+def test_garbled_trig_time_fails():
+    text = GOOD.replace("trig=  1.025000e-09", "trig=  nan")
+    with pytest.raises(spice.SpiceError, match="t_d's trig = 'nan' is not a number"):
+        spice.parse(text, 0, MEASURES, "rc")
+
+
+@pytest.mark.parametrize("line", ["v_end = 1.787563 e+00", "v_end = 1.787563e+00 V", "v_end ="])
+def test_a_measure_line_not_understood_fails(line):
+    with pytest.raises(spice.SpiceError, match="not understood"):
+        spice.parse(replace_value(GOOD, "v_end", "x").replace("v_end = x", line), 0, MEASURES, "rc")
+
+
+def test_measure_printed_twice_fails():
+    with pytest.raises(spice.SpiceError, match="t_out is printed twice"):
+        spice.parse(GOOD + "t_out = 1.718251e-09\n", 0, MEASURES, "rc")
+    with pytest.raises(spice.SpiceError, match="t_out is printed 3 times"):
+        spice.parse(GOOD + "t_out = 1.7e-09\nt_out = 1.7e-09\n", 0, MEASURES, "rc")
+
+
+def test_missing_measure_fails():
+    with pytest.raises(spice.SpiceError, match="^rc: measure t_out is missing$"):
+        spice.parse(without(GOOD, "t_out"), 0, MEASURES, "rc")
+    with pytest.raises(spice.SpiceError, match="measures t_d, t_out, v_end, rc_end and 1 more are missing"):
+        spice.parse("Note: nothing measured\n", 0, MEASURES + ("t_rise",), "rc")
+
+
+def test_a_failed_or_doubled_figure_fails():
+    with pytest.raises(spice.SpiceError, match="failed"):
+        spice.parse("check_bout_at_11ns = failed\n", 0, ["check_bout_at_11ns"], "check")
+    with pytest.raises(spice.SpiceError, match="printed twice"):
+        spice.parse("check_bout_at_11ns = 0.7\ncheck_bout_at_11ns = 0.7\n", 0, ["check_bout_at_11ns"], "check")
+    assert spice.parse("check_bout_at_11ns =  7.04e-01\n", 0, ["check_bout_at_11ns"], "check") == {
+        "check_bout_at_11ns": 0.704}
+
+
+def test_empty_output_fails():
+    with pytest.raises(spice.SpiceError, match="ngspice printed nothing"):
+        spice.parse("\n", 0, MEASURES, "rc")
+
+
+@pytest.mark.parametrize("measures, reason", [
+    ((), "no measures named"),
+    (("t_d", "T_out"), "'T_out' is not a lower-case SPICE name"),
+    (("t_d", "v(out)"), "'v\\(out\\)' is not a lower-case SPICE name"),
+    (("t_d", "t_d"), "measure t_d named twice"),
+])
+def test_measure_names_are_checked(measures, reason):
+    with pytest.raises(spice.SpiceError, match=reason):
+        spice.Deck(RC, measures)
+    with pytest.raises(spice.SpiceError, match=reason):
+        spice.parse(GOOD, 0, measures, "rc")
+
+
+@pytest.mark.parametrize("name", ["runs/rc.sp", "ngspice.out", ""])
+def test_deck_file_name_is_checked(name):
+    with pytest.raises(spice.SpiceError, match="can't be a deck's file name"):
+        spice.Deck(RC, MEASURES, name)
+
+
+def test_fill_replaces_every_field():
+    assert spice.fill("R1 in out @R@\nC1 out 0 @C@\n", {"R": "10k", "C": "100f"}, "rc.sp") == \
+        "R1 in out 10k\nC1 out 0 100f\n"
+
+
+def test_fill_with_an_unknown_field_fails():
+    with pytest.raises(spice.SpiceError, match="^rc.sp has no field @L@$"):
+        spice.fill("R1 in out @R@\nC1 out 0 @C@\n", {"R": "10k", "C": "100f", "L": "1n"}, "rc.sp")
+
+
+def test_fill_with_a_field_left_over_fails():
+    with pytest.raises(spice.SpiceError, match="^rc.sp: fields left unfilled: @C@ @VDD2@$"):
+        spice.fill("R1 in out @R@\nC1 out 0 @C@\nV1 vdd 0 @VDD2@\n", {"R": "10k"}, "rc.sp")
+
+
+def test_fill_with_a_value_over_two_lines_fails():
+    with pytest.raises(spice.SpiceError, match="@R@ runs over more than one line"):
+        spice.fill("R1 in out @R@\n", {"R": "10k\n.include other.sp"}, "rc.sp")
+
+
+def test_one_thread_deck_is_accepted():
+    spice.check_threads(RC, "rc.sp")
+    spaced = RC.replace(".control\n", ".control\n* one thread\n").replace("num_threads=1", "num_threads = 1")
+    spice.check_threads(spaced, "rc.sp")
+
+
+@pytest.mark.parametrize("change, reason", [
+    (("set num_threads=1\n", ""), "does not begin with 'set num_threads=1'"),
+    (("set num_threads=1\n", "* set num_threads=1\n"), "does not begin with 'set num_threads=1'"),
+    (("set num_threads=1\n", "set num_threads=2\n"), "'set num_threads=2'; a run takes one thread"),
+    (("set num_threads=1\n", "tran 1p 6n 0 1p\nset num_threads=1\n"), "does not begin with 'set num_threads=1'"),
+    (("set num_threads=1\n", "set num_threads=1\nset num_threads=4\n"), "'set num_threads=4'"),
+    (("set num_threads=1\n", "set num_threads=1\nset noaskquit num_threads=4\n"), "'set noaskquit num_threads=4'"),
+    (("set num_threads=1\n", "set num_threads=1 noaskquit\n"), "does not begin with 'set num_threads=1'"),
+    (("set num_threads=1\n", "set num_threads=\n"), "'set num_threads='; a run takes one thread"),
+    ((".control", "* no control block"), "no .control block"),
+])
+def test_deck_without_one_thread_is_refused(tmp_path, change, reason):
+    deck = spice.Deck(RC.replace(*change, 1), MEASURES, "rc.sp")
+    with pytest.raises(spice.SpiceError, match=reason):
+        spice.run(tmp_path / "run", deck, 10, ngspice=fake_ngspice(tmp_path, f'cat "{CASES / "rc.out"}"\n'))
+    assert not (tmp_path / "run").exists()
+
+
+def test_run_in_its_folder_with_a_fake_ngspice(tmp_path):
+    ngspice = fake_ngspice(tmp_path, f'echo "$@" > args\npwd > cwd\ncat - > stdin\ncat "{CASES / "rc.out"}"\n')
+    result = spice.run(tmp_path / "run", spice.Deck(RC, MEASURES, "rc.sp"), 10, ngspice=ngspice)
+    assert result.values["t_d"] == 6.932514e-10
+    assert result.output == tmp_path / "run" / "ngspice.out" and result.output.read_text() == GOOD
+    assert (tmp_path / "run" / "rc.sp").read_text() == RC
+    assert (tmp_path / "run" / "args").read_text() == "-b rc.sp\n"
+    assert (tmp_path / "run" / "cwd").read_text() == f"{tmp_path / 'run'}\n"
+    assert (tmp_path / "run" / "stdin").read_text() == ""
+
+
+def test_run_with_a_nonzero_exit_fails(tmp_path):
+    ngspice = fake_ngspice(tmp_path, f'cat "{CASES / "rc.out"}"\nexit 3\n')
+    with pytest.raises(spice.SpiceError, match=r"^rc run: ngspice exited with 3$"):
+        spice.run(tmp_path / "run", spice.Deck(RC, MEASURES), 10, ngspice=ngspice, where="rc run")
+
+
+def test_run_in_a_used_folder_fails(tmp_path):
+    ngspice = fake_ngspice(tmp_path, f'cat "{CASES / "rc.out"}"\n')
+    spice.run(tmp_path / "run", spice.Deck(RC, MEASURES), 10, ngspice=ngspice)
+    with pytest.raises(spice.SpiceError, match="is there already; each run needs a folder of its own"):
+        spice.run(tmp_path / "run", spice.Deck(RC, MEASURES), 10, ngspice=ngspice)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(spice.SpiceError, match="ngspice is not on PATH"):
+        spice.run(tmp_path / "run", spice.Deck(RC, MEASURES), 10)
+    with pytest.raises(spice.SpiceError, match="ngspice did not start"):
+        spice.run(tmp_path / "run2", spice.Deck(RC, MEASURES), 10, ngspice=str(tmp_path / "bin" / "ngspice"))
+
+
+def test_run_over_the_time_limit_fails_and_ends_ngspice(tmp_path):
+    # the fake leaves a child, as ngspice's own helpers would: it must end too
+    ngspice = fake_ngspice(tmp_path, f'sleep 30 &\necho $! > child\ncat "{CASES / "rc.out"}"\nwait\n')
+    with pytest.raises(spice.SpiceError, match=r"^run: ngspice ran over 1 s$"):
+        spice.run(tmp_path / "run", spice.Deck(RC, MEASURES), 1, ngspice=ngspice, where="run")
+    assert ended(int((tmp_path / "run" / "child").read_text()))
+    output = (tmp_path / "run" / "ngspice.out").read_text()
+    assert output.endswith("\nError: ulvane.spice ended ngspice after 1 s, its time limit\n")
+    with pytest.raises(spice.SpiceError, match="ended ngspice after 1 s"):
+        spice.parse(output, 0, MEASURES, "run")
+
+
+@pytest.mark.parametrize("timeout", [0, -1, math.nan, math.inf])
+def test_a_time_limit_that_is_no_limit_fails(tmp_path, timeout):
+    ngspice = fake_ngspice(tmp_path, f'cat "{CASES / "rc.out"}"\n')
+    with pytest.raises(spice.SpiceError, match="a run needs a finite one"):
+        spice.run(tmp_path / "run", spice.Deck(RC, MEASURES), timeout, ngspice=ngspice)
+
+
+@pytest.mark.slow
+def test_slow_a_crossing_that_never_comes_fails_naming_the_measure(tmp_path):
+    # ngspice exits 0 here, with a note in place of t_low's line: a 0 stalled at 0.72 V
+    deck = spice.Deck((CASES / "never.sp").read_text(), ("v_end", "t_low", "never_end"), "never.sp")
+    with pytest.raises(spice.SpiceError, match="measure t_low is missing") as error:
+        spice.run(tmp_path, deck, 10)
+    assert "exited" not in str(error.value) and "out of interval" in str(error.value)
+    assert "v_end               =  7.2027" in (tmp_path / "ngspice.out").read_text()
+
+
+@pytest.mark.slow
+def test_slow_delay_is_counted_from_the_edge_not_from_zero(tmp_path):
+    values = spice.run(tmp_path, spice.Deck(RC, MEASURES, "rc.sp"), 10).values
+    # 1.8 V ramp over 50 ps from 1.00 ns into 10 kohm and 100 fF; both crossings at 0.9 V
+    rc, ramp, start = 10e3 * 100e-15, 50e-12, 1e-9
+    trig = start + ramp / 2
+    targ = start + rc * math.log(2 * rc / ramp * math.expm1(ramp / rc))
+    assert values["t_d"] == pytest.approx(targ - trig, rel=1e-4)
+    assert values["t_d"] == pytest.approx(rc * math.log(2), rel=1e-3)
+    assert values["t_out"] == pytest.approx(targ, rel=1e-4)
+    assert values["t_out"] - values["t_d"] == pytest.approx(trig, rel=1e-4)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("case, reason", [
+    ("unknown_subckt", "exited with 1; ngspice: Error: unknown subckt"),
+    ("bad_model", "exited with 1; .*could not find a valid modelname"),
+])
+def test_slow_ngspice_errors_fail(tmp_path, case, reason):
+    with pytest.raises(spice.SpiceError, match=reason):
+        spice.run(tmp_path, spice.Deck((CASES / f"{case}.sp").read_text(), ["t_d"], f"{case}.sp"), 10)
+
+
+@pytest.mark.slow
+def test_slow_garbled_number_fails(tmp_path):
+    deck = spice.Deck((CASES / "garbled.sp").read_text(), ("t_d", "v_half"), "garbled.sp")
+    with pytest.raises(spice.SpiceError, match=r"^\S+: v_half = '1.8e\+0x' is not a number$"):
+        spice.run(tmp_path, deck, 10)
+
+
+@pytest.mark.slow
+def test_slow_run_over_the_time_limit_fails(tmp_path):
+    deck = spice.Deck((CASES / "slow.sp").read_text(), ["t_d"], "slow.sp")
+    with pytest.raises(spice.SpiceError, match="ngspice ran over 1 s"):
+        spice.run(tmp_path, deck, 1)
+    assert "t_d " not in (tmp_path / "ngspice.out").read_text()
