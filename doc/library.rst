@@ -91,9 +91,9 @@ pfet_01v8                0.42 and over               0.15 and over
 pfet_01v8_hvt            0.42 and over               0.15 and over, but not 0.5
 =======================  ==========================  ===========================================
 
-Below W 0.42 um Magic extracts sky130_fd_pr__special_nfet_01v8 for an nFET, so such a device is drawn and
-named special_nfet_01v8 in the schematic (``model=special_nfet_01v8`` on the kit's nfet_01v8 symbol). Below
-W 0.42 um a pfet_01v8_hvt would extract as special_pfet_01v8_hvt, which has no model. pfet_01v8_hvt at
+Below the least W of the table Magic extracts sky130_fd_pr__special_nfet_01v8 for an nFET, so such a device is
+drawn and named special_nfet_01v8 in the schematic (``model=special_nfet_01v8`` on the kit's nfet_01v8 symbol).
+A pfet_01v8_hvt that narrow would extract as special_pfet_01v8_hvt, which has no model. pfet_01v8_hvt at
 L 0.5 um stops ngspice at ss with a BSIM4 parameter check. A longer L is chosen for leakage only from
 measured off currents, per device and corner; the flop's leakage work brings that table.
 
@@ -180,9 +180,9 @@ takes from nanoseconds to microseconds. Five rules follow.
 1. In ul_axs3_1 gates see only X and Y. BIN enters through diffusion only: the first F2 (G = X, N = BIN), the
    second F2 (G = Y, N = the first output) and the OR (G = Y, P = BIN, N = VPWR). ul_axs1_1 needs !BIN, so BIN
    drives a gate there. ul_axs1_1 and ul_axs2_1 each state which weak levels reach a gate.
-2. The pFET that passes BIN in the OR (MP3) is a signal device, not a pull-up. It is pfet_01v8, W 0.65 um,
-   L 0.15 um, in a cut of the hvtp band. Only such a pass pFET may be pfet_01v8, and only ul_axs3_1's OR may
-   use it; every pull-up is pfet_01v8_hvt. Where the borrow margin of rule 4 needs a faster weak 0, MP3 may
+2. The pFET that passes BIN in the OR (MP3) is a signal device, not a pull-up. It is pfet_01v8, in a cut of the
+   hvtp band. Only such a pass pFET may be pfet_01v8, and only ul_axs3_1's OR may use it; every pull-up is
+   pfet_01v8_hvt. Where the borrow margin of rule 4 needs a faster weak 0, MP3 may
    become pfet_01v8_lvt at L 0.35 um or more, with lvtn drawn and hvtp cut; that choice is under study with the
    datapath bench. In idle both terminals of MP3 sit at VDD, so a faster device adds no sleep leakage there.
 3. Each GDI cell states its swing per corner from a transient on its extracted netlist: the highest 0 and lowest
@@ -215,9 +215,9 @@ BOUT's 0 comes through MP3 and is weak. BOUT's 1 comes through MN3 when Y = 1 an
 strong BIN = 1. D's 0 comes through MN1 and MN2 from BIN and is strong; D's 1 is weak when it is BIN passed by the
 nFETs, and full when a pull-up drives it.
 
-Stated swing of ul_axs3_1, in V, 10 ns after the input edge at 0.0157 pF on D and on BOUT, MP3 as pfet_01v8,
-from ``make swing`` at commit d6fd19d (reports/swing.md names every transition). The hvt column is the same bench
-with MP3 as pfet_01v8_hvt, for the record:
+Stated swing of ul_axs3_1, in V, 10 ns after the input edge at ``max_load_pf`` on D and on BOUT, MP3 as
+pfet_01v8, from ``make swing`` at commit d6fd19d (reports/swing.md names every transition). The hvt column is
+the same bench with MP3 as pfet_01v8_hvt, for the record:
 
 =============  ============  ===========  ==============  =============  ==========  ==========  ==============
 corner         BOUT highest  BOUT lowest  D lowest 1      inv_1          settled     settled     BOUT highest 0,
