@@ -14,7 +14,7 @@ CELLS      = $(shell $(PY) -m ulvane.cells built)
 
 export PDK_ROOT PDK
 
-.PHONY: all venv views cdl mag lef gds swing signoff test pending commit-views clean
+.PHONY: all venv views cdl mag lef gds swing signoff leakage-report test pending commit-views clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -75,6 +75,12 @@ swing: venv
 
 signoff: views
 	signoff run signoff/ulvane.toml
+
+# the report names the commit, so the work tree must be that commit
+leakage-report: venv
+	git diff --quiet HEAD -- || { echo "leakage-report: commit first; the report names the commit that ran"; exit 1; }
+	$(PY) -m ulvane.leakreport build/signoff/ulvane/spec/leak $$(git rev-parse --short HEAD) > reports/leakage.md.new
+	mv reports/leakage.md.new reports/leakage.md
 
 pending:
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending

@@ -51,6 +51,10 @@ proc ul::model_error {model w l} {
             if {$w > 0.42 - $eps} {
                 return "special_nfet_01v8 W $w: Magic extracts W 0.42 and over as nfet_01v8; draw that"
             }
+            # the kit's ngspice setting (ngbehavior hsa) finds no model at the bin's edge, L 0.18
+            if {$l > 0.175 + $eps} {
+                return "special_nfet_01v8 L $l: under the kit's ngspice setting (hsa) L 0.18 finds no model; draw at most 0.175"
+            }
         }
         nfet_01v8 {
             if {$w < 0.42 - $eps} {

@@ -37,15 +37,19 @@ the design.
      - high
      - ``gmin=1e-15`` in every simulation, signoff's and the benches' alike (library reference, Simulation
        conditions).
-     - [spice] options in signoff/ulvane.toml. tests/test_docs.py checks that every deck in benches/ sets it. Not
-       built yet: the cross-check of each leakage state at gmin 1e-18 within 2 % (the flop).
+     - [spice] options in signoff/ulvane.toml. tests/test_docs.py checks that every deck in benches/ sets it.
+       tests/test_leakage_crosscheck.py: every state of the four flops at gmin 1e-18 within 2 % of gmin 1e-15
+       at ss, 25 C, where gmin weighs most, and the flop's and dfbbp_1's states against a quiet transient's mean
+       current within 5 % at ff, 125 C.
    * - R3
      - Planted fault F4 (the master latch's feedback cut) with the clock stopped high and D equal to the stored
        bit: the floating node stays at D through the off transmission gate, no bit is lost and F4 escapes.
      - medium
      - The retention bench drives D to the complement of the stored bit for the whole hold, with the clock
-       stopped at each level, and F4 names the 125 C items.
-     - Not built yet (the flop).
+       stopped at each level. F4 is caught by the retention row, at ff, 125 C (library reference, Flop).
+     - benches/retain.sp, judged by signoff's row dfrsbq_1_retention at -40 C and 125 C at each corner. F4's
+       patch (tests/cases/faults/) in signoff's faults check. tests/test_retain.py: the deck's text, and slow runs
+       of the deck on the schematic and on a copy with the feedback cut.
    * - R4
      - ul_axs1_1 needs !BIN, so BIN drives a gate. ul_axs2_1 held in idle with X = 1 passes a weak 1 onto
        ul_fs_1's BIN gate, whose current at ff, 125 C is then far above that of a full-rail input.
@@ -60,7 +64,8 @@ the design.
      - medium
      - The leakage bench prints each state's current, and the leakage module picks the worst as the bench's post
        script. F6 patches that module and runs its tests.
-     - Not built yet (the flop).
+     - src/ulvane/leakage.py as benches/leak.sp's post script. tests/test_leakage.py, with unequal states in
+       both orders. F6's patch, whose tests signoff's faults check runs.
    * - R6
      - A storage-node nFET drawn at W 0.36 / L 0.25 um extracts as special_nfet_01v8, whose model stops at
        L 0.18 um, so every ngspice run aborts. pfet_01v8_hvt at W 0.42 / L 0.5 um stops ngspice at ss. A longer
@@ -68,9 +73,11 @@ the design.
      - high
      - The template refuses a size with no model (library reference, Template, Devices). L is chosen from
        measured off currents, not assumed.
-     - ``ul::model_error`` in cells/template.tcl, called for every device. tests/test_template.py: each limit and
-       the size just past it, off-grid and garbled sizes, and the Magic layout run stopping with no .mag. Not
-       built yet: the off-current table and the flop's choice of L (the flop).
+     - ``ul::model_error`` in cells/template.tcl, called for every device, which also refuses
+       special_nfet_01v8 at L 0.18, where the kit's hsa setting finds no model. tests/test_template.py: each limit
+       and the size just past it, off-grid and garbled sizes, and the Magic layout run stopping with no .mag. The
+       off-current table (library reference, Template, Devices) and the flop's sizes taken from it (library
+       reference, Flop).
    * - R7
      - Rebuilding the Liberty in CI: about 7,500 transients a corner take longer than CI's time limit on 2 cores.
      - medium

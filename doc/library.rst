@@ -69,7 +69,9 @@ ports of shape abutment.
 
 Signal pins are on li1, each covering at least one crossing of the hd routing tracks (x = 0.23 + 0.46 k,
 y = 0.17 + 0.34 j). Only li1 and met1 are used inside a cell. Inner wires keep off the cell's sides. Inner met1
-is an obstruction in the LEF and leaves the tracks that the pins need reachable.
+is an obstruction in the LEF and leaves the tracks that the pins need reachable. Where a pin's own net runs on
+inner met1, Magic's ``lef write`` puts that met1 into the pin, where a router reaches it directly: ul_dfrsbq_1's
+CLK, SET_B and RESET_B are so.
 
 Port order follows the kit: inputs, then VGND VNB VPB VPWR, then outputs. The CDL's .subckt line, the layout's
 port numbers and the LEF pins all follow the order in cells/cells.toml.
@@ -77,15 +79,15 @@ port numbers and the LEF pins all follow the order in cells/cells.toml.
 Devices
 ~~~~~~~
 
-Every pull-up is pfet_01v8_hvt, every nFET nfet_01v8. The only exception is a GDI pass pFET (GDI cells,
-rule 2). A device whose size has no model in the kit is refused by the template before anything is drawn, with
-the device named:
+Every pFET is pfet_01v8_hvt but a GDI pass pFET (GDI cells, rule 2). nFETs are nfet_01v8, or
+special_nfet_01v8 where the flop draws them 0.36 um wide for leakage. A device whose size has no model in the kit
+is refused by the template before anything is drawn, with the device named:
 
 =======================  ==========================  ===========================================
 model                    W (um)                      L (um)
 =======================  ==========================  ===========================================
 nfet_01v8                0.42 and over               0.15 and over
-special_nfet_01v8        0.36 to 0.42, 0.42 not       0.15 to 0.18
+special_nfet_01v8        0.36 to 0.42, 0.42 not       0.15 to 0.175
                          included
 pfet_01v8                0.42 and over               0.15 and over
 pfet_01v8_hvt            0.42 and over               0.15 and over, but not 0.5
@@ -94,8 +96,29 @@ pfet_01v8_hvt            0.42 and over               0.15 and over, but not 0.5
 Below the least W of the table Magic extracts sky130_fd_pr__special_nfet_01v8 for an nFET, so such a device is
 drawn and named special_nfet_01v8 in the schematic (``model=special_nfet_01v8`` on the kit's nfet_01v8 symbol).
 A pfet_01v8_hvt that narrow would extract as special_pfet_01v8_hvt, which has no model. pfet_01v8_hvt at
-L 0.5 um stops ngspice at ss with a BSIM4 parameter check. A longer L is chosen for leakage only from
-measured off currents, per device and corner; the flop's leakage work brings that table.
+L 0.5 um stops ngspice at ss with a BSIM4 parameter check. special_nfet_01v8's model reaches L 0.18 um, but
+ngspice under the kit's own setting (``set ngbehavior=hsa`` in the kit's spinit, which signoff uses) finds no
+model at that edge and stops, so 0.175 um is the longest drawn.
+
+A longer L is chosen for leakage from measured off currents, never assumed. Off current per device, in pA, from
+one-device operating points (drain at the other rail from gate and source, gmin 1e-15, ngbehavior hsa), run with
+ngspice 45 on the kit's models at this change:
+
+================================  ============  ============  =============
+device W / L (um)                 tt, 25 C      ff, 25 C      ff, 125 C
+================================  ============  ============  =============
+special_nfet_01v8 0.36 / 0.15     0.052         3.1           325
+special_nfet_01v8 0.36 / 0.175    0.014         0.12          23
+nfet_01v8 0.42 / 0.15             0.042         0.42          72
+nfet_01v8 0.42 / 0.175            0.016         0.18          33
+pfet_01v8_hvt 0.42 / 0.15         2.3           4.9           182
+pfet_01v8_hvt 0.42 / 0.35         1.15          2.6           3.2
+pfet_01v8_hvt 1.0 / 0.15          1.5           5.1           908
+pfet_01v8_hvt 1.0 / 0.3           0.063         0.14          0.54
+================================  ============  ============  =============
+
+The wider pFETs leak less than the narrow ones at the same L in these models (each W falls in a bin of its own);
+the flop does not rely on that and draws its inner pFETs at the least W, 0.42 um.
 
 Cells
 -----
@@ -107,7 +130,7 @@ ul_axs3_1       D = !X | !Y | BIN, BOUT = Y | BIN           yes        8      10
 ul_tgmux2_1     X = S ? A1 : A0                             yes        6      7.51         mux2_1
 ul_fs_1         D = X ^ Y ^ BIN,                            no                             fa_1 + inv_1
                 BOUT = !X&Y | !X&BIN | Y&BIN
-ul_dfrsbq_1     rising-edge D flop, async SET_B and         no                             dfbbp_1
+ul_dfrsbq_1     rising-edge D flop, async SET_B and         yes        27     33.78        dfbbp_1
                 RESET_B, both low gives Q = 1
 ul_dfrsbp_1     as ul_dfrsbq_1, with Q_N                    no                             dfbbp_1
 ul_dfrsbq_2     as ul_dfrsbq_1, double drive                no                             dfbbp_1
@@ -118,7 +141,8 @@ ul_axs2_1       D = X | !Y | BIN, BOUT = !X | BIN | Y       no                  
 ul_fs_2         as ul_fs_1, double drive                    no                             fa_2 + inv_1
 ==============  ==========================================  =========  =====  ===========  =================
 
-Areas are signoff's ``CELL.area_um2`` from ``signoff run signoff/ulvane.toml`` at commit ad195f7. The kit
+Areas are signoff's ``CELL.area_um2`` from ``signoff run signoff/ulvane.toml``, at commit ad195f7 for the
+first two and at the flop's commit for ul_dfrsbq_1 (Flop). The kit
 references, from the kit's LEF: fa_1 + inv_1 23.77 um2, mux2_1 11.26 um2, dfbbp_1 32.53 um2. Each cell's area
 must stay at or below that of the kit cells it stands in for.
 
@@ -237,6 +261,78 @@ The borrow from idle through chains of ul_axs3_1 is measured in reports/idle_bor
 receiving inverter switches after 10 ns at tt_025C_1v80 and at ff_n40C_1v95, so a 10 ns period does not hold with
 four approximate bits and standard-Vt pass pFETs.
 
+Flop
+----
+
+ul_dfrsbq_1 is a rising-edge D flop with asynchronous SET_B and RESET_B and a Q output, built from two static
+transmission-gate latches. It holds the divider's state while the block sleeps, so its sizes are chosen for
+sleep leakage first.
+
+==================  ==========================================  ==========================================
+stage               devices                                     function
+==================  ==========================================  ==========================================
+clock               MCP, MCN                                    CLKN = !CLK
+master input        MN1 (gate CLKN), MP1 (gate CLK)             D to M while CLK = 0
+master forward      MP2, MP3, MN2, MN3                          MB = !(M & RESET_B)
+master feedback     MP4, MP5, MN4, MN5, then MN6 (gate CLK)     MF = !(MB & SET_B), back to M while
+                    and MP6 (gate CLKN)                         CLK = 1
+slave input         MN7 (gate CLK), MP7 (gate CLKN)             MB to S while CLK = 1
+slave forward       MP8, MP9, MN8, MN9                          A = !(S & SET_B)
+slave feedback      MP10, MP11, MN10, MN11, then MN12 (gate     SF = !(A & RESET_B), back to S while
+                    CLKN) and MP12 (gate CLK)                   CLK = 0
+output              MP13, MN13, MP14, MN14                      QN = !A, Q = !QN
+==================  ==========================================  ==========================================
+
+RESET_B = 0 gives Q = 0 and SET_B = 0 gives Q = 1. SET_B acts on the two NANDs that go high for Q = 1 (MF and
+A), RESET_B on the two that go high for Q = 0 (MB and SF). Each latch's forward NAND acts whatever the clock, and
+its feedback NAND holds the forced value after release. Q is taken from A, which SET_B forces high at once, so
+SET_B wins when both are low, as in the kit's dfbbp_1.
+
+=================================  ========================  =================================================
+devices                            model, W / L (um)         reason
+=================================  ========================  =================================================
+every nFET but MN14                special_nfet_01v8,        the least off current of the table in Devices
+                                   0.36 / 0.175
+every pFET but MP14                pfet_01v8_hvt,            less off current than L 0.15 at every corner
+                                   0.42 / 0.35               of the table in Devices
+MP14, Q's pull-up                  pfet_01v8_hvt, 1.0 / 0.3  drive for the output, at an L that leaks little
+MN14, Q's pull-down                nfet_01v8, 0.42 / 0.175   drive for the output, at the longer L
+=================================  ========================  =================================================
+
+The layout is 27 sites wide, with every gate on a 0.68 um pitch: three diffusions, the first holding both
+latches' loops and their transmission gates, the second the slave NAND and the clock inverter, the third the
+output. The four transmission gates are split columns, whose nFET and pFET halves take opposite clocks. In each
+pair of them one clock crosses under the middle node's li1 strap on poly, and the other reaches met1 from both
+halves: CLKN runs on two met1 tracks over the contact rows, CLK on a third. The pFET L of 0.35 um and the three
+diffusion breaks make the cell wider than dfbbp_1, which the area goal records as open.
+
+Leakage. benches/leak.sp takes one operating point per corner and temperature with a copy of the flop and of
+each of the kit's dfbbp_1, dfrtp_1 and dfstp_1 per held state: the stored bit, CLK and D at each level, SET_B and
+RESET_B released. A ``.nodeset`` on each copy's latch nodes starts it in its state, and its Q shows that it
+stayed there. A DC sweep that carries the bit from point to point would be simpler, but under ngbehavior hsa
+ngspice solves each point of a sweep from scratch, and the bit is lost. The deck is written by
+benches/leak_deck.py. ``ulvane.leakage``, the bench's post script, takes each stored bit's worst over CLK and D,
+each cell's worse bit, and prints the ratio that the locked row judges. reports/leakage.md has every state.
+
+Retention. benches/retain.sp writes a 0 and a 1 into four copies by the clock, stops CLK high in two and low in
+two, and holds D at the complement of the stored bit for 1 ms. A copy whose Q passes mid-rail at any time in the
+hold has lost its bit.
+
+Results of ``signoff run signoff/ulvane.toml`` at commit @COMMIT@, on the extracted netlists:
+
+================  ===================================  ====================================
+corner            worst-state leakage over dfbbp_1's,  bits lost in 1 ms, -40 C and 125 C
+                  25 C and 125 C (at most 1)           (at most 0)
+================  ===================================  ====================================
+tt_025C_1v80      @TT25@ and @TT125@                   0 and 0
+ss_100C_1v60      @SS25@ and @SS125@                   0 and 0
+ff_n40C_1v95      @FF25@ and @FF125@                   0 and 0
+================  ===================================  ====================================
+
+F4 cuts the master's feedback from M in the schematic and the layout alike. With CLK stopped high and D at the
+complement, M then drifts behind the off input gate, and the stored 1 is lost at ff, 125 C, so the retention row
+fails and signoff's faults check catches F4. At the other five points the 1 ms hold is too short for the drift.
+
 Simulation conditions
 ---------------------
 
@@ -253,7 +349,10 @@ Leakage runs at tt, ss and ff, each at 25 C and at 125 C, with VDD as the corner
 125 C at each corner. The borrow margin runs at -40 C and 100 C at each corner and over 30 mismatch samples at tt.
 
 Every simulation, signoff's and the project's benches alike, sets ``gmin=1e-15``. With ngspice's default of
-1e-12 S the gmin current is most of a cell's leakage at 25 C.
+1e-12 S the gmin current is most of a cell's leakage at 25 C. ngspice runs with the kit's spinit, which sets
+``ngbehavior=hsa``. Own runs outside signoff set it too, in their run folder's .spiceinit, so that model bins
+are chosen alike: at ff, 125 C the extracted dfbbp_1's worst state read 5221 pA with it and 5476 pA without it
+(benches/leak.sp run by hand with ngspice 45 at this change).
 
 Models are $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice with the corner's section. Kit cells come from
 the kit's sky130_fd_sc_hd SPICE netlist, and ulvane's cells from ``signoff extract signoff/ulvane.toml CELL``:
@@ -282,8 +381,10 @@ GDI swing                         a separate one-copy deck (benches/swing_check.
                                   a fresh extraction, BOUT's highest 0 at tt
 GDI swing                         the same node and time in the datapath bench,          not built yet
                                   within 10 %
-cell leakage                      the same state at gmin 1e-18 within 2 %, and a long    not built yet
-                                  quiet transient's mean supply current within 5 %
+cell leakage                      the same state at gmin 1e-18 within 2 %, at ss,        built, within 1.6 % and
+                                  25 C, and a quiet transient's mean VPWR current,       0.02 %
+                                  each state written by the inputs, within 5 %, at ff,
+                                  125 C (benches/leak_quiet.sp)
 kit comparison delay and energy   the characterised Liberty value at one table point,    not built yet
                                   within 5 %
 ER, NMED, MRED of a cell          hand values                                            not built yet
@@ -307,7 +408,7 @@ id    fault                                                            must fail
 F1    X and Y swapped in a subtractor's layout                         lvs or logic of that cell       ul_axs3_1
 F2    X and Y swapped in a subtractor's .subckt line                   lvs or logic of that cell       ul_axs3_1
 F3    SET_B and RESET_B exchanged in a flop, schematic and layout      logic                           not built yet
-F4    the master latch's feedback node cut in a flop                   retention at 125 C              not built yet
+F4    the master latch's feedback node cut in a flop                   retention at 125 C              ul_dfrsbq_1
 F5    the restore-mux select inverted in the divider's RTL             the divider bench               not built yet
-F6    worst-state leakage taken from the lower of the two states       the leakage module's tests      not built yet
+F6    worst-state leakage taken from the lower of the two states       the leakage module's tests      ulvane.leakage
 ====  ===============================================================  ==============================  =============

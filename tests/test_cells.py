@@ -32,7 +32,7 @@ def load_text(tmp_path, text):
 def test_committed_table_lists_every_cell_of_the_library():
     table = cells.load()
     assert set(table) == LIBRARY_CELLS
-    assert sorted(n for n, e in table.items() if e["built"]) == ["ul_axs3_1", "ul_tgmux2_1"]
+    assert sorted(n for n, e in table.items() if e["built"]) == ["ul_axs3_1", "ul_dfrsbq_1", "ul_tgmux2_1"]
 
 
 def test_a_good_entry_loads(tmp_path):

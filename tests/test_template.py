@@ -20,8 +20,8 @@ def model_error(model, w, l):
 
 @pytest.mark.parametrize("model, w, l", [
     ("special_nfet_01v8", 0.36, 0.15),    # the model's corners
-    ("special_nfet_01v8", 0.36, 0.18),
-    ("special_nfet_01v8", 0.415, 0.18),
+    ("special_nfet_01v8", 0.36, 0.175),   # the longest that runs under the kit's hsa setting
+    ("special_nfet_01v8", 0.415, 0.175),
     ("nfet_01v8", 0.42, 0.15),
     ("nfet_01v8", 0.42, 0.25),
     ("pfet_01v8", 0.65, 0.15),
@@ -37,6 +37,8 @@ def test_modelled_sizes_pass(model, w, l):
 @pytest.mark.parametrize("model, w, l, words", [
     ("special_nfet_01v8", 0.355, 0.15, "has no model"),     # just under W 0.36
     ("special_nfet_01v8", 0.36, 0.185, "has no model"),     # just over L 0.18
+    ("special_nfet_01v8", 0.36, 0.18, "hsa"),               # the bin's edge, no model under hsa
+    ("special_nfet_01v8", 0.36, 0.18, "0.175"),
     ("special_nfet_01v8", 0.36, 0.145, "has no model"),     # just under L 0.15
     ("special_nfet_01v8", 0.36, 0.25, "has no model"),      # a storage node drawn long
     ("special_nfet_01v8", 0.42, 0.15, "as nfet_01v8"),
