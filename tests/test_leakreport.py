@@ -10,19 +10,24 @@ import pytest
 
 from ulvane import leakage, leakreport
 
-# the value lines of signoff's six runs of the bench leak, and each run's post.log, from `signoff run
-# signoff/ulvane.toml` on the working tree of this change (the flop's layout as committed with it)
+# the value lines of signoff's six runs of the bench leak (run.out) and each run's post.log (post.out), from
+# `signoff run signoff/ulvane.toml` on files equal to commit eaab1ef's (its report.json hashes); stored as .out, since
+# git ignores .log
 CASES = Path(__file__).parent / "cases" / "leakreport"
 
 
 def copy(tmp_path: Path) -> Path:
+    """The cases laid out as signoff leaves them: POINT/run.log and POINT/post.log."""
     target = tmp_path / "leak"
-    shutil.copytree(CASES, target)
+    for case in sorted(CASES.iterdir()):
+        (target / case.name).mkdir(parents=True)
+        shutil.copy(case / "run.out", target / case.name / "run.log")
+        shutil.copy(case / "post.out", target / case.name / "post.log")
     return target
 
 
-def test_report_has_every_point_and_state():
-    text = leakreport.render(leakreport.collect(CASES), "abcdef0", "spec/leak")
+def test_report_has_every_point_and_state(tmp_path):
+    text = leakreport.render(leakreport.collect(copy(tmp_path)), "abcdef0", "spec/leak")
     assert "commit abcdef0" in text
     worst_rows = [line for line in text.splitlines() if re.match(r"^\| (tt|ss|ff)_", line)]
     assert len(worst_rows) == 6
@@ -32,9 +37,9 @@ def test_report_has_every_point_and_state():
 
 
 @pytest.mark.parametrize("name", leakreport.POINTS)
-def test_report_ratio_is_what_signoffs_post_script_printed(name):
-    printed = dict(line.split(" = ") for line in (CASES / name / "post.log").read_text().splitlines())
-    values = leakreport.collect(CASES)[name]
+def test_report_ratio_is_what_signoffs_post_script_printed(name, tmp_path):
+    printed = dict(line.split(" = ") for line in (CASES / name / "post.out").read_text().splitlines())
+    values = leakreport.collect(copy(tmp_path))[name]
     figures = leakage.worst(values, leakreport.point(name)[2])
     assert leakage.significant(figures[leakage.RATIO]) == printed[leakage.RATIO]
     for cell in leakage.CELLS:
