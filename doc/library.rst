@@ -142,7 +142,7 @@ ul_fs_2         as ul_fs_1, double drive                    no                  
 ==============  ==========================================  =========  =====  ===========  =================
 
 Areas are signoff's ``CELL.area_um2`` from ``signoff run signoff/ulvane.toml``, at commit ad195f7 for the
-first two and at the flop's commit for ul_dfrsbq_1 (Flop). The kit
+first two and at commit aedde85 for ul_dfrsbq_1. The kit
 references, from the kit's LEF: fa_1 + inv_1 23.77 um2, mux2_1 11.26 um2, dfbbp_1 32.53 um2. Each cell's area
 must stay at or below that of the kit cells it stands in for.
 
@@ -318,15 +318,15 @@ Retention. benches/retain.sp writes a 0 and a 1 into four copies by the clock, s
 two, and holds D at the complement of the stored bit for 1 ms. A copy whose Q passes mid-rail at any time in the
 hold has lost its bit.
 
-Results of ``signoff run signoff/ulvane.toml`` at commit @COMMIT@, on the extracted netlists:
+Results of ``signoff run signoff/ulvane.toml`` at commit aedde85, on the extracted netlists:
 
 ================  ===================================  ====================================
 corner            worst-state leakage over dfbbp_1's,  bits lost in 1 ms, -40 C and 125 C
                   25 C and 125 C (at most 1)           (at most 0)
 ================  ===================================  ====================================
-tt_025C_1v80      @TT25@ and @TT125@                   0 and 0
-ss_100C_1v60      @SS25@ and @SS125@                   0 and 0
-ff_n40C_1v95      @FF25@ and @FF125@                   0 and 0
+tt_025C_1v80      0.6151 and 0.2467                    0 and 0
+ss_100C_1v60      0.6586 and 0.5985                    0 and 0
+ff_n40C_1v95      0.5014 and 0.04506                   0 and 0
 ================  ===================================  ====================================
 
 F4 cuts the master's feedback from M in the schematic and the layout alike. With CLK stopped high and D at the
@@ -381,8 +381,8 @@ GDI swing                         a separate one-copy deck (benches/swing_check.
                                   a fresh extraction, BOUT's highest 0 at tt
 GDI swing                         the same node and time in the datapath bench,          not built yet
                                   within 10 %
-cell leakage                      the same state at gmin 1e-18 within 2 %, at ss,        built, within 1.6 % and
-                                  25 C, and a quiet transient's mean VPWR current,       0.02 %
+cell leakage                      the same state at gmin 1e-18 within 2 %, at ss,        built
+                                  25 C, and a quiet transient's mean VPWR current,
                                   each state written by the inputs, within 5 %, at ff,
                                   125 C (benches/leak_quiet.sp)
 kit comparison delay and energy   the characterised Liberty value at one table point,    not built yet
@@ -394,6 +394,10 @@ block sleep leakage               the sum of per-cell leakages in the same state
 critical path delay               OpenSTA's path against the datapath bench's, at tt     not built yet
                                   and ss, within 10 %
 ================================  =====================================================  ==========================
+
+``python -m pytest -m slow tests/test_leakage_crosscheck.py`` at commit aedde85 found the largest deviations at
+1.55 % below (gmin 1e-18, ul_dfrsbq_1 storing 0 with CLK and D low) and 0.013 % above (the transient, dfbbp_1
+storing 0 with CLK and D low). That check runs in CI.
 
 Planted faults
 --------------
