@@ -18,7 +18,7 @@ MADE_UP = (CASES / "made_up.out").read_text()
 REAL = (CASES / "real_tt_025C.out").read_text()
 ROOT = leakage.ROOT
 VDD = 1.8
-INTENDED = ROOT / "cells" / "ul_dfrsbq_1" / "ul_dfrsbq_1.cdl"
+SCHEMATIC = ROOT / "cells" / "ul_dfrsbq_1" / "ul_dfrsbq_1.cdl"
 KIT = ("sky130_fd_sc_hd__dfbbp_1", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1")
 
 
@@ -240,11 +240,11 @@ def test_deck_takes_the_header_after_the_title_and_the_gmin():
 @pytest.mark.slow
 def test_slow_real_deck_at_tt_holds_every_state(tmp_path):
     """SLOW: signoff extract of the three kit flops, then ngspice (about 12 s) at tt_025C_1v80 and 25 C."""
-    assert INTENDED.is_file(), f"{INTENDED} is missing"
+    assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing"
     extract = subprocess.run(["signoff", "extract", "signoff/ulvane.toml", *KIT, "--to", str(tmp_path / "x"),
                               "--out", str(tmp_path / "log")], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert extract.returncode == 0, extract.stdout + extract.stderr
-    netlists = [INTENDED] + [tmp_path / "x" / f"{cell}.spice" for cell in KIT]
+    netlists = [SCHEMATIC] + [tmp_path / "x" / f"{cell}.spice" for cell in KIT]
     head = leakage.header("tt", 25, VDD, netlists)
     values = leakage.run(tmp_path / "run", head, VDD, timeout=600)
     assert sorted(values) == sorted(leakage.names())

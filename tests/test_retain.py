@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "retain.sp"
 TEXT = BENCH.read_text()
 CASES = Path(__file__).parent / "cases" / "retain"
-INTENDED = Path(__file__).resolve().parents[1] / "cells" / "ul_dfrsbq_1" / "ul_dfrsbq_1.cdl"
+SCHEMATIC = Path(__file__).resolve().parents[1] / "cells" / "ul_dfrsbq_1" / "ul_dfrsbq_1.cdl"
 CUT = CASES / "dfrsbq_master_feedback_cut.cdl"
 COUNT = "ul_dfrsbq_1_lost_bits"
 COPIES = ("zero_clkhigh", "zero_clklow", "one_clkhigh", "one_clklow")
@@ -234,10 +234,10 @@ def test_a_failed_measure_leaves_no_count():
         spice.parse(output, 0, names(), "retain")
 
 
-def test_the_cut_case_is_the_intended_netlist_less_the_master_feedback():
-    intended, cut = INTENDED.read_text().splitlines(), CUT.read_text().splitlines()
+def test_the_cut_case_is_the_schematic_netlist_less_the_master_feedback():
+    schematic, cut = SCHEMATIC.read_text().splitlines(), CUT.read_text().splitlines()
     assert cut[0].startswith("* deliberate test bug:")
-    bodies = [[line for line in lines if not line.startswith("* ")] for lines in (intended, cut)]
+    bodies = [[line for line in lines if not line.startswith("* ")] for lines in (schematic, cut)]
     assert len(bodies[0]) == len(bodies[1]) == 33
     changed = [(a, b) for a, b in zip(*bodies) if a != b]
     assert changed == [
@@ -289,8 +289,8 @@ def test_slow_a_failed_measure_voids_the_run(tmp_path, measure):
 
 
 @pytest.mark.slow
-def test_slow_intended_flop_keeps_every_bit_at_ff_125c(tmp_path):
-    values = spice.run(tmp_path, deck(INTENDED, "ff", 125, 1.95), 600).values
+def test_slow_schematic_flop_keeps_every_bit_at_ff_125c(tmp_path):
+    values = spice.run(tmp_path, deck(SCHEMATIC, "ff", 125, 1.95), 600).values
     assert values[COUNT] == 0
     for copy in COPIES:
         assert abs(values[f"q_end_{copy}"] - (0 if copy.startswith("zero") else 1.95)) < 0.01, copy
