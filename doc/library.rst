@@ -350,8 +350,8 @@ Leakage runs at tt, ss and ff, each at 25 C and at 125 C, with VDD as the corner
 
 Every simulation, signoff's and the project's benches alike, sets ``gmin=1e-15``. With ngspice's default of
 1e-12 S the gmin current is most of a cell's leakage at 25 C. ngspice runs with the kit's spinit, which sets
-``ngbehavior=hsa``. Own runs outside signoff set it too, in their run folder's .spiceinit, so that model bins
-are chosen alike: at ff, 125 C the extracted dfbbp_1's worst state read 5221 pA with it and 5477 pA without it
+``ngbehavior=hsa``. The project's runner (``ulvane.spice``) writes the same line into each run folder's
+.spiceinit, so that model bins are chosen alike: at ff, 125 C the extracted dfbbp_1's worst state read 5221 pA with it and 5477 pA without it
 (``ulvane.leakage.run`` on benches/leak.sp, ngspice 45, at commit 9006afa).
 
 Models are $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice with the corner's section. Kit cells come from

@@ -247,8 +247,6 @@ def test_slow_quiet_transient_mean_within_5_percent(tmp_path):
     netlists = extract(tmp_path)
     stated = leakage.run(tmp_path / "op", leakage.header(section, temp, vdd, netlists), vdd, timeout=600)
     folder = tmp_path / "quiet"
-    folder.mkdir()
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
     start = time.monotonic()
     result = spice.run(folder, quiet_deck(leakage.header(section, temp, vdd, netlists[:2])), 600)
     second = result.values

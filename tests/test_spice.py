@@ -232,6 +232,22 @@ def test_run_with_a_nonzero_exit_fails(tmp_path):
         spice.run(tmp_path / "run", spice.Deck(RC, MEASURES), 10, ngspice=ngspice, where="rc run")
 
 
+def test_run_sets_the_kits_ngspice_behaviour_in_its_folder(tmp_path):
+    ngspice = fake_ngspice(tmp_path, f'cat "{CASES / "rc.out"}"\n')
+    spice.run(tmp_path / "run", spice.Deck(RC, MEASURES), 10, ngspice=ngspice)
+    assert (tmp_path / "run" / ".spiceinit").read_text() == "set ngbehavior=hsa\n"
+    spice.run(tmp_path / "plain", spice.Deck(RC, MEASURES), 10, ngspice=ngspice, behaviour=None)
+    assert not (tmp_path / "plain" / ".spiceinit").exists()
+
+
+def test_run_in_a_folder_with_a_spiceinit_fails(tmp_path):
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / ".spiceinit").write_text("set ngbehavior=ps\n")
+    ngspice = fake_ngspice(tmp_path, f'cat "{CASES / "rc.out"}"\n')
+    with pytest.raises(spice.SpiceError, match="spiceinit is there already"):
+        spice.run(tmp_path / "run", spice.Deck(RC, MEASURES), 10, ngspice=ngspice)
+
+
 def test_run_in_a_used_folder_fails(tmp_path):
     ngspice = fake_ngspice(tmp_path, f'cat "{CASES / "rc.out"}"\n')
     spice.run(tmp_path / "run", spice.Deck(RC, MEASURES), 10, ngspice=ngspice)

@@ -104,15 +104,11 @@ def deck(head: str, gmin: str = "1e-15", template: str | None = None) -> spice.D
     return spice.Deck(f"{title}\n{head}{body}", names(), BENCH.name)
 
 
-def run(folder: Path, head: str, vdd: float, *, gmin: str = "1e-15", behaviour: str | None = "hsa",
+def run(folder: Path, head: str, vdd: float, *, gmin: str = "1e-15", behaviour: str | None = spice.BEHAVIOUR,
         timeout: float = 900.0) -> dict[str, float]:
     """benches/leak.sp with HEAD through spice.run in FOLDER (a fresh one); the parsed values, checked by worst().
     BEHAVIOUR goes to ngspice's ngbehavior in FOLDER/.spiceinit, as signoff sets it; None leaves ngspice's own."""
-    filled = deck(head, gmin)
-    if behaviour is not None:
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        (Path(folder) / ".spiceinit").write_text(f"set ngbehavior={behaviour}\n")
-    result = spice.run(folder, filled, timeout, where=str(folder))
+    result = spice.run(folder, deck(head, gmin), timeout, where=str(folder), behaviour=behaviour)
     values = parse(result.output.read_text(errors="replace"), str(result.output))
     worst(values, vdd, str(result.output))
     return values

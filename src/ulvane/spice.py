@@ -12,6 +12,8 @@ from collections.abc import Mapping, Sequence
 from pathlib import Path
 
 OUTPUT = "ngspice.out"
+# the kit's spinit sets this, and signoff runs under it: model bins at their edges are chosen alike
+BEHAVIOUR = "hsa"
 FIELD = re.compile(r"@[A-Z][A-Z0-9_]*@")
 MEASURE_NAME = re.compile(r"[a-z_][a-z0-9_]*")
 ERRORS = re.compile(r"\berror\b|could not find a valid modelname|simulation interrupted|doanalyses|\baborted\b|"
@@ -97,8 +99,10 @@ def find_ngspice() -> str:
     return found
 
 
-def run(folder: Path, deck: Deck, timeout: float, *, ngspice: str | None = None, where: str | None = None) -> Result:
-    """`ngspice -b` on DECK in FOLDER (its own run folder), output in FOLDER/ngspice.out; the measures or SpiceError."""
+def run(folder: Path, deck: Deck, timeout: float, *, ngspice: str | None = None, where: str | None = None,
+        behaviour: str | None = BEHAVIOUR) -> Result:
+    """`ngspice -b` on DECK in FOLDER (its own run folder), output in FOLDER/ngspice.out; the measures or SpiceError.
+    BEHAVIOUR goes to ngspice's ngbehavior in FOLDER/.spiceinit; None leaves ngspice's own."""
     folder = Path(folder)
     where = where or str(folder)
     check_threads(deck.text, where)
@@ -107,10 +111,13 @@ def run(folder: Path, deck: Deck, timeout: float, *, ngspice: str | None = None,
     program = ngspice or find_ngspice()
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / OUTPUT
-    for path in (folder / deck.name, output):
+    for path in (folder / deck.name, output, folder / ".spiceinit"):
         if path.exists():
             raise SpiceError(f"{where}: {path} is there already; each run needs a folder of its own")
     try:
+        if behaviour is not None:
+            with open(folder / ".spiceinit", "x") as file:
+                file.write(f"set ngbehavior={behaviour}\n")
         with open(folder / deck.name, "x") as file:
             file.write(deck.text)
         out = open(output, "x")
