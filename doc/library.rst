@@ -128,7 +128,7 @@ cell            function                                    built      sites  ar
 ==============  ==========================================  =========  =====  ===========  =================
 ul_axs3_1       D = !X | !Y | BIN, BOUT = Y | BIN           yes        8      10.01        fa_1 + inv_1
 ul_tgmux2_1     X = S ? A1 : A0                             yes        6      7.51         mux2_1
-ul_fs_1         D = X ^ Y ^ BIN,                            no                             fa_1 + inv_1
+ul_fs_1         D = X ^ Y ^ BIN,                            yes        19     23.77        fa_1 + inv_1
                 BOUT = !X&Y | !X&BIN | Y&BIN
 ul_dfrsbq_1     rising-edge D flop, async SET_B and         yes        27     33.78        dfbbp_1
                 RESET_B, both low gives Q = 1

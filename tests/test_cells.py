@@ -32,7 +32,7 @@ def load_text(tmp_path, text):
 def test_committed_table_lists_every_cell_of_the_library():
     table = cells.load()
     assert set(table) == LIBRARY_CELLS
-    assert sorted(n for n, e in table.items() if e["built"]) == ["ul_axs3_1", "ul_dfrsbq_1", "ul_tgmux2_1"]
+    assert sorted(n for n, e in table.items() if e["built"]) == ["ul_axs3_1", "ul_dfrsbq_1", "ul_fs_1", "ul_tgmux2_1"]
 
 
 def test_a_good_entry_loads(tmp_path):
@@ -89,7 +89,7 @@ def test_tcl_settings_follow_the_table():
     assert "set cell_ports {X Y BIN VGND VNB VPB VPWR BOUT D}" in text
     assert "{MP3 pfet_01v8 0.65 0.15}" in text
     with pytest.raises(cells.CellTableError, match="not built"):
-        cells.tcl("ul_fs_1", cells.load())
+        cells.tcl("ul_fs_2", cells.load())
 
 
 def test_command_line_fails_on_a_garbled_table(tmp_path, monkeypatch, capsys):
