@@ -14,7 +14,7 @@ CELLS      = $(shell $(PY) -m ulvane.cells built)
 
 export PDK_ROOT PDK
 
-.PHONY: all venv views cdl mag lef gds swing signoff leakage-report test pending commit-views clean
+.PHONY: all venv views cdl mag lef gds swing binpoint signoff leakage-report test pending commit-views clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -72,6 +72,11 @@ commit-views: views
 swing: venv
 	signoff extract signoff/ulvane.toml ul_axs3_1
 	$(PY) -m ulvane.swing --run-dir build/swing --report reports/swing.md
+
+# ul_fs_1's BIN switching point against ul_axs3_1's stated window (cells.toml), at the end of the swing report
+binpoint: venv
+	signoff extract signoff/ulvane.toml ul_fs_1
+	$(PY) -m ulvane.binpoint --run-dir build/binpoint --report reports/swing.md
 
 signoff: views
 	signoff run signoff/ulvane.toml

@@ -37,6 +37,8 @@ OUTPUTS = ("D", "BOUT")
 TAG = {"X": "x", "Y": "y", "BIN": "b"}
 EDGE_NS, READ_NS, EDGE_PS = 1.0, 11.0, 50
 MODEL_TOKEN = re.compile(r"(?<![\w.=])" + PASS_PFET + r"(?!\w)", re.I)
+# written by ulvane.binpoint at the end of the report; kept when this module rewrites the report
+BINPOINT_HEADING = "## ul_fs_1: BIN switching point"
 
 
 class SwingError(spice.SpiceError):
@@ -83,18 +85,18 @@ def expected_names() -> list[str]:
     return names + ["inv_vm_v", "swing_end"]
 
 
-def evaluate(expression: str, state: tuple[int, int, int]) -> int:
-    """A Liberty expression (! & | ^, names of INPUTS) at one input state: 0 or 1."""
+def evaluate(expression: str, state: tuple[int, int, int], cell: str = CELL) -> int:
+    """A Liberty expression (! & | ^, names of INPUTS) of CELL at one input state: 0 or 1."""
     values = dict(zip(INPUTS, state))
 
     def name(match: re.Match) -> str:
         if match.group() not in values:
-            raise SwingError(f"cells.toml: [{CELL}].function names {match.group()}, not an input")
+            raise SwingError(f"cells.toml: [{cell}].function names {match.group()}, not an input")
         return str(values[match.group()])
 
     code = re.sub(r"[A-Z][A-Z0-9_]*", name, expression).replace("!", "1-")
     if not re.fullmatch(r"[01()&|^ -]+", code):
-        raise SwingError(f"cells.toml: [{CELL}].function {expression!r} is not a plain Liberty expression")
+        raise SwingError(f"cells.toml: [{cell}].function {expression!r} is not a plain Liberty expression")
     return eval(code, {"__builtins__": {}}) & 1  # noqa: S307 (only 0, 1 and operators, checked above)
 
 
@@ -133,16 +135,16 @@ def _statement(lines: list[str], group: list[int]) -> list[str]:
     return " ".join(_code(lines[i]).strip().lstrip("+") for i in group).split()
 
 
-def check_ports(text: str, where: str) -> None:
-    """The netlist defines the cell once, with the schematic's ports in order."""
+def check_ports(text: str, where: str, cell: str = CELL, order: list[str] = PORTS) -> None:
+    """The netlist defines CELL once, with the ports in ORDER."""
     lines = text.splitlines()
     heads = [_statement(lines, g) for g in logical_lines(text)]
-    found = [h for h in heads if len(h) > 1 and h[0].lower() == ".subckt" and h[1].lower() == CELL]
+    found = [h for h in heads if len(h) > 1 and h[0].lower() == ".subckt" and h[1].lower() == cell]
     if len(found) != 1:
-        raise SwingError(f"{where}: {len(found)} '.subckt {CELL}' lines; one is needed")
+        raise SwingError(f"{where}: {len(found)} '.subckt {cell}' lines; one is needed")
     ports = [p.upper() for p in found[0][2:] if "=" not in p]
-    if ports != PORTS:
-        raise SwingError(f"{where}: .subckt {CELL} has ports {' '.join(ports)}; the bench needs {' '.join(PORTS)}")
+    if ports != order:
+        raise SwingError(f"{where}: .subckt {cell} has ports {' '.join(ports)}; the bench needs {' '.join(order)}")
 
 
 def pass_pfets(text: str) -> list[tuple[int, int]]:
@@ -345,6 +347,18 @@ def describe(command: str, made: str, netlist: Path, digest: str, load_pf: float
     return "\n".join(lines) + "\n"
 
 
+def kept_section(path: Path) -> str:
+    """The report's part from BINPOINT_HEADING to its end, or '' when the report or the heading is not there."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        return ""
+    except OSError as error:
+        raise SwingError(f"{path}: {error}") from None
+    match = re.search(rf"^{re.escape(BINPOINT_HEADING)}[ \t]*$", text, re.M)
+    return text[match.start():] if match else ""
+
+
 def write(path: Path, text: str) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     part = path.with_name(path.name + ".part")
@@ -368,10 +382,12 @@ def main(argv: list[str] | None = None) -> int:
         header = describe(command, made, args.netlist, digest, load_pf)
         body = tables(found)
         fragment = toml_fragment(found, f"{CELL} swing, from {command}, commit {made}, netlist {args.netlist}")
+        kept = kept_section(args.report) if args.report else ""
         try:
             write(args.run_dir / "swing.toml", fragment)
             if args.report:
-                write(args.report, f"# {CELL}: output swing\n\n{header}\n{body}\n## For cells.toml\n\n```toml\n{fragment}```\n")
+                text = f"# {CELL}: output swing\n\n{header}\n{body}\n## For cells.toml\n\n```toml\n{fragment}```\n"
+                write(args.report, text + (f"\n{kept}" if kept else ""))
         except OSError as error:
             raise SwingError(f"can't write the results: {error}") from None
     except spice.SpiceError as error:

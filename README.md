@@ -32,7 +32,8 @@ make. The process kit is $PDK_ROOT/sky130A (default /opt/pdk).
 | ul_axs3_1 | D = !X \| !Y \| BIN, BOUT = Y \| BIN | GDI, 6 devices | yes | 8 | 10.01 | fa_1 + inv_1 (23.77) |
 | ul_tgmux2_1 | X = S ? A1 : A0 | two transmission gates and an inverter, output not buffered | yes | 6 | 7.51 | mux2_1 (11.26) |
 | ul_dfrsbq_1 | rising-edge D flop, async SET_B and RESET_B, both low gives Q = 1 | static master-slave, transmission-gate latches, 30 devices | yes | 27 | 33.78 | dfbbp_1 (32.53) |
-| ul_fs_1 and six more | | | no | | | |
+| ul_fs_1 | D = X ^ Y ^ BIN, BOUT = !X&Y \| !X&BIN \| Y&BIN | static CMOS, BIN buffered, mirror carry and sum gates, 30 devices | yes | 19 | 23.77 | fa_1 + inv_1 (23.77) |
+| six more | | | no | | | |
 
 cells/cells.toml is the cell table: ports in the kit's order, function, style, kit reference, devices, and the
 stated swing of ul_axs3_1. Areas are signoff's `CELL.area_um2` figures (`signoff run signoff/ulvane.toml`).
