@@ -25,12 +25,18 @@ the design.
        that a 10 ns cycle never reaches.
      - high
      - MP3 is pfet_01v8, a signal device in a cut of the hvtp band, and the swing is stated from a transient on
-       the extracted cell one period after each edge (library reference, GDI cells, rules 2 and 3).
+       the extracted cell one period after each edge (library reference, GDI cells, rules 2 and 3). ul_fs_1
+       takes BIN through one inverter sized to put its switching point inside that window (library reference,
+       Exact subtractor).
      - MP3's model in the schematic, checked by lvs and by tests/test_cdl.py. ``make swing`` writes
        reports/swing.md, which tests/test_cells.py holds equal to cells/cells.toml. tests/test_swing.py, and
-       tests/test_swing_crosscheck.py, a second deck within 10 %. Not built yet: ``levels``, ``step_ns`` and the
-       GDI Liberty thresholds (characterisation, part 1), ul_fs_1's BIN switching point (the exact subtractor),
-       the datapath bench (the approximate datapath).
+       tests/test_swing_crosscheck.py, a second deck within 10 %. The receiver: ``make binpoint`` at commit
+       7317a20 puts ul_fs_1's BIN switching point inside the window at the three corners, at least 0.100 V
+       from either edge (ff_n40C_1v95), beside the window in reports/swing.md (library reference, Exact
+       subtractor). tests/test_binpoint.py holds each miss to a row in signoff/pending, and
+       tests/test_binpoint_crosscheck.py compares it with slow ramps in a transient at tt. Not built yet:
+       ``levels``, ``step_ns`` and the GDI Liberty thresholds (characterisation, part 1), the datapath bench
+       and the borrow margin over temperature and mismatch (the approximate datapath).
    * - R2
      - Any leakage figure at 25 C under ngspice's default gmin of 1e-12 S: the gmin current on each node is
        larger than a flop's own leakage, so the figure measures the simulator.

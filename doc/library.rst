@@ -261,6 +261,65 @@ The borrow from idle through chains of ul_axs3_1 is measured in reports/idle_bor
 receiving inverter switches after 10 ns at tt_025C_1v80 and at ff_n40C_1v95, so a 10 ns period does not hold with
 four approximate bits and standard-Vt pass pFETs.
 
+Exact subtractor
+----------------
+
+ul_fs_1 is the exact full subtractor, D = X ^ Y ^ BIN and BOUT = !X&Y | !X&BIN | Y&BIN. It fills the bits above
+the approximate ones, and its BIN may receive ul_axs3_1's weak BOUT, so BIN drives one inverter and nothing else.
+
+==============  ==============================  ====================================================
+stage           devices                         function
+==============  ==============================  ====================================================
+BIN input       MPB, MNB                        BINN = !BIN, which sets the cell's BIN switching point
+Y input         MPY, MNY                        YN = !Y
+carry           MN1 to MN5, MP1 to MP5          BOUT = !maj(X, YN, BINN), driving the pin
+sum             MN6 to MN12, MP6 to MP12        SN = !(X & YN & BINN | (X | YN | BINN) & BOUT)
+output          MPD, MND                        D = !SN
+==============  ==============================  ====================================================
+
+Majority is self-dual, so the mirror carry gate on X, YN and BINN gives maj(!X, Y, BIN), which is BOUT. The mirror
+sum gate on the same inputs gives the complement of X ^ YN ^ BINN, which is !D. On the ripple path BIN passes
+the input inverter and the carry gate, two stages, as CIN does in fa_1.
+
+==================  ============================  ==================================================
+devices             model, W / L (um)             reason
+==================  ============================  ==================================================
+MPB                 pfet_01v8_hvt, 1.0 / 0.16     puts the BIN switching point inside ul_axs3_1's
+                                                  window at the three corners (table below)
+MP3, MP4, MP5       pfet_01v8_hvt, 0.65 / 0.18    BOUT's rise on the ripple path: BINN falls, and
+                                                  MP3 pulls up in series with MP4 or MP5
+MPD                 pfet_01v8_hvt, 0.65 / 0.18    drive for D
+every other pFET    pfet_01v8_hvt, 0.42 / 0.18    L 0.18 rather than 0.15 for leakage at ff, 125 C,
+                                                  at the same 0.48 um gate pitch
+every nFET          nfet_01v8, 0.42 / 0.15        the least size
+==================  ============================  ==================================================
+
+The layout is 19 sites wide. The two input inverters share one diffusion, and the carry gate, the sum gate and
+the D inverter lie in a second one, 13 gate columns on a 0.48 um pitch, widened to 0.68 um on either side of the
+li1 straps that join BOUT's and SN's n and p drains. X, YN and BINN run on met1 at y 0.865, 1.19 and 1.515 um,
+BOUT and SN on y 1.84 um. The two ends of the carry's and the sum's parallel nodes are joined on met1 over the
+diffusion rows, and their contacts keep li1 low (n) or high (p), so that the gate pads have the band between.
+
+BIN switching point. ``make binpoint`` sweeps BIN by DC from 0 to VDD in 1 mV steps on the extracted netlist,
+with four copies at X Y = 00, 01, 10 and 11, and reads where D crosses VDD/2, and BOUT where X = Y. The lowest
+and the highest of those six must lie inside ul_axs3_1's stated BOUT window (GDI cells, rule 4). A corner outside
+it is listed in signoff/pending as ``library:receiver:ul_fs_1_bin:CORNER``. reports/swing.md names the copy and
+output of each point. Results of ``make binpoint`` at commit 7317a20, in V:
+
+=============  ================  ===========  ===========  ============  ============  =======
+corner         window, highest   lowest       highest      margin below  margin above  verdict
+               0 .. lowest 1     switching    switching
+                                 point        point
+=============  ================  ===========  ===========  ============  ============  =======
+tt_025C_1v80   0.704 .. 1.069    0.809        0.810        0.106         0.259         inside
+ss_100C_1v60   0.627 .. 0.864    0.761        0.762        0.134         0.102         inside
+ff_n40C_1v95   0.747 .. 1.225    0.847        0.847        0.100         0.378         inside
+=============  ================  ===========  ===========  ============  ============  =======
+
+The switching point is a DC figure with no load, at the three corners' own temperatures and without mismatch.
+The borrow margin row (GDI cells, rule 4) judges it at -40 C and 100 C and over mismatch once the datapath is
+built.
+
 Flop
 ----
 
@@ -385,6 +444,9 @@ cell leakage                      the same state at gmin 1e-18 within 2 %, at ss
                                   25 C, and a quiet transient's mean VPWR current,
                                   each state written by the inputs, within 5 %, at ff,
                                   125 C (benches/leak_quiet.sp)
+ul_fs_1 BIN switching point       BIN ramped up and down over 20 us in a transient on    built, within 5 mV
+                                  a fresh extraction (benches/bin_switch_check.sp),
+                                  X = Y = 0, D and BOUT, at tt
 kit comparison delay and energy   the characterised Liberty value at one table point,    not built yet
                                   within 5 %
 ER, NMED, MRED of a cell          hand values                                            not built yet
@@ -399,6 +461,9 @@ critical path delay               OpenSTA's path against the datapath bench's, a
 1.55 % below (gmin 1e-18, ul_dfrsbq_1 storing 0 with CLK and D low) and 0.013 % above (the transient, dfbbp_1
 storing 0 with CLK and D low). That check runs in CI.
 
+``python -m pytest -m slow tests/test_binpoint_crosscheck.py`` at commit 7317a20 found the ramps' crossings
+within 0.52 mV of the DC switching points (BOUT on the falling ramp, 0.52 mV below). It runs in CI.
+
 Planted faults
 --------------
 
@@ -409,8 +474,10 @@ fail.
 ====  ===============================================================  ==============================  =============
 id    fault                                                            must fail                       state
 ====  ===============================================================  ==============================  =============
-F1    X and Y swapped in a subtractor's layout                         lvs or logic of that cell       ul_axs3_1
-F2    X and Y swapped in a subtractor's .subckt line                   lvs or logic of that cell       ul_axs3_1
+F1    X and Y swapped in a subtractor's layout                         lvs or logic of that cell       ul_axs3_1,
+                                                                                                       ul_fs_1
+F2    X and Y swapped in a subtractor's .subckt line                   lvs or logic of that cell       ul_axs3_1,
+                                                                                                       ul_fs_1
 F3    SET_B and RESET_B exchanged in a flop, schematic and layout      logic                           not built yet
 F4    the master latch's feedback node cut in a flop                   retention at 125 C              ul_dfrsbq_1
 F5    the restore-mux select inverted in the divider's RTL             the divider bench               not built yet

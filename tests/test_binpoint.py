@@ -391,7 +391,6 @@ def pending_keys() -> set[str]:
     return {line.split()[0] for line in lines if line.strip()}
 
 
-@pytest.mark.xfail(strict=True, reason="ul_fs_1 not built yet")
 def test_committed_section_names_a_pending_row_for_each_miss():
     report = (ROOT / "reports" / "swing.md").read_text()
     heads = [m.start() for m in re.finditer(rf"^{re.escape(binpoint.HEADING)}$", report, re.M)]

@@ -67,3 +67,27 @@ bout_lo1_v = 1.225
 settled_hi0_v = 0.134
 settled_lo1_v = 1.601
 ```
+
+## ul_fs_1: BIN switching point
+
+Command: `python -m ulvane.binpoint --run-dir build/binpoint --report reports/swing.md`. Commit: 7317a20.
+Netlist: build/extracted/ul_fs_1.spice (sha256 b8358461994f).
+Bench: benches/bin_switch.sp, ngspice -b, one run per corner, set num_threads=1, gmin 1e-15, ngbehavior hsa, $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice with the corner's section.
+Four copies of ul_fs_1 with X Y at 00, 01, 10 and 11, no load; BIN swept by DC from 0 to VDD in 1 mV steps. A switching point is the BIN voltage where D of a copy crosses VDD/2, or BOUT of a copy with X = Y (BOUT = BIN there); each output crosses once. The window is ul_axs3_1's stated BOUT swing 10 ns after the edge (cells.toml [ul_axs3_1.swing]).
+Margin below is the lowest switching point less the highest 0; margin above is the lowest 1 less the highest switching point. A corner is inside when both are above 0.
+
+| corner | window (highest 0 .. lowest 1) | lowest switching point (copy, output) | highest switching point (copy, output) | margin below | margin above | verdict |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.704 .. 1.069 | 0.809 (X=0 Y=0, D) | 0.810 (X=0 Y=1, D) | 0.106 | 0.259 | inside |
+| ss_100C_1v60 | 0.627 .. 0.864 | 0.761 (X=0 Y=0, BOUT) | 0.762 (X=0 Y=1, D) | 0.134 | 0.102 | inside |
+| ff_n40C_1v95 | 0.747 .. 1.225 | 0.847 (X=0 Y=0, D) | 0.847 (X=0 Y=0, BOUT) | 0.100 | 0.378 | inside |
+
+All figures in V.
+
+No miss.
+
+| corner | run folder | ngspice time (s) |
+|---|---|---|
+| tt_025C_1v80 | build/binpoint/tt_025C_1v80 | 51.9 |
+| ss_100C_1v60 | build/binpoint/ss_100C_1v60 | 41.8 |
+| ff_n40C_1v95 | build/binpoint/ff_n40C_1v95 | 55.1 |
