@@ -328,3 +328,25 @@ def test_slow_run_over_the_time_limit_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="ngspice ran over 1 s"):
         spice.run(tmp_path, deck, 1)
     assert "t_d " not in (tmp_path / "ngspice.out").read_text()
+
+
+def test_run_each_lists_the_failures_in_order():
+    def fails(name):
+        def call():
+            raise spice.SpiceError(f"{name} failed")
+        return call
+
+    calls = [fails("first"), lambda: None, fails("third")]
+    assert spice.run_each(calls, 2) == ["first failed", "third failed"]
+    assert spice.run_each(list(reversed(calls)), 1) == ["third failed", "first failed"]
+    assert spice.run_each([lambda: None], 1) == []
+    with pytest.raises(spice.SpiceError, match="-j must be at least 1"):
+        spice.run_each(calls, 0)
+
+
+def test_run_each_lets_other_errors_through():
+    def broken():
+        raise ValueError("not a simulation failure")
+
+    with pytest.raises(ValueError):
+        spice.run_each([broken], 1)

@@ -10,13 +10,11 @@ carry: MN1-MN5, MP1-MP5, a mirror gate, BOUT = !maj(X, YN, BINN), drives the out
 sum: MN6-MN12, MP6-MP12, a mirror gate, SN = !(X&YN&BINN | (X|YN|BINN)&BOUT)
 output: MPD/MND make D = !SN} -300 -700 0 0 0.3 0.3 {}
 T {sizes: nFETs nfet_01v8 W 0.42 / L 0.15, pFETs pfet_01v8_hvt W 0.42 / L 0.18, but
-MPB: W 1.0 / L 0.16 puts the BIN switching point inside ul_axs3_1's stated BOUT window (library reference, ul_axs3_1 as built)
-    0.808 V at tt_025C_1v80 (window 0.704 to 1.069 V), 0.760 V at ss_100C_1v60 (0.627 to 0.864 V), 0.844 V at ff_n40C_1v95 (0.747 to 1.225 V)
+MPB: W 1.0 / L 0.16 puts the BIN switching point inside ul_axs3_1's stated BOUT window at each corner (library reference, Exact subtractor)
     off current 144 pA at ff_125C_1v95, L 0.15 leaks 908 pA
 MP3-MP5: W 0.65 speed BOUT's rise on the BIN to BOUT ripple path
 MPD: W 0.65 drives D
 pFETs L 0.18: less off current than L 0.15 at ff_125C_1v95, 35.6 against 182 pA at W 0.42, 28.8 against 540 pA at W 0.65
-switching point: DC sweep of BIN in 1 mV steps, where BINN = BIN
 off currents: one device, gate and source at VDD, drain at 0, operating point, gmin 1e-15, ngbehavior hsa} -300 340 0 0 0.25 0.25 {}
 N 20 -390 140 -390 {lab=VPB}
 N 20 -270 140 -270 {lab=VNB}

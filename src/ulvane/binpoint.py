@@ -1,8 +1,8 @@
 from __future__ import annotations
 
 import argparse
-import concurrent.futures
 import dataclasses
+import functools
 import hashlib
 import os
 import re
@@ -204,14 +204,8 @@ def run_all(args: argparse.Namespace) -> tuple[list[Run], str]:
     if not (pdk_root / swing.MODELS).is_file():
         raise BinpointError(f"{pdk_root / swing.MODELS}: no such file")
     runs = [prepare(args.run_dir, corner, netlist, pdk_root) for corner in CORNERS]
-    failures = []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(simulate, run, ngspice, entry["function"], args.timeout) for run in runs]
-        for future in futures:
-            try:
-                future.result()
-            except spice.SpiceError as error:
-                failures.append(str(error))
+    failures = spice.run_each([functools.partial(simulate, run, ngspice, entry["function"], args.timeout)
+                               for run in runs], args.jobs)
     if failures:
         raise BinpointError("\n  ".join([f"{len(failures)} of {len(runs)} runs failed:", *failures]))
     return runs, digest

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import concurrent.futures
 import dataclasses
 import math
 import os
@@ -8,7 +9,7 @@ import shutil
 import signal
 import subprocess
 import time
-from collections.abc import Mapping, Sequence
+from collections.abc import Callable, Mapping, Sequence
 from pathlib import Path
 
 OUTPUT = "ngspice.out"
@@ -197,3 +198,18 @@ def parse(output: str, returncode: int, measures: Sequence[str], where: str) -> 
     if reasons:
         raise SpiceError(f"{where}: " + "; ".join(reasons))
     return {name: float(raw[0]) for name, raw in found.items()}
+
+
+def run_each(calls: Sequence[Callable[[], object]], jobs: int) -> list[str]:
+    """Each call on up to JOBS threads; the messages of those that raised SpiceError, in the calls' order."""
+    if jobs < 1:
+        raise SpiceError("-j must be at least 1")
+    failures = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(call) for call in calls]
+        for future in futures:
+            try:
+                future.result()
+            except SpiceError as error:
+                failures.append(str(error))
+    return failures

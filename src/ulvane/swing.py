@@ -1,8 +1,8 @@
 from __future__ import annotations
 
 import argparse
-import concurrent.futures
 import dataclasses
+import functools
 import hashlib
 import os
 import re
@@ -423,14 +423,8 @@ def run_all(args: argparse.Namespace) -> tuple[dict[tuple[str, str], Run], str, 
     digest = hashlib.sha256(netlist.encode()).hexdigest()[:12]
     runs = [prepare(args.run_dir, corner, model, netlist, str(args.netlist), entry["max_load_pf"], pdk_root)
             for corner in CORNERS for model in VARIANTS]
-    failures = []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(simulate, run, ngspice, entry["function"], args.timeout) for run in runs]
-        for future in futures:
-            try:
-                future.result()
-            except spice.SpiceError as error:
-                failures.append(str(error))
+    failures = spice.run_each([functools.partial(simulate, run, ngspice, entry["function"], args.timeout)
+                               for run in runs], args.jobs)
     if failures:
         raise SwingError("\n  ".join([f"{len(failures)} of {len(runs)} runs failed:", *failures]))
     return complete(runs), digest, entry["max_load_pf"]
