@@ -2,8 +2,6 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -40,14 +38,9 @@ def differences(values: dict[str, float], dc: dict[str, float]) -> dict[str, flo
 
 
 @pytest.mark.slow
-def test_dc_switching_point_at_tt_agrees_with_slow_ramps(tmp_path):
+def test_dc_switching_point_at_tt_agrees_with_slow_ramps(tmp_path, extracted):
     """SLOW: a fresh extraction of ul_fs_1, then two ngspice runs at tt_025C_1v80, about 60 s and 12 s."""
-    for tool in ("signoff", "ngspice"):
-        assert shutil.which(tool), f"{tool} is not on PATH"
-    extract = subprocess.run(["signoff", "extract", "signoff/ulvane.toml", "ul_fs_1", "--to", str(tmp_path / "x"),
-                              "--out", str(tmp_path / "log")], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert extract.returncode == 0, extract.stdout + extract.stderr
-    netlist = tmp_path / "x" / "ul_fs_1.spice"
+    netlist = extracted("ul_fs_1")
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     dc = binpoint.prepare(tmp_path / "dc", CORNER, netlist.read_text(), pdk_root)
     binpoint.simulate(dc, spice.find_ngspice(), cells.load()["ul_fs_1"]["function"], 600)

@@ -2,8 +2,6 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -21,13 +19,8 @@ def filled(netlist: Path) -> spice.Deck:
 
 
 @pytest.mark.slow
-def test_bout_highest_zero_at_tt_agrees_with_a_second_simulation(tmp_path):
-    for tool in ("signoff", "ngspice"):
-        assert shutil.which(tool), f"{tool} is not on PATH"
-    extract = subprocess.run(["signoff", "extract", "signoff/ulvane.toml", "ul_axs3_1", "--to", str(tmp_path / "x"),
-                              "--out", str(tmp_path / "log")], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert extract.returncode == 0, extract.stdout + extract.stderr
-    values = spice.run(tmp_path / "check", filled(tmp_path / "x" / "ul_axs3_1.spice"), 600).values
+def test_bout_highest_zero_at_tt_agrees_with_a_second_simulation(tmp_path, extracted):
+    values = spice.run(tmp_path / "check", filled(extracted("ul_axs3_1")), 600).values
     assert values["check_bin_at_11ns"] < 0.01  # the edge was applied
     second = values["check_bout_at_11ns"]
     stated = cells.load()["ul_axs3_1"]["swing"]["tt_025C_1v80"]["bout_hi0_v"]

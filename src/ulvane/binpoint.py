@@ -212,14 +212,7 @@ def run_all(args: argparse.Namespace) -> tuple[list[Run], str]:
 
 
 def section(runs: list[Run], verdicts: list[Verdict], command: str, made: str, netlist: Path, digest: str) -> str:
-    lines = [
-        HEADING,
-        "",
-        f"Command: `{command}`. Commit: {made}.",
-        f"Netlist: {netlist} (sha256 {digest}).",
-    ]
-    if netlist.resolve() != (ROOT / NETLIST).resolve():
-        lines.append(f"This is not {NETLIST}: these figures are not {CELL}'s statement.")
+    lines = [HEADING, "", *swing.provenance(command, made, netlist, digest, NETLIST, CELL, "figures")]
     lines += [
         f"Bench: benches/bin_switch.sp, ngspice -b, one run per corner, set num_threads=1, gmin 1e-15, ngbehavior "
         f"{spice.BEHAVIOUR}, $PDK_ROOT/{swing.MODELS} with the corner's section.",

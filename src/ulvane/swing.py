@@ -328,13 +328,19 @@ def toml_fragment(found: dict[tuple[str, str], Run], header: str) -> str:
     return "\n".join(parts) + "\n"
 
 
-def describe(command: str, made: str, netlist: Path, digest: str, load_pf: float) -> str:
+def provenance(command: str, made: str, netlist: Path, digest: str, default: Path, cell: str, what: str) -> list[str]:
+    """The report's first lines: command, commit, netlist; a warning when the netlist is not DEFAULT."""
     lines = [
         f"Command: `{command}`. Commit: {made}.",
         f"Netlist: {netlist} (sha256 {digest}).",
     ]
-    if netlist.resolve() != (ROOT / NETLIST).resolve():
-        lines.append(f"This is not {NETLIST}: these levels are not {CELL}'s statement.")
+    if netlist.resolve() != (ROOT / default).resolve():
+        lines.append(f"This is not {default}: these {what} are not {cell}'s statement.")
+    return lines
+
+
+def describe(command: str, made: str, netlist: Path, digest: str, load_pf: float) -> str:
+    lines = provenance(command, made, netlist, digest, NETLIST, CELL, "levels")
     lines += [
         f"Bench: benches/swing.sp, ngspice -b, one session per corner and MP3 model, set num_threads=1, gmin 1e-15,"
         f" $PDK_ROOT/{MODELS} with the corner's section.",
