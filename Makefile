@@ -14,7 +14,7 @@ CELLS      = $(shell $(PY) -m ulvane.cells built)
 
 export PDK_ROOT PDK
 
-.PHONY: all venv views cdl mag lef gds swing binpoint signoff leakage-report test pending commit-views clean
+.PHONY: all venv views cdl mag lef gds pins swing binpoint signoff leakage-report test pending commit-views clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -68,6 +68,10 @@ commit-views: views
 	for c in $(CELLS); do for v in cdl mag; do cp build/views/$$c.$$v cells/$$c/$$c.$$v; done; done
 	$(MAKE) lef
 	for c in $(CELLS); do cp build/views/$$c.lef cells/$$c/$$c.lef; done
+
+# each signal pin's on-track contact sites in the committed LEFs (library reference, Rails and pins)
+pins: venv
+	$(PY) -m ulvane.pins $(foreach c,$(CELLS),cells/$(c)/$(c).lef)
 
 swing: venv
 	signoff extract signoff/ulvane.toml ul_axs3_1

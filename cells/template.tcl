@@ -167,16 +167,47 @@ proc ul::npc_band {y1 y2} {
     set hints(NPC) "0 [ul::u $y1] [ul::u $width] [ul::u $y2]"
 }
 
-# signal pin, numbered by its place in cell_ports
-proc ul::pin {name layer x1 y1 x2 y2} {
+# hd track crossings whose 0.17 um mcon fits inside li1 x1 y1 x2 y2, as {x y} in um. The kit's li1 enclosure
+# of mcon is 0. Rows y 0.17 and 2.55 are left out: a contact there would put its met1 pad on a rail.
+proc ul::pin_sites {x1 y1 x2 y2} {
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {![string is double -strict $value]} {
+            error "ulvane template: '$value' is not a coordinate in um"
+        }
+    }
+    set left [ul::u $x1]
+    set bottom [ul::u $y1]
+    set right [ul::u $x2]
+    set top [ul::u $y2]
+    # 5 nm units: x = 46 + 92 k, y = 34 + 68 j, half a contact 17
+    set k_first [expr {max(0, int(ceil(($left + 17 - 46) / 92.0)))}]
+    set k_last [expr {int(floor(($right - 17 - 46) / 92.0))}]
+    set j_first [expr {max(1, int(ceil(($bottom + 17 - 34) / 68.0)))}]
+    set j_last [expr {min(6, int(floor(($top - 17 - 34) / 68.0)))}]
+    set sites {}
+    for {set k $k_first} {$k <= $k_last} {incr k} {
+        for {set j $j_first} {$j <= $j_last} {incr j} {
+            lappend sites [list [format %.2f [expr {0.23 + 0.46 * $k}]] [format %.2f [expr {0.17 + 0.34 * $j}]]]
+        }
+    }
+    return $sites
+}
+
+# signal pin on li1, numbered by its place in cell_ports: draws the pad and labels it; returns its contact sites
+proc ul::pin {name x1 y1 x2 y2} {
     global cell_ports
     set index [lsearch -exact $cell_ports $name]
     if {$index < 0} {
         error "ulvane template: pin $name is not a port of this cell (cells.toml: $cell_ports)"
     }
+    set sites [ul::pin_sites $x1 $y1 $x2 $y2]
+    if {$sites eq ""} {
+        error "ulvane template: pin $name: li1 $x1 $y1 $x2 $y2 holds no 0.17 um mcon centred on an hd track\
+crossing (x = 0.23 + 0.46 k, y = 0.17 + 0.34 j, j 1 to 6)"
+    }
     set first_supply [lsearch -exact $cell_ports VGND]
-    box values [ul::u $x1] [ul::u $y1] [ul::u $x2] [ul::u $y2]
-    label $name c $layer
+    ul::rect locali $x1 $y1 $x2 $y2
+    label $name c locali
     port make [expr {$index + 1}]
     if {$index < $first_supply} {
         port class input
@@ -185,6 +216,7 @@ proc ul::pin {name layer x1 y1 x2 y2} {
     }
     port use signal
     port shape default
+    return $sites
 }
 
 proc ul::supply {name layer x1 y1 x2 y2 class use} {

@@ -81,8 +81,8 @@ ul::rect metal1 0.16 0.38 2.18 0.67
 ul::rect metal1 1.95 0.38 2.18 2.13
 
 # --- pins, each over at least one hd track crossing (x = 0.23 + 0.46 k, y = 0.17 + 0.34 j) ---
-ul::pin X locali 0.19 0.82 0.44 1.27
-ul::pin Y locali 1.37 1.14 1.7 1.31
-ul::pin BIN locali 0.19 0.28 0.36 0.61
-ul::pin D locali 1.03 0.28 1.2 2.44
-ul::pin BOUT locali 2.52 0.28 2.69 2.15
+ul::pin X 0.19 0.82 0.44 1.27
+ul::pin Y 1.37 1.14 1.7 1.31
+ul::pin BIN 0.19 0.28 0.36 0.61
+ul::pin D 1.03 0.28 1.2 2.44
+ul::pin BOUT 2.52 0.28 2.69 2.15

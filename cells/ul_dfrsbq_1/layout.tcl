@@ -194,8 +194,8 @@ dff::via 8.10 1.19
 dff::via 11.00 0.85
 
 # pins, each over at least one hd track crossing
-ul::pin D locali 0.175 0.255 0.345 2.44
-ul::pin CLK locali 9.615 0.705 9.885 1.035
-ul::pin SET_B locali 2.475 1.105 2.805 1.275
-ul::pin RESET_B locali 3.755 1.365 3.925 1.955
-ul::pin Q locali 12.055 0.255 12.225 2.465
+ul::pin D 0.175 0.255 0.345 2.44
+ul::pin CLK 9.615 0.705 9.885 1.035
+ul::pin SET_B 2.475 1.105 2.805 1.275
+ul::pin RESET_B 3.755 1.365 3.925 1.955
+ul::pin Q 12.055 0.255 12.225 2.465

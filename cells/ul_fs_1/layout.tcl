@@ -130,8 +130,8 @@ ul::npc_band 0.745 1.40
 set ul::hints(NPC) "$ul::hints(NPC) 0 [ul::u 1.40] [ul::u 0.875] [ul::u 1.785] [ul::u 1.22] [ul::u 1.40] [ul::u 8.05] [ul::u 1.785]"
 
 # pins, each over at least one hd track crossing
-ul::pin X locali 1.985 0.765 2.155 1.095
-ul::pin Y locali 0.485 1.365 0.775 1.695
-ul::pin BIN locali 0.965 0.835 1.155 1.165
-ul::pin BOUT locali 3.285 0.255 3.455 2.465
-ul::pin D locali 8.465 0.255 8.635 2.465
+ul::pin X 1.985 0.765 2.155 1.095
+ul::pin Y 0.485 1.365 0.775 1.695
+ul::pin BIN 0.965 0.835 1.155 1.165
+ul::pin BOUT 3.285 0.255 3.455 2.465
+ul::pin D 8.465 0.255 8.635 2.465

@@ -104,7 +104,7 @@ ul::rect metal1 0.455 0.38 2.155 0.61
 
 # --- pins, each over at least one hd track crossing (x = 0.23 + 0.46 k, y = 0.17 + 0.34 j) that no met1 of
 # another net covers ---
-ul::pin A0 locali 0.175 0.28 0.345 2.44
-ul::pin A1 locali 1.275 1.11 1.70 1.28
-ul::pin S locali 2.40 0.95 2.57 1.62
-ul::pin X locali 0.60 1.45 1.025 1.62
+ul::pin A0 0.175 0.28 0.345 2.44
+ul::pin A1 1.275 1.11 1.70 1.28
+ul::pin S 2.40 0.95 2.57 1.62
+ul::pin X 0.60 1.45 1.025 1.62
