@@ -87,8 +87,7 @@ the design.
    * - R7
      - Rebuilding the Liberty in CI: about 7,500 transients a corner take longer than CI's time limit on 2 cores.
      - medium
-     - ``make lib`` characterises outside CI. Each Liberty header holds a hash of its inputs, which CI checks,
-       and signoff's arcs check simulates a sample of every table again.
+     - Replaced by M1: CI characterises every built cell on every landing, within the time budget of M2.
      - Not built yet (characterisation, part 1).
    * - R8
      - xschem's batch netlist had a commented top-level ``**.subckt``, was written into HOME/.xschem and carried
@@ -163,3 +162,68 @@ the design.
      - The reference manual states no such current until it is measured for the device as drawn. Idle is not
        affected: both terminals of MP3 sit at VDD there.
      - Not built yet: the held-state receiver current with MP3 as drawn (the approximate datapath).
+   * - M1
+     - A Liberty kept out of CI behind a hash of its inputs: the hash shows which inputs were used, not that the
+       committed tables came from them, so a table edited by hand under a matching hash passes. A corner split
+       over several ngspice sessions is also not one session a corner.
+     - medium
+     - CI runs ``make lib`` on every landing, one ngspice session a corner, and signoff's rebuilt check compares the
+       committed Liberty with the one just built, within 1 % or 0.5 ps.
+     - Not built yet (characterisation, part 1). signoff/pending rows ulvane:liberty and ulvane:arcs.
+   * - M2
+     - Characterisation done naively, every side state at all 49 table points and 8 bisection steps a constraint,
+       costs about 33 minutes of one core at tt_025C_1v80 and 47 at ss_100C_1v60, so three corners on 2 cores
+       end past the 60-minute limit of all of CI before the block or signoff starts.
+     - medium
+     - Side states scanned at the table's four corners and the 49 points run at the slowest, single-copy
+       constraint trials with a bracket and at most 6 refining steps, and ``make lib`` held to 20 minutes of wall
+       time on 2 cores, its count and time printed per corner.
+     - Not built yet (characterisation, part 1).
+   * - M3
+     - ul_axs3_1 at ss_n40C_1v60 with 5 fF and an inv_1 on each output: 5 ns after the edge BOUT's highest 0
+       lies above its lowest 1, and the inv_1 misreads every arriving 0. In a chain, D's 0 from an upstream BOUT
+       stays above a 0.668 V switching point 20 ns after the edge even with both pass devices lvt.
+     - high
+     - The OR's nFET stays nfet_01v8. The swing is stated with BIN from an upstream BOUT too, and the datapath
+       bench sets the number of approximate bits and the period per corner, listing where GDI cannot hold.
+     - Not built yet (the approximate datapath). signoff/pending rows library:swing:ul_axs3_1 and
+       library:bench:datapath.
+   * - M4
+     - ul_dfrsbq_1 against dfbbp_1, both extracted: hold +55 ps with D rising at tt_025C_1v80 and +38 ps with D
+       falling at ss_100C_1v60 where the kit's are negative, CLK pin 8.6 fF against 2.1 fF, CLK->Q fall 844 ps
+       against 456 ps at tt_025C_1v80. Every flop-to-flop path becomes a hold risk and the clock tree carries
+       four times the load.
+     - high
+     - A revised flop aims at an area at most dfbbp_1's, a CLK pin of at most 3 fF, hold at most 0 at every
+       corner, CLK->Q within 1.1 times and setup within 1.5 times dfbbp_1's, and worst-state leakage at most half
+       of dfbbp_1's at all six leakage points.
+     - Not built yet (the flop revision). signoff/pending row ulvane:goals:ul_dfrsbq_1.area_um2.
+   * - M5
+     - The off-current table in the library reference comes from one-device operating points with no drain or
+       source area. With the drawn diffusion, pfet_01v8_hvt W 0.84 / L 0.3 leaks more than W 0.42 / L 0.35 at
+       every 125 C point, since junction leakage grows with the diffusion, so the table misleads a sizing choice.
+     - medium
+     - Sizes are chosen from a table over W and L with the drawn diffusion, at all six leakage points, by total
+       current. Until that table exists the reference says that its table has no diffusion.
+     - Not built yet (the flop revision).
+   * - M6
+     - A max_capacitance taken where the output slew reaches 1.5 ns has no value for a pass output: ul_tgmux2_1's
+       X repeats a 1.5 ns input edge with 1.53 ns at 0.5 fF and 1.97 ns at 15.7 fF (ss_100C_1v60), so every load
+       breaks it.
+     - medium
+     - Restoring outputs take max_capacitance at the largest input slew. Pass outputs get their own slew index to
+       3 ns and max_capacitance equal to max_load_pf, and the inputs that feed them max_transition 1.5 ns. A test
+       holds every table's output slews inside its index.
+     - Not built yet (characterisation, part 1).
+   * - M7
+     - Pins covered a track crossing but held no mcon centred on one: 17 of the 19 signal pins of the first four
+       cells, such as ul_tgmux2_1's A0 at x 0.175 to 0.345, where a contact on x = 0.23 reaches 0.145. In a
+       150-instance OpenROAD probe the detailed route took about seven times as long as with kit cells and began
+       from 143 markers against 15, most of them met1 against the cells' own met1 near BIN.
+     - medium
+     - ``ul::pin`` in cells/template.tcl draws each signal pin's li1 pad and refuses one that holds no 0.17 um
+       mcon centred on a crossing. The four cells are redrawn with it, and inner met1 near the contact pads moved
+       (library reference, Rails and pins).
+     - tests/test_template.py: a pad 5 nm short of a contact on each side and one just inside.
+       tests/test_pins.py: every signal pin of every committed LEF holds a contact whose met1 pad clears other
+       nets' met1, and the reader's own cases. ``make pins`` lists each pin's contact sites.

@@ -120,6 +120,10 @@ pfet_01v8_hvt 1.0 / 0.3           0.063         0.14          0.54
 The wider pFETs leak less than the narrow ones at the same L in these models (each W falls in a bin of its own);
 the flop does not rely on that and draws its inner pFETs at the least W, 0.42 um.
 
+These operating points have no drain or source area. At 125 C junction leakage, which grows with the diffusion,
+outweighs the channel's off current, so the table does not rank sizes for the 125 C points: with the drawn
+diffusion pfet_01v8_hvt W 0.84 / L 0.3 leaks more than W 0.42 / L 0.35 at every 125 C point (design review, M5).
+
 Cells
 -----
 

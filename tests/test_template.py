@@ -116,3 +116,57 @@ def test_hvtp_band_refuses_slivers(width, cuts):
 ])
 def test_hvtp_band_takes_strips_at_the_limit(width, cuts):
     assert not hvtp_band(width, cuts).startswith("ERROR")
+
+
+def tcl(script):
+    run = subprocess.run([shutil.which("tclsh")], input=f"source {{{TEMPLATE}}}\n{script}\n",
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    return run.stdout
+
+
+def pin_sites(x1, y1, x2, y2):
+    return tcl(f"if {{[catch {{ul::pin_sites {x1} {y1} {x2} {y2}}} out]}} {{puts -nonewline \"ERROR $out\"}} "
+               f"else {{puts -nonewline $out}}")
+
+
+@pytest.mark.parametrize("rect, sites", [
+    ((0.145, 1.105, 0.315, 1.275), "{0.23 1.19}"),     # the contact exactly
+    ((0.145, 0.425, 0.315, 0.595), "{0.23 0.51}"),     # lowest row
+    ((0.145, 2.125, 0.315, 2.295), "{0.23 2.21}"),     # highest row
+    ((1.985, 0.765, 2.155, 1.095), "{2.07 0.85}"),
+    ((0.145, 0.255, 0.775, 1.275), "{0.23 0.51} {0.23 0.85} {0.23 1.19} {0.69 0.51} {0.69 0.85} {0.69 1.19}"),
+])
+def test_pin_holds_the_contacts_just_inside(rect, sites):
+    assert pin_sites(*rect) == sites
+
+
+@pytest.mark.parametrize("rect", [
+    (0.15, 1.105, 0.315, 1.275),    # left edge 5 nm short
+    (0.145, 1.105, 0.31, 1.275),    # right edge 5 nm short
+    (0.145, 1.11, 0.315, 1.275),    # bottom edge 5 nm short
+    (0.145, 1.105, 0.315, 1.27),    # top edge 5 nm short
+    (0.175, 0.28, 0.345, 2.44),     # a 0.17 um strip centred off the x track
+    (1.37, 1.14, 1.70, 1.31),       # a pad centred off the y track
+    (0.145, 0.085, 0.315, 0.255),   # row y 0.17: its met1 pad would touch VGND
+    (0.145, 2.465, 0.315, 2.635),   # row y 2.55: its met1 pad would touch VPWR
+])
+def test_pin_short_of_a_contact_holds_none(rect):
+    assert pin_sites(*rect) == ""
+
+
+def test_pin_sites_refuses_a_garbled_coordinate():
+    assert pin_sites("0.145", "abc", "0.315", "1.275").startswith("ERROR ulvane template: 'abc' is not a coordinate")
+    assert pin_sites("0.145", "1.107", "0.315", "1.275").startswith("ERROR ulvane template: 1.107 um is off the")
+
+
+def test_pin_with_no_contact_is_refused_before_anything_is_drawn():
+    out = tcl("set cell_ports {A VGND VNB VPB VPWR Y}\n"
+              "if {[catch {ul::pin A 0.15 1.105 0.315 1.275} e]} {puts -nonewline $e}")
+    assert out.startswith("ulvane template: pin A: li1 0.15 1.105 0.315 1.275 holds no 0.17 um mcon")
+
+
+def test_pin_that_is_no_port_is_refused():
+    out = tcl("set cell_ports {A VGND VNB VPB VPWR Y}\n"
+              "if {[catch {ul::pin B 0.145 1.105 0.315 1.275} e]} {puts -nonewline $e}")
+    assert out.startswith("ulvane template: pin B is not a port of this cell")
