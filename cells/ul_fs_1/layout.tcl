@@ -37,12 +37,13 @@ proc fs::vpwr {x} {
     ul::rect locali [expr {$x - 0.085}] 2.195 [expr {$x + 0.085}] 2.72
 }
 
-# the two ends of a node joined on met1 in the rows (n at y 0.495, p at y 2.225); li1 wide
-# across the contact, so that it stays low (n) or high (p) and leaves the band to the gate pads
+# the two ends of a node joined on met1 in the rows (n at y 0.495, p at y 2.225); li1 tall across the
+# n contact and wide across the p contact, so that it stays low (n) or high (p) and leaves the band to the
+# gate pads; the n li1 is only 0.17 um wide so that BINN's strap can pass at x 1.575
 proc fs::hop {x1 x2} {
     foreach x [list $x1 $x2] {
-        ul::con ndiffc [expr {$x - 0.085}] 0.41
-        ul::rect locali [expr {$x - 0.165}] 0.41 [expr {$x + 0.165}] 0.58
+        ul::con ndiffc [expr {$x - 0.085}] 0.335
+        ul::rect locali [expr {$x - 0.085}] 0.255 [expr {$x + 0.085}] 0.585
         fs::via $x 0.495
         ul::con pdiffc [expr {$x - 0.085}] 2.14
         ul::rect locali [expr {$x - 0.165}] 2.14 [expr {$x + 0.165}] 2.31
@@ -89,37 +90,45 @@ foreach x {0.81 2.31 4.43 5.39 7.99} {
 }
 # YN and BINN pulled out to the strip's ends, BOUT and SN straps between widened gates, D at the edge
 fs::strap 0.34 0.23
-fs::strap 1.28 1.41
 fs::strap 3.37
 fs::strap 6.45
 fs::strap 8.46 8.55
+# BINN's strap steps right to x 1.575 below y 1.275, clear of BIN's pad on the x 1.15 track
+ul::con ndiffc 1.195 0.335
+ul::con pdiffc 1.195 2.215
+ul::rect locali 1.195 0.255 1.575 0.585
+ul::rect locali 1.405 0.255 1.575 1.275
+ul::rect locali 1.325 1.105 1.495 2.465
+ul::rect locali 1.195 2.135 1.495 2.465
 # n2 and p2, n5 and p5
 fs::hop 1.84 2.79
 fs::hop 4.91 5.87
 
 # gate pads: X on y 0.865, YN on 1.19, BINN on 1.515, BOUT and SN on 1.84
 foreach x {2.07 3.71 5.15 6.79} { fs::pc $x 0.93 0.765 1.095 }
-foreach x {2.55 4.19 5.63 7.27} { fs::pc $x 1.19 1.025 1.355 }
+foreach x {2.55 5.63 7.27} { fs::pc $x 1.19 1.025 1.355 }
 foreach x {3.03 4.67 7.75} { fs::pc $x 1.515 1.35 1.68 }
-# BOUT's mcon sits right of its strap, clear of MN3/MP3's mcon
-ul::rect locali 3.285 1.755 3.605 1.925
+# MN2/MP2's pad sits 0.08 um high, clear of X's pad on the x 3.91 track
+fs::pc 4.19 1.27 1.105 1.435
+# YN's mcon at x 4.33 and 5.77 and BINN's at 4.81 sit right of their pads, off X's contact pads
+ul::rect locali 4.105 1.105 4.415 1.435
+ul::rect locali 5.545 1.025 5.855 1.355
+ul::rect locali 4.585 1.35 4.895 1.68
 fs::pc 6.11 1.60 1.435 1.925
 ul::rect locali 5.825 1.755 6.195 1.925
 # MND/MPD's pad sits low, off MPD's 0.65 um drain and 0.02 um off the column, clear of the D strap
 fs::pc 8.21 0.975 0.81 1.925
-# Y and BIN pads, each over an hd track crossing
+# Y and BIN gate pads
 fs::pc 0.57 1.53 1.365 1.695
-ul::rect locali 0.485 1.365 0.775 1.695
 fs::pc 1.05 1.0 0.835 1.165
-ul::rect locali 0.965 0.835 1.155 1.165
 
 # met1: buses and the BOUT and SN runs
 fs::m1 0.865 2.07 6.79
 foreach x {2.07 3.71 5.15 6.79} { fs::via $x 0.865 }
 fs::m1 1.19 0.23 7.27
-foreach x {0.23 2.55 4.19 5.63 7.27} { fs::via $x 1.19 }
+foreach x {0.23 2.55 4.33 5.77 7.27} { fs::via $x 1.19 }
 fs::m1 1.515 1.41 7.75
-foreach x {1.41 3.03 4.67 7.75} { fs::via $x 1.515 }
+foreach x {1.41 3.03 4.81 7.75} { fs::via $x 1.515 }
 fs::m1 1.84 3.52 5.91
 foreach x {3.52 5.91} { fs::via $x 1.84 }
 fs::m1 1.84 6.45 8.21
@@ -129,9 +138,14 @@ foreach x {6.45 8.21} { fs::via $x 1.84 }
 ul::npc_band 0.745 1.40
 set ul::hints(NPC) "$ul::hints(NPC) 0 [ul::u 1.40] [ul::u 0.875] [ul::u 1.785] [ul::u 1.22] [ul::u 1.40] [ul::u 8.05] [ul::u 1.785]"
 
-# pins, each over at least one hd track crossing
-ul::pin X 1.985 0.765 2.155 1.095
-ul::pin Y 0.485 1.365 0.775 1.695
-ul::pin BIN 0.965 0.835 1.155 1.165
-ul::pin BOUT 3.285 0.255 3.455 2.465
-ul::pin D 8.465 0.255 8.635 2.465
+# pins, each over hd track crossings whose met1 pad keeps clear of the buses
+# X's pads reach the x 3.91 and 5.29 tracks on row 0.85
+ul::rect locali 3.625 0.765 3.995 0.935
+ul::pin X 5.065 0.765 5.375 0.935
+ul::pin Y 0.485 1.365 0.775 1.955
+ul::pin BIN 0.605 0.765 1.235 0.935
+# BOUT's pad also holds its mcon right of the strap, clear of MN3/MP3's mcon
+ul::pin BOUT 3.285 1.755 3.605 2.465
+# D's straps reach rows 0.51 and 2.21 on the x 8.51 track
+ul::rect locali 8.375 2.125 8.635 2.465
+ul::pin D 8.375 0.255 8.635 0.595
