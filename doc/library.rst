@@ -67,11 +67,31 @@ VPB    nwell   label under VPWR's first mcon                     power
 The met1 rails lie over li1 rails, joined by mcon on the 0.46 um pitch (x = 0.145 + 0.46 k). Supply pins are
 ports of shape abutment.
 
-Signal pins are on li1, each covering at least one crossing of the hd routing tracks (x = 0.23 + 0.46 k,
-y = 0.17 + 0.34 j). Only li1 and met1 are used inside a cell. Inner wires keep off the cell's sides. Inner met1
-is an obstruction in the LEF and leaves the tracks that the pins need reachable. Where a pin's own net runs on
-inner met1, Magic's ``lef write`` puts that met1 into the pin, where a router reaches it directly: ul_dfrsbq_1's
-CLK, SET_B and RESET_B are so.
+Signal pins are on li1. Each holds at least one contact site, where a router lands the kit's L1M1 via with no
+further shape:
+
+===================  =========================================================================================
+part of the site     requirement
+===================  =========================================================================================
+crossing             an hd li1 track, x = 0.23 + 0.46 k, and an hd met1 track, y = 0.17 + 0.34 j, j from 1 to 6
+mcon                 0.17 um square centred on the crossing, inside the pin's li1 (the kit's li1 enclosure of
+                     mcon is 0)
+met1 pad             0.29 x 0.23 um, turned or not, at least 0.14 um from any met1 of another net, rails and
+                     obstructions included, measured corner to corner as a distance
+===================  =========================================================================================
+
+Rows y = 0.17 and 2.55 hold no site, since a pad there would touch a rail. Covering a crossing is not enough: a
+0.17 um strip at x 0.175 to 0.345 covers x = 0.23, but a contact centred there reaches 0.145. ``ul::pin`` in
+cells/template.tcl draws a pin's li1 pad and refuses, before anything is drawn, a pad that holds no mcon on a
+crossing. ``make pins`` lists each signal pin's sites in the committed LEFs, and tests/test_pins.py fails a pin
+none of whose sites has a clear met1 pad.
+
+Only li1 and met1 are used inside a cell. Inner wires keep off the cell's sides. Inner met1 is an obstruction in
+the LEF, kept off the met1 pads of the pins' sites where the cell allows. Where a pin's own net runs on inner
+met1, Magic's ``lef write`` puts that met1 into the pin, where a router reaches it directly: ul_dfrsbq_1's CLK,
+SET_B and RESET_B are so.
+
+PINS_TABLE
 
 Port order follows the kit: inputs, then VGND VNB VPB VPWR, then outputs. The CDL's .subckt line, the layout's
 port numbers and the LEF pins all follow the order in cells/cells.toml.

@@ -9,7 +9,7 @@ import docutils.nodes
 import docutils.utils
 import pytest
 
-from ulvane import cells
+from ulvane import cells, pins
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "doc" / "library.rst"
@@ -175,6 +175,32 @@ def test_review_table_has_every_finding_and_names_what_exists():
     assert review_problems(found[0], pending_keys()) == []
 
 
+def pin_rows(rows: list[list[str]]) -> list[tuple[str, str, int, int]]:
+    """(cell, pin, sites, clear sites) from the table under Rails and pins."""
+    found = []
+    for row in rows:
+        assert len(row) == 4, f"pin table row {row} has {len(row)} columns, not 4"
+        assert row[2].isdigit() and row[3].isdigit(), f"pin table row {row}: counts are whole numbers"
+        found.append((row[0], row[1], int(row[2]), int(row[3])))
+    return found
+
+
+def lef_pin_rows(lefs: list[Path]) -> list[tuple[str, str, int, int]]:
+    found = []
+    for lef in lefs:
+        for cell, listing in pins.table(pins.read(lef.read_text(), str(lef))).items():
+            found += [(cell, pin, len(sites), sum(site.clear for site in sites)) for pin, sites in listing.items()]
+    return found
+
+
+def test_reference_pin_table_follows_the_committed_lefs():
+    rows = [rows for rows in tables(doctree(LIBRARY.read_text(), str(LIBRARY)), "Rails and pins")
+            if rows and len(rows[0]) == 4]
+    assert len(rows) == 1, "the reference has no pin table under Rails and pins"
+    built = [name for name, entry in cells.load().items() if entry["built"]]
+    assert pin_rows(rows[0]) == lef_pin_rows([ROOT / "cells" / name / f"{name}.lef" for name in built])
+
+
 def test_every_bench_sets_gmin():
     decks = {path.name: path.read_text() for path in sorted((ROOT / "benches").glob("*.sp"))}
     assert decks, "no decks in benches/"
@@ -276,3 +302,46 @@ def test_review_rows_that_are_not_whole_fail(change, message):
 ])
 def test_bench_gmin(text, ok):
     assert (bench_gmin_problems({"deck.sp": "* title\n" + text}) == []) == ok
+
+
+PINS_RST = """Rails and pins
+~~~~~~~~~~~~~~
+
+=========  ====  =====  =====
+cell       pin   sites  clear
+=========  ====  =====  =====
+ul_case_1  A     1      1
+ul_case_1  CLK   1      1
+ul_case_1  Y     6      5
+=========  ====  =====  =====
+"""
+CASE_LEF = ROOT / "tests" / "cases" / "pins" / "case.lef"
+
+
+def pin_table(text: str) -> list[tuple[str, str, int, int]]:
+    return pin_rows(tables(doctree(text, "pins.rst"), "Rails and pins")[0])
+
+
+def test_pin_table_that_agrees_passes():
+    assert pin_table(PINS_RST) == lef_pin_rows([CASE_LEF])
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Y     6      5", "Y     6      6"),     # one clear site too many
+    ("Y     6      5", "Y     5      5"),     # one site too few
+    ("CLK   1      1", "Q     1      1"),     # a pin the LEF lacks
+])
+def test_pin_table_that_differs_fails(old, new):
+    assert pin_table(PINS_RST.replace(old, new)) != lef_pin_rows([CASE_LEF])
+
+
+def test_pin_table_with_a_garbled_count_fails():
+    with pytest.raises(AssertionError, match="whole numbers"):
+        pin_table(PINS_RST.replace("Y     6      5", "Y     six    5"))
+
+
+def test_pin_table_with_a_column_missing_fails():
+    text = ("Rails and pins\n~~~~~~~~~~~~~~\n\n=========  ====  =====\ncell       pin   sites\n"
+            "=========  ====  =====\nul_case_1  A     1\n=========  ====  =====\n")
+    with pytest.raises(AssertionError, match="3 columns, not 4"):
+        pin_table(text)
