@@ -119,7 +119,6 @@ dff::ncon 8.10
 # Q: one n contact, three on MP14's 1.0 um drain
 dff::ncon 12.14
 foreach y {1.535 1.875 2.215} { ul::con pdiffc 12.055 $y }
-ul::rect locali 12.055 0.255 12.225 2.465
 
 # li1 in the band
 # CLKN halves down or up to their met1 tracks; CLK pads
@@ -137,12 +136,11 @@ ul::rect locali 3.415 0.765 3.585 2.44
 # MF: strap to MP5's drain on row y 1.53
 ul::rect locali 1.535 1.445 3.065 1.615
 ul::rect locali 2.895 1.445 3.065 2.44
-# SET_B, RESET_B and M pads
-ul::rect locali 2.475 1.105 2.805 1.275
-ul::rect locali 3.755 1.365 3.925 1.955
+# M pad; RESET_B and SET_B second pads, reaching the x 7.13 and x 9.43 tracks
 ul::rect locali 4.435 1.365 4.605 1.695
-ul::rect locali 7.075 1.445 7.405 1.615
-ul::rect locali 9.035 1.365 9.205 1.695
+ul::rect locali 7.045 1.445 7.405 1.615
+ul::rect locali 9.035 1.365 9.515 1.695
+ul::rect locali 9.345 1.365 9.515 1.955
 # S: from its strap to a met1 pad over MN12's column; MN8/MP8 gate
 ul::rect locali 5.455 1.785 5.965 1.955
 ul::rect locali 8.355 1.545 8.525 1.955
@@ -177,12 +175,12 @@ dff::jog 5.0 1.53 1.87
 dff::m1 1.53 5.0 7.24
 dff::via 3.84 1.87
 dff::via 7.24 1.53
-# SET_B on y 1.19, then y 1.53
+# SET_B on y 1.19, then y 1.53 to its pad on the x 9.43 track
 dff::m1 1.19 2.64 7.70
 dff::jog 7.70 1.19 1.53
-dff::m1 1.53 7.70 9.12
+dff::m1 1.53 7.70 9.43
 dff::via 2.64 1.19
-dff::via 9.12 1.53
+dff::via 9.43 1.53
 # S on y 1.87
 dff::m1 1.87 5.88 8.44
 foreach x {5.88 8.44} { dff::via $x 1.87 }
@@ -193,9 +191,11 @@ dff::m1 0.85 10.50 11.00
 dff::via 8.10 1.19
 dff::via 11.00 0.85
 
-# pins, each over at least one hd track crossing
-ul::pin D 0.175 0.255 0.345 2.44
-ul::pin CLK 9.615 0.705 9.885 1.035
-ul::pin SET_B 2.475 1.105 2.805 1.275
-ul::pin RESET_B 3.755 1.365 3.925 1.955
-ul::pin Q 12.055 0.255 12.225 2.465
+# pins, each over hd track crossings whose met1 pad keeps clear of other nets
+# D and Q straps widened outwards onto the x 0.23 and x 12.19 tracks
+ul::pin D 0.145 0.255 0.345 2.44
+# CLK runs on li1 under its met1 track from the MCN/MCP pad over the MN8 and MN9 columns
+ul::pin CLK 8.425 0.765 9.885 0.935
+ul::pin SET_B 2.445 1.105 3.075 1.275
+ul::pin RESET_B 3.755 1.365 3.995 1.955
+ul::pin Q 12.055 0.255 12.275 2.465
