@@ -264,7 +264,7 @@ strong BIN = 1. D's 0 comes through MN1 and MN2 from BIN and is strong; D's 1 is
 nFETs, and full when a pull-up drives it.
 
 Stated swing of ul_axs3_1, in V, 10 ns after the input edge at ``max_load_pf`` on D and on BOUT, MP3 as
-pfet_01v8, from ``make swing`` at commit d6fd19d (reports/swing.md names every transition). The hvt column is
+pfet_01v8, from ``make swing`` at commit 03f643c (reports/swing.md names every transition). The hvt column is
 the same bench with MP3 as pfet_01v8_hvt, for the record:
 
 =============  ============  ===========  ==============  =============  ==========  ==========  ==============
@@ -274,7 +274,7 @@ corner         BOUT highest  BOUT lowest  D lowest 1      inv_1          settled
 =============  ============  ===========  ==============  =============  ==========  ==========  ==============
 tt_025C_1v80   0.704         1.069        1.010           0.797          0.055       1.524       0.844
 ss_100C_1v60   0.627         0.864        0.805           0.733          0.052       1.310       0.782
-ff_n40C_1v95   0.747         1.225        1.160           0.841          0.134       1.601       0.874
+ff_n40C_1v95   0.747         1.225        1.160           0.840          0.134       1.601       0.874
 =============  ============  ===========  ==============  =============  ==========  ==========  ==============
 
 D's highest 0 is 0.000 V at every corner. With MP3 as pfet_01v8_hvt the weak 0 would sit above a kit inverter's

@@ -1,7 +1,7 @@
 # ul_axs3_1: output swing
 
-Command: `python -m ulvane.swing --run-dir build/swing --report reports/swing.md`. Commit: d6fd19d.
-Netlist: build/extracted/ul_axs3_1.spice (sha256 2772d28dc954).
+Command: `python -m ulvane.swing --run-dir build/swing --report reports/swing.md`. Commit: 03f643c.
+Netlist: build/extracted/ul_axs3_1.spice (sha256 3dbe31eaa44f).
 Bench: benches/swing.sp, ngspice -b, one session per corner and MP3 model, set num_threads=1, gmin 1e-15, $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice with the corner's section.
 Load 0.0157 pF on D and on BOUT (cells.toml max_load_pf). Inputs: ideal sources, 50 ps linear edges from 1.00 ns; each copy starts at its first state's operating point; levels read at 11.00 ns, 10 ns after the edge starts. 24 single-input transitions (8 states x 3 inputs).
 MP3 (the OR's pass pFET) as sky130_fd_pr__pfet_01v8 is the design; as pfet_01v8_hvt it is for the record.
@@ -13,10 +13,10 @@ At 10 ns after the edge (V); the transition that gave each level in brackets:
 |---|---|---|---|---|---|---|
 | tt_025C_1v80 | pfet_01v8 | 0.000 (Y rise, X=1 BIN=0) | 1.010 (BIN rise, X=1 Y=1) | 0.704 (BIN fall, X=0 Y=0) | 1.069 (Y rise, X=1 BIN=0) | 0.797 |
 | tt_025C_1v80 | pfet_01v8_hvt | 0.000 (Y rise, X=1 BIN=0) | 1.010 (BIN rise, X=1 Y=1) | 0.844 (BIN fall, X=0 Y=0) | 1.069 (Y rise, X=1 BIN=0) | 0.797 |
-| ss_100C_1v60 | pfet_01v8 | 0.000 (Y rise, X=1 BIN=0) | 0.805 (BIN rise, X=1 Y=1) | 0.627 (BIN fall, X=1 Y=0) | 0.864 (Y rise, X=1 BIN=0) | 0.733 |
-| ss_100C_1v60 | pfet_01v8_hvt | 0.000 (Y rise, X=1 BIN=0) | 0.805 (BIN rise, X=1 Y=1) | 0.782 (Y fall, X=1 BIN=0) | 0.865 (Y rise, X=1 BIN=0) | 0.733 |
-| ff_n40C_1v95 | pfet_01v8 | 0.000 (Y rise, X=1 BIN=0) | 1.160 (BIN rise, X=1 Y=1) | 0.747 (BIN fall, X=0 Y=0) | 1.225 (Y rise, X=1 BIN=0) | 0.841 |
-| ff_n40C_1v95 | pfet_01v8_hvt | 0.000 (Y rise, X=1 BIN=0) | 1.160 (BIN rise, X=1 Y=1) | 0.874 (BIN fall, X=1 Y=0) | 1.225 (Y rise, X=1 BIN=0) | 0.841 |
+| ss_100C_1v60 | pfet_01v8 | 0.000 (Y rise, X=1 BIN=0) | 0.805 (BIN rise, X=1 Y=1) | 0.627 (BIN fall, X=0 Y=0) | 0.864 (Y rise, X=1 BIN=0) | 0.733 |
+| ss_100C_1v60 | pfet_01v8_hvt | 0.000 (Y rise, X=1 BIN=0) | 0.805 (BIN rise, X=1 Y=1) | 0.782 (BIN fall, X=0 Y=0) | 0.864 (Y rise, X=1 BIN=0) | 0.733 |
+| ff_n40C_1v95 | pfet_01v8 | 0.000 (Y rise, X=1 BIN=0) | 1.160 (BIN rise, X=1 Y=1) | 0.747 (BIN fall, X=0 Y=0) | 1.225 (Y rise, X=1 BIN=0) | 0.840 |
+| ff_n40C_1v95 | pfet_01v8_hvt | 0.000 (Y rise, X=1 BIN=0) | 1.160 (BIN rise, X=1 Y=1) | 0.874 (BIN fall, X=1 Y=0) | 1.225 (Y rise, X=1 BIN=0) | 0.840 |
 
 Settled: operating point (.op) of the 8 held input states (V), the state that gave the worst in brackets:
 
@@ -31,17 +31,17 @@ Settled: operating point (.op) of the 8 held input states (V), the state that ga
 
 | corner | MP3 | run folder | ngspice time (s) |
 |---|---|---|---|
-| tt_025C_1v80 | pfet_01v8 | build/swing/tt_025C_1v80/pfet_01v8 | 11.5 |
-| tt_025C_1v80 | pfet_01v8_hvt | build/swing/tt_025C_1v80/pfet_01v8_hvt | 10.7 |
-| ss_100C_1v60 | pfet_01v8 | build/swing/ss_100C_1v60/pfet_01v8 | 10.6 |
-| ss_100C_1v60 | pfet_01v8_hvt | build/swing/ss_100C_1v60/pfet_01v8_hvt | 10.8 |
-| ff_n40C_1v95 | pfet_01v8 | build/swing/ff_n40C_1v95/pfet_01v8 | 15.2 |
-| ff_n40C_1v95 | pfet_01v8_hvt | build/swing/ff_n40C_1v95/pfet_01v8_hvt | 11.1 |
+| tt_025C_1v80 | pfet_01v8 | build/swing/tt_025C_1v80/pfet_01v8 | 95.7 |
+| tt_025C_1v80 | pfet_01v8_hvt | build/swing/tt_025C_1v80/pfet_01v8_hvt | 91.8 |
+| ss_100C_1v60 | pfet_01v8 | build/swing/ss_100C_1v60/pfet_01v8 | 87.8 |
+| ss_100C_1v60 | pfet_01v8_hvt | build/swing/ss_100C_1v60/pfet_01v8_hvt | 83.2 |
+| ff_n40C_1v95 | pfet_01v8 | build/swing/ff_n40C_1v95/pfet_01v8 | 95.6 |
+| ff_n40C_1v95 | pfet_01v8_hvt | build/swing/ff_n40C_1v95/pfet_01v8_hvt | 117.4 |
 
 ## For cells.toml
 
 ```toml
-# ul_axs3_1 swing, from python -m ulvane.swing --run-dir build/swing --report reports/swing.md, commit d6fd19d, netlist build/extracted/ul_axs3_1.spice
+# ul_axs3_1 swing, from python -m ulvane.swing --run-dir build/swing --report reports/swing.md, commit 03f643c, netlist build/extracted/ul_axs3_1.spice
 
 [ul_axs3_1.swing.tt_025C_1v80]
 d_hi0_v = 0.000
