@@ -170,3 +170,39 @@ def test_pin_that_is_no_port_is_refused():
     out = tcl("set cell_ports {A VGND VNB VPB VPWR Y}\n"
               "if {[catch {ul::pin B 0.145 1.105 0.315 1.275} e]} {puts -nonewline $e}")
     assert out.startswith("ulvane template: pin B is not a port of this cell")
+
+
+def run_case_layout(tmp_path, extra=""):
+    """cells/scripts/layout.tcl on tests/cases/layout/ul_case_1, 3 sites and no devices, with lines added."""
+    magic = shutil.which("magic")
+    assert magic, "magic is not on PATH"
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = tmp_path / "root"
+    (root / "cells" / "ul_case_1").mkdir(parents=True)
+    shutil.copy(TEMPLATE, root / "cells" / "template.tcl")
+    case = (ROOT / "tests" / "cases" / "layout" / "ul_case_1" / "layout.tcl").read_text()
+    (root / "cells" / "ul_case_1" / "layout.tcl").write_text(case + extra)
+    (tmp_path / "cell.tcl").write_text("set cell_name ul_case_1\nset cell_ports {A VGND VNB VPB VPWR Y}\n"
+                                      "set cell_sites 3\nset cell_devices {}\n")
+    env = dict(os.environ, HOME=str(tmp_path), ULVANE_ROOT=str(root), ULVANE_OUT=str(tmp_path))
+    with open(ROOT / "cells" / "scripts" / "layout.tcl") as script:
+        run = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile",
+                              f"{pdk}/sky130A/libs.tech/magic/sky130A.magicrc"],
+                             stdin=script, capture_output=True, text=True, cwd=tmp_path, env=env, timeout=300)
+    return run.stdout
+
+
+def test_layout_driver_passes_a_clean_case(tmp_path):
+    out = run_case_layout(tmp_path)
+    assert "magic drc count: 0" in out
+    assert "ULVANE LAYOUT DONE" in out
+
+
+def test_layout_driver_stops_on_a_magic_drc_error(tmp_path):
+    """li1 0.10 um from Y's pad, under the 0.17 um spacing (li.3): the run counts the boxes and stops."""
+    out = run_case_layout(tmp_path, "ul::rect locali 1.335 1.0 1.505 1.5\n")
+    count = [line for line in out.splitlines() if line.startswith("magic drc count:")]
+    assert count and int(count[0].split(":")[1]) > 0, out
+    assert "(li.3)" in out
+    assert "ULVANE ERROR: magic drc:" in out
+    assert "ULVANE LAYOUT DONE" not in out

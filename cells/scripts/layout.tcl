@@ -38,9 +38,18 @@ cells/$cell_name/layout.tcl and cells/template.tcl (make mag); edit those, then 
     drc catchup
     select top cell
     box values -100 -100 [expr {[ul::u $ul::width] + 100}] 700
-    puts "magic drc count: [drc list count total]"
-    foreach {why boxes} [drc listall why] {
+    # the count is of the listed error boxes: `drc list count total` read 0 over a listed li.3 error
+    set errors [drc listall why]
+    set count 0
+    foreach {why boxes} $errors {
+        incr count [llength $boxes]
+    }
+    puts "magic drc count: $count"
+    foreach {why boxes} $errors {
         puts "magic drc: $why ([llength $boxes]): [lrange $boxes 0 5]"
+    }
+    if {$count > 0} {
+        error "magic drc: $count errors in $cell_name"
     }
 }
 if {[catch {ulvane_layout} problem]} {
