@@ -91,7 +91,38 @@ the LEF, kept off the met1 pads of the pins' sites where the cell allows. Where 
 met1, Magic's ``lef write`` puts that met1 into the pin, where a router reaches it directly: ul_dfrsbq_1's CLK,
 SET_B and RESET_B are so.
 
-PINS_TABLE
+Contact sites of each signal pin, from ``make pins`` at commit b18f5ab. "sites" counts the crossings that hold an
+mcon inside the pin's li1, "clear" those whose met1 pad is also clear. No cell changed its width or its devices
+when the pins were redrawn onto the tracks.
+
+===========  =======  =====  =====
+cell         pin      sites  clear
+===========  =======  =====  =====
+ul_dfrsbq_1  CLK      3      3
+ul_dfrsbq_1  D        6      4
+ul_dfrsbq_1  RESET_B  3      2
+ul_dfrsbq_1  SET_B    4      4
+ul_dfrsbq_1  Q        6      6
+ul_fs_1      X        3      2
+ul_fs_1      Y        2      2
+ul_fs_1      BIN      2      2
+ul_fs_1      BOUT     2      2
+ul_fs_1      D        2      2
+ul_axs3_1    X        2      2
+ul_axs3_1    Y        3      3
+ul_axs3_1    BIN      3      3
+ul_axs3_1    BOUT     5      5
+ul_axs3_1    D        6      5
+ul_tgmux2_1  A0       6      5
+ul_tgmux2_1  A1       2      2
+ul_tgmux2_1  S        4      4
+ul_tgmux2_1  X        3      3
+===========  =======  =====  =====
+
+The same reading of the kit's LEF at that commit, ``python -m ulvane.pins $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef``,
+finds a clear site on 1547 of its 1765 signal pins. The others are met1 pins on a met1 track, such as fa_1's A
+and B, or li1 pads off the tracks, such as inv_1's A and mux2_1's A0. The command exits 1 there, since those pins
+hold no site.
 
 Port order follows the kit: inputs, then VGND VNB VPB VPWR, then outputs. The CDL's .subckt line, the layout's
 port numbers and the LEF pins all follow the order in cells/cells.toml.
@@ -328,7 +359,7 @@ BIN switching point. ``make binpoint`` sweeps BIN by DC from 0 to VDD in 1 mV st
 with four copies at X Y = 00, 01, 10 and 11, and reads where D crosses VDD/2, and BOUT where X = Y. The lowest
 and the highest of those six must lie inside ul_axs3_1's stated BOUT window (GDI cells, rule 4). A corner outside
 it is listed in signoff/pending as ``library:receiver:ul_fs_1_bin:CORNER``. reports/swing.md names the copy and
-output of each point. Results of ``make binpoint`` at commit 7317a20, in V:
+output of each point. Results of ``make binpoint`` at commit b18f5ab, in V:
 
 =============  ================  ===========  ===========  ============  ============  =======
 corner         window, highest   lowest       highest      margin below  margin above  verdict

@@ -53,13 +53,16 @@ stated swing of ul_axs3_1. Areas are signoff's `CELL.area_um2` figures (`signoff
     src/ulvane/               cells.py (the table), cdl.py (CDL clean-up), spice.py (filling decks, running
                               ngspice, reading measures), swing.py (the swing runner), binpoint.py (ul_fs_1's
                               BIN switching point), leakage.py (the leakage bench's post script),
-                              leakreport.py (reports/leakage.md)
+                              leakreport.py (reports/leakage.md), pins.py (each LEF pin's on-track contact
+                              sites)
     signoff/                  ulvane.toml, ulvane.limits.toml (locked copy), pending
     tests/                    pytest; tests/cases/ holds the inputs written here, tests/cases/faults/*.patch the
                               planted faults (applied to copies by signoff); tests/fixtures/ files from elsewhere
     reports/                  short reports: swing.md, idle_borrow.md, leakage.md
 
-Views are rebuilt into build/views/ and compared with the committed ones by signoff's [[rebuilt]].
+Views are rebuilt into build/views/ and compared with the committed ones by signoff's [[rebuilt]]. A layout
+run stops on any error of Magic's own DRC, and on a signal pin that holds no contact on an hd track crossing.
+`make pins` lists each signal pin's contact sites in the committed LEFs.
 After a deliberate change of a schematic or a layout.tcl, `make commit-views` copies the rebuilt CDL, .mag
 and LEF over the committed ones. `make swing` re-extracts ul_axs3_1 and rewrites reports/swing.md; copy its
 TOML block into cells/cells.toml (a test holds the two equal), then run `make binpoint`, which re-extracts
