@@ -35,6 +35,25 @@ inverter's switching point; "receiver" is that inverter's output rising through 
 | ff_n40C_1v95 | 0.841 V | 3 | 0.826 V | 7.23 ns | 9.22 ns | 0.712 V |
 | ff_n40C_1v95 | 0.841 V | 4 | 0.853 V | 12.61 ns | 15.88 ns | 0.740 V |
 
+The same command at commit ad6c7a0, on the netlist of the cell as redrawn with its pins on the hd tracks (sha256
+3dbe31eaa44f). The first netlist, extracted again from commit 021b4a6, gave the table above once more to the last
+digit. Every crossing and receiver time moved by at most 0.04 ns:
+
+| corner | inv_1 switching point | N | last BOUT at 10 ns | crossing | receiver | last BOUT at 100 ns |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 0.797 V | 1 | 0.626 V | 0.57 ns | 1.01 ns | 0.492 V |
+| tt_025C_1v80 | 0.797 V | 2 | 0.720 V | 2.58 ns | 3.24 ns | 0.562 V |
+| tt_025C_1v80 | 0.797 V | 3 | 0.765 V | 5.50 ns | 6.45 ns | 0.607 V |
+| tt_025C_1v80 | 0.797 V | 4 | 0.793 V | 9.33 ns | 10.66 ns | 0.641 V |
+| ss_100C_1v60 | 0.733 V | 1 | 0.527 V | 0.54 ns | 1.24 ns | 0.372 V |
+| ss_100C_1v60 | 0.733 V | 2 | 0.614 V | 1.89 ns | 2.91 ns | 0.439 V |
+| ss_100C_1v60 | 0.733 V | 3 | 0.675 V | 4.13 ns | 5.28 ns | 0.485 V |
+| ss_100C_1v60 | 0.733 V | 4 | 0.712 V | 7.11 ns | 8.37 ns | 0.521 V |
+| ff_n40C_1v95 | 0.841 V | 1 | 0.691 V | 0.47 ns | 0.71 ns | 0.582 V |
+| ff_n40C_1v95 | 0.841 V | 2 | 0.791 V | 3.19 ns | 4.18 ns | 0.670 V |
+| ff_n40C_1v95 | 0.841 V | 3 | 0.826 V | 7.23 ns | 9.22 ns | 0.712 V |
+| ff_n40C_1v95 | 0.841 V | 4 | 0.852 V | 12.58 ns | 15.84 ns | 0.740 V |
+
 With four approximate bits the receiver alone switches after 10 ns at tt_025C_1v80 and ff_n40C_1v95, before any
 ul_fs_1 ripple or restore mux. With three bits little of a 10 ns period is left. ff_n40C_1v95, not ss, is the
 slowest corner here. After 100 ns the borrow is still a weak 0.
