@@ -196,8 +196,7 @@ ul_axs2_1       D = X | !Y | BIN, BOUT = !X | BIN | Y       no                  
 ul_fs_2         as ul_fs_1, double drive                    no                             fa_2 + inv_1
 ==============  ==========================================  =========  =====  ===========  =================
 
-Areas are signoff's ``CELL.area_um2`` from ``signoff run signoff/ulvane.toml``, at commit ad195f7 for the
-first two and at commit aedde85 for ul_dfrsbq_1. The kit
+Areas are signoff's ``CELL.area_um2`` from ``signoff run signoff/ulvane.toml`` at commit 477e8a4. The kit
 references, from the kit's LEF: fa_1 + inv_1 23.77 um2, mux2_1 11.26 um2, dfbbp_1 32.53 um2. Each cell's area
 must stay at or below that of the kit cells it stands in for.
 
@@ -432,7 +431,7 @@ Retention. benches/retain.sp writes a 0 and a 1 into four copies by the clock, s
 two, and holds D at the complement of the stored bit for 1 ms. A copy whose Q passes mid-rail at any time in the
 hold has lost its bit.
 
-Results of ``signoff run signoff/ulvane.toml`` at commit aedde85, on the extracted netlists:
+Results of ``signoff run signoff/ulvane.toml`` at commit 477e8a4, on the extracted netlists:
 
 ================  ===================================  ====================================
 corner            worst-state leakage over dfbbp_1's,  bits lost in 1 ms, -40 C and 125 C

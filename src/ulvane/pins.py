@@ -92,7 +92,7 @@ def read(text: str, source: str = "LEF") -> dict[str, Macro]:
             if key == "MACRO" and len(words) == 2:
                 if words[1] in macros:
                     raise LefError(f"{where}: macro {words[1]} twice")
-                macro = macros.setdefault(words[1], Macro(words[1]))
+                macro = macros[words[1]] = Macro(words[1])
             elif words == ["END", "LIBRARY"]:
                 ended = True
             else:
@@ -130,7 +130,7 @@ def read(text: str, source: str = "LEF") -> dict[str, Macro]:
             elif key == "PIN" and len(words) == 2:
                 if words[1] in macro.pins:
                     raise LefError(f"{where}: pin {words[1]} twice")
-                pin = macro.pins.setdefault(words[1], Pin(words[1]))
+                pin = macro.pins[words[1]] = Pin(words[1])
             elif words == ["OBS"]:
                 shapes = macro.obstructions
             elif words == ["END", macro.name]:
