@@ -10,7 +10,7 @@ from ulvane import cdl, cells
 ROOT = Path(__file__).resolve().parents[1]
 DATA = Path(__file__).resolve().parent / "cases" / "cdl"
 TABLE = cells.load()
-BUILT = [name for name, entry in TABLE.items() if entry["built"]]
+BUILT = cells.built(TABLE)
 PREFIX = "sky130_fd_pr__"
 PFETS = {"pfet_01v8", "pfet_01v8_hvt"}
 

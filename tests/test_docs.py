@@ -197,7 +197,7 @@ def test_reference_pin_table_follows_the_committed_lefs():
     rows = [rows for rows in tables(doctree(LIBRARY.read_text(), str(LIBRARY)), "Rails and pins")
             if rows and len(rows[0]) == 4 and rows[0][0].startswith("ul_")]
     assert len(rows) == 1, "the reference has no pin table under Rails and pins"
-    built = [name for name, entry in cells.load().items() if entry["built"]]
+    built = cells.built(cells.load())
     assert pin_rows(rows[0]) == lef_pin_rows([ROOT / "cells" / name / f"{name}.lef" for name in built])
 
 

@@ -24,7 +24,7 @@ def places(text: str, pin: str) -> list[tuple[float, float, bool]]:
 # the committed cells
 
 def committed_lefs() -> list[Path]:
-    built = [name for name, entry in cells.load().items() if entry["built"]]
+    built = cells.built(cells.load())
     assert built, "cells.toml lists no built cell"
     return [ROOT / "cells" / name / f"{name}.lef" for name in built]
 

@@ -124,6 +124,11 @@ def load(path: Path | None = None) -> dict[str, dict]:
     return {name: check_cell(name, entry) for name, entry in table.items()}
 
 
+def built(table: dict[str, dict]) -> list[str]:
+    """Names of the built cells, in the table's order."""
+    return [name for name, entry in table.items() if entry["built"]]
+
+
 def width_um(entry: dict) -> float:
     return round(entry["sites"] * SITE_UM, 3)
 
@@ -150,7 +155,7 @@ def main(argv: list[str]) -> int:
     try:
         table = load()
         if argv[:1] == ["built"]:
-            print(" ".join(n for n, e in table.items() if e["built"]))
+            print(" ".join(built(table)))
         elif argv[:1] == ["tcl"] and len(argv) == 2:
             sys.stdout.write(tcl(argv[1], table))
         elif argv[:1] == ["check"]:
