@@ -10,11 +10,13 @@ import pytest
 
 from ulvane import spice
 
-# each NAME.out is ngspice 45's output (ngspice -b) on NAME.sp beside it
+# each NAME.out is ngspice 45's output (ngspice -b) on NAME.sp beside it; stepping_*.out and title.out were
+# recorded through spice.run, so under the kit's ngbehavior=hsa
 CASES = Path(__file__).parent / "cases" / "spice"
 RC = (CASES / "rc.sp").read_text()
 GOOD = (CASES / "rc.out").read_text()
 MEASURES = ("t_d", "t_out", "v_end", "rc_end")
+STEPPING = ("v_end", "stepping_end")
 
 
 def replace_value(text: str, name: str, value: str) -> str:
@@ -74,6 +76,9 @@ def test_names_are_matched_whatever_their_case():
     "Error: no such vector v(nosuch)",
     "Fatal error in tran",
     "Error: unknown subckt: x1 out 0 nosuch_cell",
+    "Warning: Dynamic gmin stepping failed",
+    "Warning: source stepping failed",
+    "Circuit: failed receiver probe",
 ])
 def test_failure_line_fails(line):
     lines = GOOD.splitlines()
@@ -86,10 +91,13 @@ def test_failure_line_fails(line):
     ("never", 0, r"out of interval .*; measure t_low is missing$"),
     ("unknown_subckt", 1, r"exited with 1; ngspice: Error: unknown subckt: x1 out 0 nosuch_cell"),
     ("bad_model", 1, r"exited with 1; .*could not find a valid modelname"),
+    ("stepping_none", 1, r"exited with 1; ngspice: Warning: Dynamic gmin stepping failed \| "
+                         r"Warning: True gmin stepping failed \| Warning: source stepping failed \| \.\.\.; "
+                         r"measure v_end is missing$"),
 ])
 def test_stored_failures_fail(case, returncode, reason):
     output = (CASES / f"{case}.out").read_text()
-    measures = {"never": ("v_end", "t_low", "never_end")}.get(case, ("t_d",))
+    measures = {"never": ("v_end", "t_low", "never_end"), "stepping_none": STEPPING}.get(case, ("t_d",))
     with pytest.raises(spice.SpiceError, match=reason):
         spice.parse(output, returncode, measures, case)
 
@@ -98,6 +106,99 @@ def test_stored_failures_fail(case, returncode, reason):
 def test_error_lines_fail_even_with_exit_zero(case):
     with pytest.raises(spice.SpiceError, match=f"^{case}: ngspice: Error"):
         spice.parse((CASES / f"{case}.out").read_text(), 0, ["t_d"], case)
+
+
+@pytest.mark.parametrize("case, v_end", [("stepping_source", 0.9934344), ("stepping_optran", -1.769292)])
+def test_a_way_to_the_operating_point_that_gave_up_before_another_got_there_passes(case, v_end):
+    """Real output: gmin stepping fails, then source stepping (or, after it fails too, the transient op) gets there."""
+    output = (CASES / f"{case}.out").read_text()
+    assert "Warning: Dynamic gmin stepping failed" in output and "Warning: True gmin stepping failed" in output
+    assert spice.parse(output, 0, STEPPING, case) == {"v_end": v_end, "stepping_end": 1.0}
+
+
+@pytest.mark.parametrize("failed", ["Warning: spice3 gmin stepping failed", "Warning: Last gmin step failed",
+                                    "Warning: gmin step failed"])
+@pytest.mark.parametrize("converged", ["Note: Source stepping completed", "Note: True gmin stepping completed",
+                                       "Note: spice3 gmin stepping completed", "Note: Dynamic gmin stepping completed"])
+def test_other_stepping_lines_are_excused_too(failed, converged):
+    """Written by hand: "spice3 gmin stepping failed" is what a real run printed under .options gminsteps=10;
+    the rest are texts from `strings` on the ngspice 45 binary, with the Warning: and Note: ngspice puts before them."""
+    lines = (CASES / "stepping_source.out").read_text().splitlines()
+    at = lines.index("Note: Source stepping completed")
+    text = "\n".join(lines[:at] + [failed, converged] + lines[at + 1:])
+    assert spice.parse(text, 0, STEPPING, "stepping_source")["v_end"] == 0.9934344
+
+
+def test_no_way_to_the_operating_point_fails_even_with_exit_zero():
+    """Real output: every way gives up and the transient fails; the stepping lines are named with the rest."""
+    output = (CASES / "stepping_none.out").read_text()
+    stepping = r"Warning: Dynamic gmin stepping failed \| Warning: True gmin stepping failed \| Warning: source"
+    with pytest.raises(spice.SpiceError, match=rf"^stepping_none: ngspice: {stepping} stepping failed \|"):
+        spice.parse(output + "v_end = -1.0\n", 0, STEPPING, "stepping_none")
+    assert spice.error_lines(output)[3:8] == ["Error: Transient op failed, timestep too small",
+                                              "Error: The operating point could not be simulated successfully.",
+                                              "Transient solution failed -",
+                                              'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with '
+                                              'node "b"',
+                                              "tran simulation(s) aborted"]
+
+
+@pytest.mark.parametrize("line", [
+    'doAnalyses: TRAN:  Timestep too small; time = 1.0e-10, timestep = 1.25e-22: trouble with node "b"',
+    "tran simulation(s) aborted",
+    "Error: iteration limit reached",
+    "Warning: source stepping failed",
+])
+def test_a_failure_after_the_operating_point_was_found_fails(line):
+    # printed after "Source stepping completed": the stepping lines before it stay excused
+    text = (CASES / "stepping_source.out").read_text() + line + "\n"
+    with pytest.raises(spice.SpiceError, match=f"^stepping_source: ngspice: {re.escape(line)}$"):
+        spice.parse(text, 0, STEPPING, "stepping_source")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no convergence in gmin stepping",
+    "Warning: source stepping failed: trouble with node b",
+    "Warning: gmin stepping failed twice",
+    "Warning: singular matrix:  check node b",
+])
+def test_an_unknown_stepping_line_fails_though_the_operating_point_was_found(line):
+    """Written by hand: none of these is one of ngspice 45's stepping texts."""
+    lines = (CASES / "stepping_source.out").read_text().splitlines()
+    at = lines.index("Note: Source stepping completed")
+    text = "\n".join(lines[:at] + [line] + lines[at:])
+    with pytest.raises(spice.SpiceError, match=f"^stepping_source: ngspice: {re.escape(line)}$"):
+        spice.parse(text, 0, STEPPING, "stepping_source")
+
+
+def test_the_operating_point_found_without_a_measure_fails():
+    text = without((CASES / "stepping_source.out").read_text(), "v_end")
+    with pytest.raises(spice.SpiceError, match="^stepping_source: measure v_end is missing$"):
+        spice.parse(text, 0, STEPPING, "stepping_source")
+
+
+TITLE_LINE = "Circuit: failed receiver probe: an error in the title of an rc that runs well"
+
+
+def test_words_in_the_echoed_title_do_not_fail():
+    """Real output of a deck titled "Failed receiver probe: an error in the title ..."."""
+    output = (CASES / "title.out").read_text()
+    assert TITLE_LINE in output.splitlines()
+    assert spice.parse(output, 0, ("t_d", "title_end"), "title") == {"t_d": 6.932514e-10, "title_end": 1.0}
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  t_d  trig(TRIG) : out of interval",
+    TITLE_LINE,
+    TITLE_LINE.removeprefix("Circuit: "),
+    " " + TITLE_LINE,
+])
+def test_the_titles_words_anywhere_else_fail(line):
+    lines = (CASES / "title.out").read_text().splitlines()
+    at = lines.index(TITLE_LINE) + 1
+    text = "\n".join(lines[:at] + [line] + lines[at:])
+    with pytest.raises(spice.SpiceError, match=f"^title: ngspice: {re.escape(line.strip())}$"):
+        spice.parse(text, 0, ("t_d", "title_end"), "title")
 
 
 @pytest.mark.parametrize("code", [1, 2, -9])
@@ -313,6 +414,22 @@ def test_slow_delay_is_counted_from_the_edge_not_from_zero(tmp_path):
 def test_slow_ngspice_errors_fail(tmp_path, case, reason):
     with pytest.raises(spice.SpiceError, match=reason):
         spice.run(tmp_path, spice.Deck((CASES / f"{case}.sp").read_text(), ["t_d"], f"{case}.sp"), 10)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("case, measures", [
+    ("stepping_source", STEPPING), ("stepping_optran", STEPPING), ("title", ("t_d", "title_end")),
+])
+def test_slow_runs_that_only_look_failed_pass(tmp_path, case, measures):
+    result = spice.run(tmp_path, spice.Deck((CASES / f"{case}.sp").read_text(), measures, f"{case}.sp"), 10)
+    assert result.output.read_text() == (CASES / f"{case}.out").read_text()
+
+
+@pytest.mark.slow
+def test_slow_no_way_to_the_operating_point_fails(tmp_path):
+    deck = spice.Deck((CASES / "stepping_none.sp").read_text(), STEPPING, "stepping_none.sp")
+    with pytest.raises(spice.SpiceError, match="exited with 1; ngspice: Warning: Dynamic gmin stepping failed"):
+        spice.run(tmp_path, deck, 10)
 
 
 @pytest.mark.slow

@@ -19,6 +19,12 @@ FIELD = re.compile(r"@[A-Z][A-Z0-9_]*@")
 MEASURE_NAME = re.compile(r"[a-z_][a-z0-9_]*")
 ERRORS = re.compile(r"\berror\b|could not find a valid modelname|simulation interrupted|doanalyses|\baborted\b|"
                     r"\bfailed\b|timestep too small|singular matrix|no such vector|\bfatal\b|unknown subckt", re.I)
+# the deck's title line as ngspice echoes it: its words are the deck's, not ngspice's
+TITLE = re.compile(r"Circuit: .*")
+# one way to the operating point giving up (ngspice 45 then tries the next), and one that got there
+STEP_FAILED = re.compile(r"(?:Warning: )?(?:(?:dynamic|true|spice3|last) )?(?:gmin|source) step(?:ping)? failed", re.I)
+CONVERGED = re.compile(r"(?:Note: )?(?:(?:(?:dynamic|true|spice3) )?gmin|source) stepping completed|"
+                       r"(?:Note: )?transient op finished successfully", re.I)
 # a measure's line: "name = value", then for some kinds "targ= t trig= t", "at= t" or "from= t to= t"
 NAMED_LINE = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=")
 VALUE_LINE = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)((?:\s+[a-z]+=\s*\S+)*)\s*")
@@ -164,7 +170,7 @@ def parse(output: str, returncode: int, measures: Sequence[str], where: str) -> 
     reasons = []
     if returncode != 0:
         reasons.append(f"ngspice exited with {returncode}")
-    errors = [line.strip() for line in output.splitlines() if ERRORS.search(line)]
+    errors = error_lines(output)
     if errors:
         reasons.append("ngspice: " + " | ".join(errors[:3]) + (" | ..." if len(errors) > 3 else ""))
     if not output.strip():
@@ -198,6 +204,16 @@ def parse(output: str, returncode: int, measures: Sequence[str], where: str) -> 
     if reasons:
         raise SpiceError(f"{where}: " + "; ".join(reasons))
     return {name: float(raw[0]) for name, raw in found.items()}
+
+
+def error_lines(output: str) -> list[str]:
+    """The lines that match ERRORS, but for the echoed title (the first "Circuit: " line) and a way to the operating
+    point that gave up before a later one got there."""
+    lines = output.splitlines()
+    title = next((i for i, line in enumerate(lines) if TITLE.fullmatch(line)), None)
+    converged = max((i for i, line in enumerate(lines) if CONVERGED.fullmatch(line.strip())), default=-1)
+    return [line.strip() for i, line in enumerate(lines) if ERRORS.search(line) and i != title
+            and not (i < converged and STEP_FAILED.fullmatch(line.strip()))]
 
 
 def run_each(calls: Sequence[Callable[[], object]], jobs: int) -> list[str]:
