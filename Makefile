@@ -11,10 +11,15 @@ MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 TOOLHOME   := $(CURDIR)/build/home
 
 CELLS      = $(shell $(PY) -m ulvane.cells built)
+# cells with a Liberty, and the kit cells that they are compared with
+LIB_CELLS  = $(shell $(PY) -m ulvane.cells characterised)
+LIB_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+KIT_CELLS  := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2_1
 
 export PDK_ROOT PDK
 
-.PHONY: all venv views cdl mag lef gds pins swing binpoint signoff leakage-report test pending commit-views clean
+.PHONY: all venv views cdl mag lef gds lib characterise pins swing binpoint signoff leakage-report compare-report test \
+	pending commit-views clean
 .DELETE_ON_ERROR:
 
 all: views signoff
@@ -64,10 +69,32 @@ build/views/$(1).lef build/gds/$(1).gds &: cells/$(1)/$(1).mag cells/scripts/abs
 endef
 $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
 
+# one ngspice session a corner, the three side by side; then Liberty, Verilog and datasheets from them
+lib: views
+	signoff extract signoff/ulvane.toml $(LIB_CELLS) $(KIT_CELLS)
+	$(MAKE) characterise
+	@mkdir -p build/lib
+	for c in $(LIB_CORNERS); do $(PY) -m ulvane.liberty build/lib/$$c/results.json --out build/lib || exit 1; done
+	$(PY) -m ulvane.verilog build/lib/ulvane__tt_025C_1v80.lib build/lib/ulvane_gdi__tt_025C_1v80.lib \
+	  --corner tt_025C_1v80 --out build/views
+	$(PY) -m ulvane.datasheet --lib build/lib --out build/views $(LIB_CELLS)
+
+characterise: $(foreach c,$(LIB_CORNERS),build/lib/$(c)/results.json)
+
+# always remade: CI characterises on every landing
+build/lib/%/results.json: FORCE
+	$(PY) -m ulvane.characterise --corner $* --out build/lib $(LIB_CELLS)
+
+FORCE:
+
 commit-views: views
 	for c in $(CELLS); do for v in cdl mag; do cp build/views/$$c.$$v cells/$$c/$$c.$$v; done; done
 	$(MAKE) lef
 	for c in $(CELLS); do cp build/views/$$c.lef cells/$$c/$$c.lef; done
+	@mkdir -p lib
+	cp build/lib/*.lib lib/
+	for c in $(LIB_CELLS); do cp build/views/$$c.v cells/$$c/$$c.v; cp build/views/$$c.datasheet.md cells/$$c/datasheet.md; \
+	  cp build/views/$$c.delay.svg cells/$$c/delay.svg; done
 
 # each signal pin's on-track contact sites in the committed LEFs (library reference, Rails and pins)
 pins: venv

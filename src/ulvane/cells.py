@@ -12,11 +12,15 @@ SITE_UM = 0.46
 HEIGHT_UM = 2.72
 MODELS = {"nfet_01v8", "special_nfet_01v8", "pfet_01v8", "pfet_01v8_hvt"}
 REQUIRED = {"ports": list, "function": dict, "style": str, "kit": list, "drive": int, "built": bool}
+# a pass output repeats its input's edge; a restoring one drives from the rails
+STAGES = ("restoring", "pass")
+LIBRARIES = ("ulvane", "ulvane_gdi")
 BUILT_REQUIRED = {"sites": int, "devices": list}
 
 
-USAGE = """usage: python -m ulvane.cells built | tcl CELL | check
+USAGE = """usage: python -m ulvane.cells built | characterised | tcl CELL | check
   built      names of the built cells, one line
+  characterised  names of the built cells that have a Liberty library, one line
   tcl CELL   Tcl settings for CELL's layout.tcl
   check      read the whole table; exit 1 naming a garbled entry"""
 
@@ -86,6 +90,10 @@ def check_cell(name: str, entry: object) -> dict:
             seen.add(device["name"])
     if "swing" in entry:
         check_swing(name, entry["swing"])
+    if entry.get("output_stage", "restoring") not in STAGES:
+        raise CellTableError(f"cells.toml: [{name}].output_stage is one of {', '.join(STAGES)}")
+    if entry.get("library", "ulvane") not in LIBRARIES:
+        raise CellTableError(f"cells.toml: [{name}].library is one of {', '.join(LIBRARIES)}")
     if "max_load_pf" in entry and not (isinstance(entry["max_load_pf"], float) and entry["max_load_pf"] > 0):
         raise CellTableError(f"cells.toml: [{name}].max_load_pf must be a positive number of pF")
     return entry
@@ -129,6 +137,11 @@ def built(table: dict[str, dict]) -> list[str]:
     return [name for name, entry in table.items() if entry["built"]]
 
 
+def characterised(table: dict[str, dict]) -> list[str]:
+    """Built cells that have a Liberty library, in the table's order."""
+    return [name for name, entry in table.items() if entry["built"] and "library" in entry]
+
+
 def width_um(entry: dict) -> float:
     return round(entry["sites"] * SITE_UM, 3)
 
@@ -156,6 +169,8 @@ def main(argv: list[str]) -> int:
         table = load()
         if argv[:1] == ["built"]:
             print(" ".join(built(table)))
+        elif argv[:1] == ["characterised"]:
+            print(" ".join(characterised(table)))
         elif argv[:1] == ["tcl"] and len(argv) == 2:
             sys.stdout.write(tcl(argv[1], table))
         elif argv[:1] == ["check"]:

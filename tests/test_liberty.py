@@ -1,0 +1,99 @@
+import copy
+import json
+import math
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from ulvane import liberty
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+LEFS = {"ul_case_1": CASES / "ul_case_1.lef"}
+
+
+def case() -> dict:
+    return json.loads((CASES / "case.json").read_text())
+
+
+def text(results: dict) -> str:
+    return liberty.library_text("ulvane", results, ["ul_case_1"], LEFS, ["case.json"])
+
+
+def test_the_case_is_written_and_reads_back():
+    parsed = parse_liberty(text(case()))
+    cell = parsed.get_group("cell", "ul_case_1")
+    assert float(cell["area"]) == pytest.approx(1.38 * 2.72, abs=1e-4)
+    pin = cell.get_group("pin", "Y")
+    assert float(pin["max_capacitance"]) == pytest.approx(0.03)
+    timing = pin.get_groups("timing")[0]
+    assert str(timing["timing_sense"]) == "negative_unate"
+    assert timing.get_group("cell_rise").get_array("values")[1][1] == pytest.approx(0.5)
+    assert float(parsed["slew_lower_threshold_pct_rise"]) == 20
+    assert float(cell.get_group("pin", "A")["capacitance"]) == pytest.approx(0.0021)
+
+
+def test_a_nan_is_refused():
+    results = case()
+    results["cells"]["ul_case_1"]["arcs"][0]["cell_fall"][0][1] = math.nan
+    with pytest.raises(liberty.LibertyError, match="not a number"):
+        text(results)
+
+
+def test_a_missing_arc_is_refused():
+    results = case()
+    results["cells"]["ul_case_1"]["arcs"] = []
+    with pytest.raises(liberty.LibertyError, match="no arc from"):
+        text(results)
+
+
+@pytest.mark.parametrize("index", [[0.01, 0.01], [1.5, 0.01], [0.0, 1.5]])
+def test_an_index_that_does_not_increase_is_refused(index):
+    results = case()
+    results["cells"]["ul_case_1"]["slews_ns"] = index
+    with pytest.raises(liberty.LibertyError, match="index"):
+        text(results)
+
+
+def test_a_table_of_the_wrong_shape_is_refused():
+    results = case()
+    results["cells"]["ul_case_1"]["arcs"][0]["rise_transition"] = [[0.03, 0.9]]
+    with pytest.raises(liberty.LibertyError, match="table expected"):
+        text(results)
+
+
+def test_a_max_capacitance_past_the_load_index_is_refused():
+    results = case()
+    results["cells"]["ul_case_1"]["max_capacitance_pf"]["Y"] = 0.051
+    with pytest.raises(liberty.LibertyError, match="outside the load index"):
+        text(results)
+
+
+def test_a_negative_leakage_or_capacitance_is_refused():
+    results = case()
+    results["cells"]["ul_case_1"]["leakage"][0]["nw"] = -0.001
+    with pytest.raises(liberty.LibertyError, match="leakage"):
+        text(results)
+    results = case()
+    results["cells"]["ul_case_1"]["capacitance"]["A"]["fall_pf"] = 0.0
+    with pytest.raises(liberty.LibertyError, match="capacitance"):
+        text(results)
+
+
+def test_area_needs_exactly_one_size(tmp_path):
+    lef = tmp_path / "two.lef"
+    lef.write_text("SIZE 1.0 BY 2.72 ;\nSIZE 2.0 BY 2.72 ;\n")
+    with pytest.raises(liberty.LibertyError, match="2 SIZE"):
+        liberty.area_um2(lef)
+
+
+def test_internal_power_takes_the_greater_of_two_senses():
+    results = case()
+    cell = results["cells"]["ul_case_1"]
+    second = copy.deepcopy(cell["arcs"][0])
+    second["sense"] = "positive_unate"
+    second["rise_energy"] = [[0.001, 0.009], [0.001, 0.001]]
+    cell["arcs"].append(second)
+    power = parse_liberty(text(results)).get_group("cell", "ul_case_1").get_group("pin", "Y") \
+        .get_groups("internal_power")[0].get_group("rise_power").get_array("values")
+    assert power[0][0] == pytest.approx(0.004) and power[0][1] == pytest.approx(0.009)
