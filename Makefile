@@ -22,7 +22,7 @@ export PDK_ROOT PDK
 	pending commit-views clean
 .DELETE_ON_ERROR:
 
-all: views signoff
+all: lib signoff
 
 $(VENV)/.done: pyproject.toml
 	rm -rf $(VENV)
@@ -118,10 +118,16 @@ leakage-report: venv
 	$(PY) -m ulvane.leakreport build/signoff/ulvane/spec/leak $$(git rev-parse --short HEAD) > reports/leakage.md.new
 	mv reports/leakage.md.new reports/leakage.md
 
+# each cell against its kit cells, from the sessions of make lib; the report names the commit
+compare-report: venv
+	git diff --quiet HEAD -- || { echo "compare-report: commit first; the report names the commit that ran"; exit 1; }
+	$(PY) -m ulvane.compare build/lib $$(git rev-parse --short HEAD) > reports/compare.md.new
+	mv reports/compare.md.new reports/compare.md
+
 pending:
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 
-test: views
+test: lib
 	$(PY) -m pytest -q tests
 	$(MAKE) signoff
 

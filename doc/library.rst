@@ -235,9 +235,12 @@ CDL          xschem in batch, cleaned by ``python -m ulvane.cdl``              y
 layout       cells/CELL/layout.tcl, Magic 8.3 -> cells/CELL/CELL.mag           yes        drc, abutment, lvs, original
 GDS          Magic ``gds write`` from the .mag, into build/gds/                no         drc, abutment
 LEF          Magic ``lef write`` from the .mag                                 yes        lef, rebuilt
-Liberty      the project's characteriser (not built yet)                       yes        liberty, arcs
-Verilog      written from the Liberty (not built yet)                          yes        logic, rebuilt
-datasheet    written from the Liberty and the benches (not built yet)          yes        read with the cell
+Liberty      ``python -m ulvane.characterise`` and ``ulvane.liberty``, in       yes        liberty, arcs, rebuilt
+             lib/ (Characterisation)
+Verilog      ``python -m ulvane.verilog`` from the tt_025C_1v80 Liberty,       yes        logic, liberty, rebuilt
+             cells/CELL/CELL.v
+datasheet    ``python -m ulvane.datasheet`` from the Liberty, cells.toml and   yes        read with the cell
+             reports/swing.md, cells/CELL/datasheet.md and delay.svg
 ===========  ================================================================  =========  ==============================
 
 The schematic is the source of truth. The CDL is exported with
@@ -245,8 +248,10 @@ The schematic is the source of truth. The CDL is exported with
 xschemrc, under a private HOME whose .xschem folder is made first. The cleaner drops xschem's ``sch_path``
 comment, which holds an absolute path, and refuses a commented top-level ``**.subckt``.
 
-``make views`` rebuilds every view into build/views/, and signoff's rebuilt check compares them with the committed
-ones. ``make commit-views`` copies them over after a deliberate change.
+``make views`` rebuilds every view into build/views/, and ``make lib`` characterises the cells into build/lib/ and
+writes the Verilog and the datasheets into build/views/. signoff's rebuilt check compares them with the committed
+ones, Liberty figures within 1 % or 0.5 ps. ``make commit-views`` copies them over after a deliberate change. A
+committed Liberty is never edited by hand.
 
 GDI cells
 ---------
@@ -476,11 +481,86 @@ time-out that fails the run. The runner (``ulvane.spice``) fails a run on a non-
 on a measure that the deck must print and did not. ngspice exits 0 when a ``when`` or ``trig``/``targ`` measure
 never crosses, printing no value, so a missing measure is a failure, never a zero.
 
-Loads. A GDI or pass-gate cell is characterised up to its ``max_load_pf`` in cells/cells.toml: 0.0157 pF for
-ul_axs3_1 and ul_tgmux2_1. Liberty tables will be 7 input slews by 7 loads on the kit's index ranges (slew
-0.01 to 1.5 ns, load 0.0005 to 0.2 pF or the cell's limit). Delay is measured at 50 % of VDD and slew between
-20 % and 80 %, as in the kit's Liberty. A GDI output does not reach 80 % of VDD within a period, so the GDI cells
-go into a Liberty of their own whose slew thresholds lie inside the stated window.
+Characterisation
+----------------
+
+``make lib`` characterises every built cell that has a ``library`` in cells/cells.toml, with the kit cells it is
+compared with, on the netlists of ``signoff extract signoff/ulvane.toml``. Each corner is one ngspice session
+(``python -m ulvane.characterise --corner CORNER``), and the three corners run side by side. ``python -m
+ulvane.liberty`` writes the Liberty of each corner from the session's results, ``python -m ulvane.verilog`` the
+Verilog views from the tt_025C_1v80 Liberty and ``python -m ulvane.datasheet`` the datasheets. CI runs it on every
+landing.
+
+=================  ===============  ==============================  =====================  ===============
+library            cells            slew index (ns)                 load index (pF)        slew thresholds
+=================  ===============  ==============================  =====================  ===============
+ulvane__CORNER     ul_fs_1          0.01 to 1.5, 7 points           0.0005 to 0.05         20 % and 80 %
+ulvane__CORNER     ul_tgmux2_1      0.01 to 3, 7 points             0.0005 to 0.0157       20 % and 80 %
+ulvane_gdi__CORNER ul_axs3_1        0.01 to 3, 7 points             0.0005 to 0.0157       inside the
+                                                                                           stated swing
+=================  ===============  ==============================  =====================  ===============
+
+Indices are geometric. Delay is measured at 50 % of VDD in both libraries. A slew in a table is the time between
+the library's two slew thresholds, and an input edge is a straight ramp over the whole swing that takes that time
+between them. A load index ends at the cell's ``max_load_pf`` in cells/cells.toml. ul_fs_1's is 0.05 pF rather than
+the kit's 0.2 pF: BOUT has no output stage, and at ss_100C_1v60 its rise slew passes 1.5 ns near 0.02 pF, so a
+longer index would only add points past max_capacitance.
+
+ul_axs3_1's slew thresholds are the whole percentages just inside its stated swing at each corner, above the
+highest 0 and below the lowest 1 of both outputs (GDI cells, rule 3):
+
+=============  ================  ================
+corner         lower threshold   upper threshold
+=============  ================  ================
+tt_025C_1v80   40 %              56 %
+ss_100C_1v60   40 %              50 %
+ff_n40C_1v95   39 %              59 %
+=============  ================  ================
+
+Arcs. Each input, with the other inputs held at each of their states, is a scenario when an output follows it. A
+scenario's transient carries seven copies of the cell, one for each load, with the input rising and then falling
+in one window. The arcs are grouped by input, output and sense. Each group's scenarios are first run at the
+table's least and greatest input slew, and every scenario that gives the group's slowest delay at one of the four
+corners of the table, on either edge, is then run at the other five slews. A table point is the slowest of those
+scenarios at that point, and its slew and energy come from the same scenario. The control script makes the pick
+from the values that it prints, and ``ulvane.characterise`` makes it again from those values and fails the corner
+when the two differ. A group's Liberty timing has no ``when``.
+
+Windows. The first transient of a scenario, at the greatest input slew, has a fixed window: the ramp and 12 ns
+after each edge (25 ns for a pass output). The later ones are sized from it: the ramp, then 1.3 times the largest
+delay plus slew of that first transient, then 0.3 ns. The greatest time step is a twentieth of the window.
+
+Simulator. Besides ``gmin=1e-15`` and ngbehavior hsa, the transients run with ``method=gear trtol=0.5
+reltol=1e-3 chgtol=1e-16 abstol=1.8e-09`` and the klu solver. signoff's arcs check runs the same with trtol
+0.15. On ul_fs_1 at tt_025C_1v80, seven loads, trtol 0.5 moved delays and slews by at most 0.5 % against 0.15 and
+took about a quarter less time, and the delays of trtol 0.15 came within 0.3 ps of trapezoidal steps of at most
+5 ps. The leakage operating
+points run with ``abstol=1e-15``. Changing a source or a load with ``alterparam`` and ``reset`` takes well under a
+second, but reading the kit's models takes about 10 s, and about 28 s for each further circuit in the same session.
+A session therefore holds three circuits: the restoring cells, the pass cells, and the kit cells.
+
+Energy. The internal energy of an arc is taken over the input's whole cycle: the charge drawn from VPWR (VPB is
+tied to it) times VDD, less the leakage of the two held states over their times, less VDD times the load and its
+swing for each output whose load the supply charges. Half is given to the rising and half to the falling output,
+and it is shared equally among the outputs that follow the input. The supply is taken to charge a load when,
+at the greatest load, the cycle draws at least half of that load's charge from VPWR. A pass output's load is
+charged by the input's driver, so a data arc of ul_tgmux2_1 has almost no internal energy. One cycle returns
+every node to its start, so the charge that an edge only moves between a well and VPWR cancels within it.
+
+Pins and leakage. A pin's capacitance is the charge that its source gives over the swing, at the least slew and
+load, the greatest over the scenarios of that pin, rise and fall apart. Leakage is the power drawn from every
+source of one copy at the operating point of each input state, with ``cell_leakage_power`` their mean.
+
+Output limits. A restoring output's max_capacitance is the least load at which a slew of its tables, at the
+greatest input slew, reaches 1.5 ns, read on a straight line between two loads, or the last load where none does.
+A pass output repeats its input's edge: its max_capacitance is ``max_load_pf``, its cell's slew index runs to
+3 ns, and every input of the library carries max_transition 1.5 ns. tests/test_liberty.py holds every output slew
+of every committed table inside its index, for input slews up to the input's max_transition and loads up to
+max_capacitance.
+
+Verilog. Each view has the Liberty function of each output and a specify delay for each input and output, taken
+from the tt_025C_1v80 table at its centre (input slew and load index 3 of 0 to 6), the slower sense where a pin
+has two. Its header names the point. tests/test_verilog.py holds each committed view to the committed Liberty.
 
 Cross-checks
 ------------

@@ -105,9 +105,17 @@ def test_gdi_thresholds_lie_inside_the_window():
     assert found.lower_pct / 100 * 1.8 > 0.704 and found.upper_pct / 100 * 1.8 < 1.010
 
 
+def test_gdi_thresholds_at_the_edge_of_half():
+    # ss_100C_1v60: D's lowest 1 is 0.805 V, 50.3 % of 1.6 V
+    swing = {"d_hi0_v": 0.0, "d_lo1_v": 0.805, "bout_hi0_v": 0.627, "bout_lo1_v": 0.864}
+    assert ch.gdi_thresholds(swing, 1.6, "case") == ch.Thresholds(50.0, 40.0, 50.0)
+    with pytest.raises(ch.CharacteriseError):
+        ch.gdi_thresholds({**swing, "d_lo1_v": 0.8}, 1.6, "case")
+
+
 def test_gdi_thresholds_refuse_a_window_with_no_room_around_half():
     with pytest.raises(ch.CharacteriseError):
-        ch.gdi_thresholds({"d_hi0_v": 0.0, "d_lo1_v": 0.91, "bout_hi0_v": 0.7, "bout_lo1_v": 1.0}, 1.8, "case")
+        ch.gdi_thresholds({"d_hi0_v": 0.0, "d_lo1_v": 0.89, "bout_hi0_v": 0.7, "bout_lo1_v": 1.0}, 1.8, "case")
     with pytest.raises(ch.CharacteriseError):
         ch.gdi_thresholds(None, 1.8, "case")
 

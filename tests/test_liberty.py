@@ -97,3 +97,43 @@ def test_internal_power_takes_the_greater_of_two_senses():
     power = parse_liberty(text(results)).get_group("cell", "ul_case_1").get_group("pin", "Y") \
         .get_groups("internal_power")[0].get_group("rise_power").get_array("values")
     assert power[0][0] == pytest.approx(0.004) and power[0][1] == pytest.approx(0.009)
+
+
+def test_every_output_slew_of_the_case_lies_inside_its_index():
+    assert liberty.slew_misses(text(case())) == []
+
+
+def test_an_output_slew_just_past_the_index_at_max_capacitance_is_found():
+    results = case()
+    cell = results["cells"]["ul_case_1"]
+    # at 1.5 ns input and 0.03 pF the straight line from 0.2 ns at 0.0005 pF reads 1.4992 ns, then 1.5052 ns
+    cell["arcs"][0]["rise_transition"] = [[0.03, 0.9], [0.2, 2.38]]
+    cell["max_capacitance_pf"]["Y"] = 0.03
+    assert liberty.slew_misses(text(results)) == []
+    cell["arcs"][0]["rise_transition"] = [[0.03, 0.9], [0.2, 2.39]]
+    assert liberty.slew_misses(text(results)) == [
+        "ul_case_1: A to Y rise_transition reaches 1.505 ns, past the index's 1.5 ns"]
+
+
+def test_rows_past_the_inputs_max_transition_are_not_held_to_the_index():
+    results = case()
+    cell = results["cells"]["ul_case_1"]
+    cell["slews_ns"] = [0.01, 1.5, 3.0]
+    cell["max_capacitance_pf"]["Y"] = 0.05
+    for arc in cell["arcs"]:
+        for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy"):
+            arc[key] = arc[key] + [[v * 2 for v in arc[key][-1]]]
+    arc = cell["arcs"][0]
+    arc["rise_transition"] = [[0.03, 0.9], [1.0, 2.9], [3.1, 3.2]]
+    assert liberty.slew_misses(text(results)) == []
+    arc["rise_transition"] = [[0.03, 0.9], [1.0, 3.01], [3.1, 3.2]]
+    assert len(liberty.slew_misses(text(results))) == 1
+
+
+def test_each_committed_liberty_keeps_its_output_slews_inside_its_index():
+    libraries = sorted((Path(__file__).resolve().parents[1] / "lib").glob("*.lib"))
+    assert len(libraries) == 6
+    problems = []
+    for path in libraries:
+        problems += [f"{path.name}: {p}" for p in liberty.slew_misses(path.read_text())]
+    assert problems == []

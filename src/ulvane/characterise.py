@@ -16,6 +16,9 @@ LIMITS = ROOT / "signoff" / "ulvane.limits.toml"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 KIT = "sky130_fd_sc_hd__"
 SLEW_LOW_NS, SLEW_TOP_NS, PASS_SLEW_TOP_NS = 0.01, 1.5, 3.0
+# a GDI output's weak edge, timed between thresholds just inside its swing, took up to 10.3 ns at 15.7 fF with a
+# 1.5 ns input (tt_025C_1v80, make lib at 4182d53), so its library's index must reach past that
+GDI_SLEW_TOP_NS = 12.0
 LOAD_LOW_PF, LOAD_TOP_PF = 0.0005, 0.2
 POINTS = 7
 # kit comparison: the table's corners, edge centres and centre
@@ -23,10 +26,15 @@ KIT_ROWS = (0, 3, 6)
 START_NS = 0.1
 # the first row of each scenario runs before any delay is known
 FIRST_SETTLE_NS = {"restoring": 12.0, "pass": 25.0}
-SETTLE_FACTOR, SETTLE_MARGIN_NS = 1.5, 0.3
-# largest time step: 50 ps moved ul_fs_1's delays at tt by at most 3.3 ps (2.1 %) against 5 ps, 100 ps by 5.6 %
-STEP_MIN_PS = 50.0
-STEPS_PER_RAMP = 50
+SETTLE_FACTOR, SETTLE_MARGIN_NS = 1.3, 0.3
+# gear with a tight truncation limit: ul_fs_1's delays at tt came within 0.3 ps of trapezoidal steps of at most
+# 5 ps, so the largest step can be a twentieth of the window. trtol 0.5 rather than signoff's 0.15 moved its
+# delays and slews by at most 0.5 % and saves a quarter of the time
+TRANSIENT_ABSTOL = "1.8e-09"
+ACCURACY = f"klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5 abstol={TRANSIENT_ABSTOL}"
+STEPS_PER_WINDOW = 20
+# leakage is read at the operating point, where currents of a few pA must converge
+LEAKAGE_ABSTOL = "1e-15"
 SESSION_LIMIT_S = 4 * 3600
 # levels at a window's end are read just inside it: ngspice refuses a find at its last time point
 END_SHARE = 0.9999
@@ -168,7 +176,7 @@ def gdi_thresholds(swing: dict, vdd: float, where: str) -> Thresholds:
         raise CharacteriseError(f"{where}: no stated swing") from None
     lower = math.floor(highest0 / vdd * 100) + 1
     upper = math.ceil(lowest1 / vdd * 100) - 1
-    if not lower < 50 < upper:
+    if not lower <= 50 <= upper or not lower < upper:
         raise CharacteriseError(f"{where}: window {highest0:.3f} .. {lowest1:.3f} V leaves no room for thresholds "
                                 f"around 50 % of {vdd} V")
     return Thresholds(50.0, float(lower), float(upper))
@@ -203,6 +211,8 @@ def plans(corner: Corner, table: dict, names: list[str], extracted: Path) -> lis
             raise CharacteriseError(f"cells.toml: [{name}] needs output_stage (restoring or pass) and library")
         top_load = float(entry.get("max_load_pf", LOAD_TOP_PF))
         top_slew = PASS_SLEW_TOP_NS if stage == "pass" else SLEW_TOP_NS
+        if library == "ulvane_gdi":
+            top_slew = GDI_SLEW_TOP_NS
         if library == "ulvane_gdi":
             swing = entry.get("swing", {}).get(corner.name)
             thresholds = gdi_thresholds(swing, corner.vdd, f"{name} at {corner.name}")
@@ -259,7 +269,7 @@ def circuit(title: str, corner: Corner, group: list[Plan], extracted: Path, pdk_
         if plan.subckt == "ulvane_kit_fs" and "composite" not in included:
             included.add("composite")
             lines.append(COMPOSITE)
-    lines += [f".temp {number(corner.temp)}", ".options gmin=1e-15", f".param vdd={number(corner.vdd)}"]
+    lines += [f".temp {number(corner.temp)}", f".options gmin=1e-15 {ACCURACY}", f".param vdd={number(corner.vdd)}"]
     for plan in group:
         p = plan.tag
         params = [f"{p}_ta={START_NS}n", f"{p}_tr=0.01n", f"{p}_tb=1n"]
@@ -303,8 +313,7 @@ def measure_names(plan: Plan, scenario: Scenario, name: str) -> list[str]:
                 base = f"{name}k{copy}{output.lower()}e{edge}"
                 found += [f"{base}_d", f"{base}_t", f"{base}_v"]
             found.append(f"{name}k{copy}{output.lower()}_v0")
-        for edge in (1, 2):
-            found.append(f"{name}k{copy}e{edge}_q")
+        found.append(f"{name}k{copy}_q")
     first = plan.copies[0]
     found += [f"{name}k{first}in{edge}_q" for edge in (1, 2)]
     return found
@@ -315,7 +324,6 @@ def transient(plan: Plan, corner: Corner, index: int, scenario: Scenario, row: i
     p, name = plan.tag, run_name(plan, index, row)
     ramp_ns = plan.thresholds.ramp_ns(plan.slews_ns[row])
     vdd = corner.vdd
-    step_ps = max(STEP_MIN_PS, ramp_ns * 1000 / STEPS_PER_RAMP)
     lines = [f"* {plan.cell} {scenario.pin} {dict(scenario.side)} slew {plan.slews_ns[row]} ns"]
     for pin in plan.inputs:
         a = 0.0 if pin == scenario.pin else vdd * dict(scenario.side)[pin]
@@ -325,15 +333,16 @@ def transient(plan: Plan, corner: Corner, index: int, scenario: Scenario, row: i
     lines.append(f"alterparam {p}_tr={number(ramp_ns)}n")
     if fixed:
         half = ramp_ns + FIRST_SETTLE_NS[plan.stage]
-        lines += [f"set tb = {number((START_NS + half) * 1e-9)}", f"set ts = {number((START_NS + 2 * half) * 1e-9)}",
-                  f"set te = {number((START_NS + 2 * half) * 1e-9 * END_SHARE)}"]
+        stop = (START_NS + 2 * half) * 1e-9
+        lines += [f"set tb = {number((START_NS + half) * 1e-9)}", f"set ts = {number(stop)}",
+                  f"set te = {number(stop * END_SHARE)}", f"set tm = {number(stop / STEPS_PER_WINDOW)}"]
     else:
         settle = f"{SETTLE_FACTOR}*$settle_{p}s{index} + {SETTLE_MARGIN_NS}e-9"
         lines += [f"let tbv = {START_NS}e-9 + {number(ramp_ns)}e-9 + {settle}",
                   f"let tsv = tbv + {number(ramp_ns)}e-9 + {settle}",
-                  f"let tev = tsv * {END_SHARE}",
-                  'set tb = "$&tbv"', 'set ts = "$&tsv"', 'set te = "$&tev"']
-    lines += [f"alterparam {p}_tb=$tb", "reset", f"tran {number(step_ps / 2)}p $ts 0 {number(step_ps)}p",
+                  f"let tev = tsv * {END_SHARE}", f"let tmv = tsv / {STEPS_PER_WINDOW}",
+                  'set tb = "$&tbv"', 'set ts = "$&tsv"', 'set te = "$&tev"', 'set tm = "$&tmv"']
+    lines += [f"alterparam {p}_tb=$tb", "reset", "tran 1p $ts 0 $tm",
               f"echo {name}_tb = $tb", f"echo {name}_ts = $ts"]
     mid = vdd * plan.thresholds.delay_pct / 100
     low, high = vdd * plan.thresholds.lower_pct / 100, vdd * plan.thresholds.upper_pct / 100
@@ -354,8 +363,7 @@ def transient(plan: Plan, corner: Corner, index: int, scenario: Scenario, row: i
                           f"meas tran {base}_t trig {out} val={number(first)} {way}=1 td={start} "
                           f"targ {out} val={number(second)} {way}=1 td={start}",
                           f"meas tran {base}_v find {out} at={end}"]
-        lines += [f"meas tran {name}k{copy}e1_q integ i(vp{node}) from={ta} to=$tb",
-                  f"meas tran {name}k{copy}e2_q integ i(vp{node}) from=$tb to=$ts"]
+        lines.append(f"meas tran {name}k{copy}_q integ i(vp{node}) from={ta} to=$ts")
     node = f"{p}k{plan.copies[0]}"
     lines += [f"meas tran {name}k{plan.copies[0]}in1_q integ i(v{node}{scenario.pin.lower()}) from={ta} to=$tb",
               f"meas tran {name}k{plan.copies[0]}in2_q integ i(v{node}{scenario.pin.lower()}) from=$tb to=$ts"]
@@ -409,17 +417,21 @@ def pick_lines(plan: Plan) -> list[str]:
 
 
 def leakage_lines(plan: Plan, corner: Corner) -> tuple[list[str], list[str]]:
-    lines, names = [], []
+    """Power drawn from every source of the first copy at the operating point of each input state."""
+    lines, names = [f"option abstol={LEAKAGE_ABSTOL}"], []
     p, node = plan.tag, f"{plan.tag}k{plan.copies[0]}"
     for number_, levels in enumerate(logic.states(plan.inputs)):
         for pin, level in levels.items():
             value = number(corner.vdd * level)
             lines += [f"alterparam {p}_a_{pin.lower()}={value}", f"alterparam {p}_b_{pin.lower()}={value}"]
         name = f"{p}lk{number_}"
-        lines += ["reset", "op", f"let {name} = -{number(corner.vdd)}*i(vp{node})", f"print {name}", "destroy all"]
+        drawn = [f"{number(corner.vdd)}*i(vp{node})"]
+        drawn += [f"{number(corner.vdd)}*i(v{node}{pin.lower()})" for pin, level in levels.items() if level]
+        lines += ["reset", "op", f"let {name} = -({' + '.join(drawn)})", f"print {name}", "destroy all"]
         names.append(name)
     for pin in plan.inputs:
         lines += [f"alterparam {p}_a_{pin.lower()}=0", f"alterparam {p}_b_{pin.lower()}=0"]
+    lines.append(f"option abstol={TRANSIENT_ABSTOL}")
     return lines, names
 
 
@@ -517,31 +529,31 @@ class Point:
 
 
 def edge_energy(plan: Plan, corner: Corner, scenario: Scenario, leak_w: dict[tuple[int, ...], float],
-                values: dict[str, float], name: str, copy: int, edge: int) -> float:
-    """Energy of one input edge from the supply, less leakage and the loads' charge where the supply gave it, in J,
-    shared among the outputs that follow the edge."""
+                values: dict[str, float], name: str, copy: int) -> float:
+    """Half the energy of one input cycle from the supply, less leakage and the loads' charge where the supply gave
+    it, in J, shared among the outputs that follow the input. A cycle returns every node to its start, so charge
+    that an edge only lends to the supply through the wells comes back within the same integral."""
     vdd = corner.vdd
-    charge = -values[f"{name}k{copy}e{edge}_q"]
-    start, stop = (START_NS * 1e-9, values[f"{name}_tb"]) if edge == 1 else (values[f"{name}_tb"], values[f"{name}_ts"])
-    after = scenario.state(1 if edge == 1 else 0)
-    leak = leak_w[tuple(after[pin] for pin in plan.inputs)]
-    energy = vdd * charge - leak * (stop - start)
+    charge = -values[f"{name}k{copy}_q"]
+    start, middle, stop = START_NS * 1e-9, values[f"{name}_tb"], values[f"{name}_ts"]
+    leak = (leak_w[tuple(scenario.state(1)[pin] for pin in plan.inputs)] * (middle - start)
+            + leak_w[tuple(scenario.state(0)[pin] for pin in plan.inputs)] * (stop - middle))
+    energy = vdd * charge - leak
     load_f = plan.loads_pf[copy] * 1e-12
     for output, sense in scenario.toggles:
-        if output_edge(sense, edge) != "rise":
-            continue
+        edge = input_edge(sense, "rise")
         before = values[f"{name}k{copy}{output.lower()}_v0"] if edge == 1 else values[f"{name}k{copy}{output.lower()}e1_v"]
         swing = values[f"{name}k{copy}{output.lower()}e{edge}_v"] - before
         if swing > 0 and supplied(plan, values, name, output, sense):
             energy -= vdd * load_f * swing
-    return energy / len(scenario.toggles)
+    return energy / 2 / len(scenario.toggles)
 
 
 def supplied(plan: Plan, values: dict[str, float], name: str, output: str, sense: str) -> bool:
     """Whether the supply charges OUTPUT's load on its rise: read at the largest load, where the load's charge is
     most of the cycle's, so that one answer holds for every load of the run."""
     copy = plan.copies[-1]
-    cycle = -(values[f"{name}k{copy}e1_q"] + values[f"{name}k{copy}e2_q"])
+    cycle = -values[f"{name}k{copy}_q"]
     edge = input_edge(sense, "rise")
     before = values[f"{name}k{copy}{output.lower()}_v0"] if edge == 1 else values[f"{name}k{copy}{output.lower()}e1_v"]
     swing = values[f"{name}k{copy}{output.lower()}e{edge}_v"] - before
@@ -575,7 +587,7 @@ def tables(plan: Plan, corner: Corner, values: dict[str, float], needed: set[int
                         if not math.isfinite(d):
                             raise CharacteriseError(f"{plan.cell}: {base}_d = {d}")
                         if best is None or d > best.delay_ns * 1e-9:
-                            e = edge_energy(plan, corner, plan_scenarios[member], leak_w, values, name, copy, edge)
+                            e = edge_energy(plan, corner, plan_scenarios[member], leak_w, values, name, copy)
                             best = Point(d * 1e9, values[f"{base}_t"] * 1e9, e * 1e12, member)
                     for target, value in zip(line, (best.delay_ns, best.slew_ns, best.energy_pj, best.scenario)):
                         target.append(value)

@@ -138,7 +138,8 @@ def cell_lines(name: str, found: dict, area: float, corner: dict) -> list[str]:
     return lines
 
 
-def library_text(library: str, results: dict, names: list[str], lefs: dict[str, Path], inputs: list[str]) -> str:
+def library_text(library: str, results: dict, names: list[str], lefs: dict[str, Path], inputs: list[str],
+                 source: str = "the characteriser's results") -> str:
     corner = results["corner"]
     name = f"{library}__{corner['name']}"
     chosen = {n: results["cells"][n] for n in names}
@@ -148,7 +149,7 @@ def library_text(library: str, results: dict, names: list[str], lefs: dict[str, 
     if len(thresholds) != 1:
         raise LibertyError(f"{name}: its cells were measured at unequal thresholds")
     limits = dict(thresholds.pop())
-    lines = [f"/* {name}: written by python -m ulvane.liberty from build/lib/{corner['name']}/results.json,",
+    lines = [f"/* {name}: written by python -m ulvane.liberty from {source},",
              f"   which python -m ulvane.characterise measured with ngspice on " + ", ".join(inputs) + " */",
              f"library ({name}) {{", "  technology (cmos);", "  delay_model : table_lookup;",
              '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
@@ -183,6 +184,14 @@ def library_text(library: str, results: dict, names: list[str], lefs: dict[str, 
     return "\n".join(lines)
 
 
+def shown(path: Path) -> str:
+    """PATH relative to the project's root where it lies inside it."""
+    try:
+        return path.resolve().relative_to(cells.ROOT).as_posix()
+    except ValueError:
+        return path.as_posix()
+
+
 def digest(path: Path) -> str:
     return hashlib.sha256(path.read_bytes()).hexdigest()[:12]
 
@@ -195,9 +204,9 @@ def write(results_path: Path, out: Path, extracted: Path) -> list[Path]:
         by_library.setdefault(table[name]["library"], []).append(name)
     written = []
     for library, names in sorted(by_library.items()):
-        inputs = [f"{extracted.name}/{n}.spice (sha256 {digest(extracted / f'{n}.spice')})" for n in names]
+        inputs = [f"{shown(extracted / f'{n}.spice')} (sha256 {digest(extracted / f'{n}.spice')})" for n in names]
         lefs = {n: cells.ROOT / "cells" / n / f"{n}.lef" for n in names}
-        text = library_text(library, results, names, lefs, inputs)
+        text = library_text(library, results, names, lefs, inputs, shown(results_path))
         path = out / f"{library}__{results['corner']['name']}.lib"
         path.write_text(text)
         written.append(path)
@@ -222,3 +231,66 @@ def main(argv: list[str] | None = None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def _interpolate(index: list[float], values: list[float], at: float) -> float:
+    for i in range(1, len(index)):
+        if at <= index[i]:
+            share = (at - index[i - 1]) / (index[i] - index[i - 1])
+            return values[i - 1] + share * (values[i] - values[i - 1])
+    return values[-1]
+
+
+def slew_misses(text: str) -> list[str]:
+    """Output slews past the top of their table's slew index, for input slews up to the related pin's
+    max_transition and loads up to the output's max_capacitance, the limits included by straight lines."""
+    from liberty.parser import parse_liberty
+    parsed = parse_liberty(text)
+    default = parsed["default_max_transition"]
+    problems = []
+    for cell in parsed.get_groups("cell"):
+        name = str(cell.args[0]).strip('"')
+        limits = {}
+        for pin in cell.get_groups("pin"):
+            if str(pin["direction"]).strip('"') == "input":
+                value = pin["max_transition"] if pin["max_transition"] is not None else default
+                if value is None:
+                    problems.append(f"{name}: input {pin.args[0]} has no max_transition")
+                    continue
+                limits[str(pin.args[0]).strip('"')] = float(value)
+        for pin in cell.get_groups("pin"):
+            if str(pin["direction"]).strip('"') != "output":
+                continue
+            output = str(pin.args[0]).strip('"')
+            if pin["max_capacitance"] is None:
+                problems.append(f"{name}: {output} has no max_capacitance")
+                continue
+            load_limit = float(pin["max_capacitance"])
+            for timing in pin.get_groups("timing"):
+                related = str(timing["related_pin"]).strip('"')
+                if related not in limits:
+                    problems.append(f"{name}: {related} to {output}: no max_transition for {related}")
+                    continue
+                for kind in ("rise_transition", "fall_transition"):
+                    table = timing.get_group(kind)
+                    if table is None:
+                        problems.append(f"{name}: {related} to {output} has no {kind}")
+                        continue
+                    slews = [float(v) for v in table.get_array("index_1").flatten()]
+                    loads = [float(v) for v in table.get_array("index_2").flatten()]
+                    values = [[float(v) for v in row] for row in table.get_array("values")]
+                    slew_limit = min(limits[related], slews[-1])
+                    rows = [values[i] for i, s in enumerate(slews) if s <= slew_limit]
+                    if slew_limit not in slews:
+                        rows.append([_interpolate(slews, [values[i][j] for i in range(len(slews))], slew_limit)
+                                     for j in range(len(loads))])
+                    for row in rows:
+                        reach = [row[j] for j, load in enumerate(loads) if load <= load_limit]
+                        if load_limit not in loads:
+                            reach.append(_interpolate(loads, row, load_limit))
+                        worst = max(reach)
+                        if worst > slews[-1] * (1 + 1e-9):
+                            problems.append(f"{name}: {related} to {output} {kind} reaches {worst:.4g} ns, past "
+                                            f"the index's {slews[-1]:g} ns")
+                            break
+    return problems

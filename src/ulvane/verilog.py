@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -145,3 +146,33 @@ def main(argv: list[str] | None = None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+SPECIFY = re.compile(r"^\s*\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(\s*([-0-9.]+)\s*,\s*([-0-9.]+)\s*\)\s*;\s*$")
+STATED = re.compile(r"table point (\d+), (\d+)\)")
+
+
+def misses(text: str, cell, tolerance_ns: float = 0.0005) -> list[str]:
+    """Each specify delay of a Verilog view that differs from its Liberty at the table point its header states, and
+    each arc that one has and the other lacks."""
+    name = text_of(cell.args[0])
+    stated = STATED.search(text)
+    if not stated:
+        return [f"{name}: the header states no table point"]
+    arcs, _, _ = delays(cell, (int(stated.group(1)), int(stated.group(2))))
+    found = {}
+    for line in text.splitlines():
+        match = SPECIFY.match(line)
+        if match:
+            found[(match.group(1), match.group(2))] = (float(match.group(3)), float(match.group(4)))
+        elif "=>" in line:
+            return [f"{name}: can't read {line.strip()!r}"]
+    problems = []
+    for key in sorted(set(arcs) | set(found)):
+        if key not in found or key not in arcs:
+            problems.append(f"{name}: {key[0]} to {key[1]} is in only one of Verilog and Liberty")
+            continue
+        for edge, written, table in zip(("rise", "fall"), found[key], arcs[key]):
+            if abs(written - max(table, 0.0)) > tolerance_ns:
+                problems.append(f"{name}: {key[0]} to {key[1]} {edge} is {written} ns, the Liberty {table:.4f} ns")
+    return problems
