@@ -131,3 +131,11 @@ def test_the_kit_index_ranges():
     assert all(b > a for a, b in zip(slews, slews[1:]))
     with pytest.raises(ch.CharacteriseError):
         ch.geometric(0.2, 0.1)
+
+
+def test_a_tie_made_by_rounding_in_the_control_script_is_not_a_miss():
+    # 8.842409e-09 and 8.842415e-09 both print as 8.84241E-09 through ngspice's $&, so the script runs both
+    exact = ch.pick({0: [8.842409e-09], 1: [8.842415e-09]})
+    rounded = ch.pick({0: [8.84241e-09], 1: [8.84241e-09]})
+    assert exact == {1} and rounded == {0, 1}
+    assert exact <= rounded

@@ -144,11 +144,6 @@ def input_edge(sense: str, edge: str) -> int:
     return 1 if (sense == "positive_unate") == (edge == "rise") else 2
 
 
-def as_printed(value: float) -> float:
-    """VALUE as ngspice's $& gives it to the control script: six significant digits."""
-    return float(f"{value:.5e}")
-
-
 def pick(values: dict[int, list[float]]) -> set[int]:
     """Scenarios that are the slowest (ties kept) at any of the points; VALUES maps scenario to its delays."""
     if not values:
@@ -647,13 +642,15 @@ def results(plan_list: list[Plan], corner: Corner, values: dict[str, float]) -> 
             scan = {}
             for (pin, output, sense), members in groups(plan_scenarios).items():
                 for edge in (1, 2):
-                    delays = {m: [as_printed(values[f"{run_name(plan, m, row)}k{copy}{output.lower()}e{edge}_d"])
+                    delays = {m: [values[f"{run_name(plan, m, row)}k{copy}{output.lower()}e{edge}_d"]
                                   for row in (plan.rows[0], plan.rows[-1])
                                   for copy in (plan.copies[0], plan.copies[-1])] for m in members}
                     scan.setdefault("picked", set()).update(pick(delays))
             expected = scan["picked"]
-            if flags != expected:
-                raise CharacteriseError(f"{plan.cell}: ngspice ran scenarios {sorted(flags)}, the scan gives "
+            # the control script compares values rounded to six digits, so it may also run a scenario that ties
+            # within that rounding; one that the scan needs and ngspice skipped is an error
+            if not expected <= flags:
+                raise CharacteriseError(f"{plan.cell}: ngspice ran scenarios {sorted(flags)}, the scan needs "
                                         f"{sorted(expected)}")
             needed = flags
             copy_transients += len(plan.copies) * (2 * len(plan_scenarios) + (len(plan.rows) - 2) * len(needed))
