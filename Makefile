@@ -72,7 +72,7 @@ $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
 # one ngspice session a corner, the three side by side; then Liberty, Verilog and datasheets from them
 lib: views
 	signoff extract signoff/ulvane.toml $(LIB_CELLS) $(KIT_CELLS)
-	$(MAKE) characterise
+	$(MAKE) -j3 characterise
 	@mkdir -p build/lib
 	for c in $(LIB_CORNERS); do $(PY) -m ulvane.liberty build/lib/$$c/results.json --out build/lib || exit 1; done
 	$(PY) -m ulvane.verilog build/lib/ulvane__tt_025C_1v80.lib build/lib/ulvane_gdi__tt_025C_1v80.lib \

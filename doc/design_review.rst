@@ -169,7 +169,9 @@ the design.
      - medium
      - CI runs ``make lib`` on every landing, one ngspice session a corner, and signoff's rebuilt check compares the
        committed Liberty with the one just built, within 1 % or 0.5 ps.
-     - Not built yet (characterisation, part 1). signoff/pending rows ulvane:liberty and ulvane:arcs.
+     - ``make test`` runs ``make lib`` (library reference, Characterisation), and signoff/ulvane.toml's rebuilt
+       entries compare ``lib/*.lib`` and ``cells/*/*.v`` with build/lib/ and build/views/. Each corner is one ngspice
+       session, started by ``python -m ulvane.characterise --corner CORNER``.
    * - M2
      - Characterisation done naively, every side state at all 49 table points and 8 bisection steps a constraint,
        costs about 33 minutes of one core at tt_025C_1v80 and 47 at ss_100C_1v60, so three corners on 2 cores
@@ -178,7 +180,10 @@ the design.
      - Side states scanned at the table's four corners and the 49 points run at the slowest, single-copy
        constraint trials with a bracket and at most 6 refining steps, and ``make lib`` held to 20 minutes of wall
        time on 2 cores, its count and time printed per corner.
-     - Not built yet (characterisation, part 1).
+     - ``make lib`` prints each corner's count of copy-transients and its time (library reference,
+       Characterisation, Budget). For the first three cells and their kit cells it took 17.7 minutes of wall time
+       on 2 cores, and every scenario that the scan flagged ran, so the pick saved little. The flops and six
+       more cells do not fit into the remaining 2.3 minutes at this rate.
    * - M3
      - ul_axs3_1 at ss_n40C_1v60 with 5 fF and an inv_1 on each output: 5 ns after the edge BOUT's highest 0
        lies above its lowest 1, and the inv_1 misreads every arriving 0. In a chain, D's 0 from an upstream BOUT
@@ -214,7 +219,10 @@ the design.
      - Restoring outputs take max_capacitance at the largest input slew. Pass outputs get their own slew index to
        3 ns and max_capacitance equal to max_load_pf, and the inputs that feed them max_transition 1.5 ns. A test
        holds every table's output slews inside its index.
-     - Not built yet (characterisation, part 1).
+     - tests/test_liberty.py: every output slew of every committed Liberty table inside its index, for input
+       slews up to max_transition and loads up to max_capacitance, with cases just inside and just past. It found
+       ul_axs3_1's weak edges past a 3 ns index (library reference, Characterisation), so the GDI library's
+       index runs to 12 ns.
    * - M7
      - Pins covered a track crossing but held no mcon centred on one: 17 of the 19 signal pins of the first four
        cells, such as ul_tgmux2_1's A0 at x 0.175 to 0.345, where a contact on x = 0.23 reaches 0.145. In a

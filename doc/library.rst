@@ -491,20 +491,21 @@ ulvane.liberty`` writes the Liberty of each corner from the session's results, `
 Verilog views from the tt_025C_1v80 Liberty and ``python -m ulvane.datasheet`` the datasheets. CI runs it on every
 landing.
 
-=================  ===============  ==============================  =====================  ===============
-library            cells            slew index (ns)                 load index (pF)        slew thresholds
-=================  ===============  ==============================  =====================  ===============
-ulvane__CORNER     ul_fs_1          0.01 to 1.5, 7 points           0.0005 to 0.05         20 % and 80 %
-ulvane__CORNER     ul_tgmux2_1      0.01 to 3, 7 points             0.0005 to 0.0157       20 % and 80 %
-ulvane_gdi__CORNER ul_axs3_1        0.01 to 3, 7 points             0.0005 to 0.0157       inside the
-                                                                                           stated swing
-=================  ===============  ==============================  =====================  ===============
+====================  ============  ==================  =================  =====================
+library               cells         slew index (ns)     load index (pF)    slew thresholds
+====================  ============  ==================  =================  =====================
+ulvane__CORNER        ul_fs_1       0.01 to 1.5         0.0005 to 0.05     20 % and 80 %
+ulvane__CORNER        ul_tgmux2_1   0.01 to 3           0.0005 to 0.0157   20 % and 80 %
+ulvane_gdi__CORNER    ul_axs3_1     0.01 to 12          0.0005 to 0.0157   inside the swing
+====================  ============  ==================  =================  =====================
 
-Indices are geometric. Delay is measured at 50 % of VDD in both libraries. A slew in a table is the time between
+Each index has 7 points, geometric. Delay is measured at 50 % of VDD in both libraries. A slew in a table is the time between
 the library's two slew thresholds, and an input edge is a straight ramp over the whole swing that takes that time
 between them. A load index ends at the cell's ``max_load_pf`` in cells/cells.toml. ul_fs_1's is 0.05 pF rather than
 the kit's 0.2 pF: BOUT has no output stage, and at ss_100C_1v60 its rise slew passes 1.5 ns near 0.02 pF, so a
-longer index would only add points past max_capacitance.
+longer index would only add points past max_capacitance. ul_axs3_1's slew index runs to 12 ns: its weak edges,
+timed between thresholds just inside its swing, took up to 10.3 ns at 15.7 fF with a 1.5 ns input, and 4.2 ns at
+0.5 fF with a 3 ns input (tt_025C_1v80), so a 3 ns index would send STA past its end.
 
 ul_axs3_1's slew thresholds are the whole percentages just inside its stated swing at each corner, above the
 highest 0 and below the lowest 1 of both outputs (GDI cells, rule 3):
@@ -558,6 +559,27 @@ A pass output repeats its input's edge: its max_capacitance is ``max_load_pf``, 
 of every committed table inside its index, for input slews up to the input's max_transition and loads up to
 max_capacitance.
 
+Budget. ``taskset -c 0,1 make lib`` at commit 4da9be9, the three sessions side by side on 2 cores:
+
+=============  ================  ===============================
+corner         copy-transients   session time (s), shared cores
+=============  ================  ===============================
+tt_025C_1v80   1411              788
+ss_100C_1v60   1446              1028
+ff_n40C_1v95   1446              1039
+=============  ================  ===============================
+
+The whole of ``make lib``, views and extraction included, took 1063 s of wall time. A copy-transient is one copy
+of a cell in one transient. ul_fs_1's twelve scenarios were all flagged by the scan at every corner, so it ran
+every scenario at every slew, 588 copy-transients a corner.
+
+Signoff's arcs check. On the tables of that run, ``signoff run signoff/ulvane.toml`` passes every item of
+ul_fs_1 and ul_tgmux2_1 at the three corners. Six items of ul_axs3_1 fail and stand in signoff/pending: its weak
+levels depend on their history, which no table holds. D's fall when BIN falls with X = Y = 1 starts in the
+table's transient from the weak 1 that BIN's rise left, and in signoff's from the full 1 that MP1 drove before X
+rose, so the two differ by up to 25 % at ss_100C_1v60. The energy of that arc, and BOUT's slow 0 at a 12 ns input,
+differ for the same reason.
+
 Verilog. Each view has the Liberty function of each output and a specify delay for each input and output, taken
 from the tt_025C_1v80 table at its centre (input slew and load index 3 of 0 to 6), the slower sense where a pin
 has two. Its header names the point. tests/test_verilog.py holds each committed view to the committed Liberty.
@@ -581,8 +603,9 @@ cell leakage                      the same state at gmin 1e-18 within 2 %, at ss
 ul_fs_1 BIN switching point       BIN ramped up and down over 20 us in a transient on    built, within 5 mV
                                   a fresh extraction (benches/bin_switch_check.sp),
                                   X = Y = 0, D and BOUT, at tt
-kit comparison delay and energy   the characterised Liberty value at one table point,    not built yet
-                                  within 5 %
+Liberty delay and energy          a hand-written deck (benches/crosscheck.sp) on a       built, within 5 %
+                                  fresh extraction, one arc of each cell at tt, slew
+                                  and load index 3, every side state the arc allows
 ER, NMED, MRED of a cell          hand values                                            not built yet
 divider NMED                      Icarus against the Python model, exactly               not built yet
 block sleep leakage               the sum of per-cell leakages in the same states,       not built yet

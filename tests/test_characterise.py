@@ -139,3 +139,9 @@ def test_a_tie_made_by_rounding_in_the_control_script_is_not_a_miss():
     rounded = ch.pick({0: [8.84241e-09], 1: [8.84241e-09]})
     assert exact == {1} and rounded == {0, 1}
     assert exact <= rounded
+
+
+def test_max_capacitance_is_rounded_down():
+    found = ch.max_capacitance([0.001, 0.003], [[0.5, 3.5]], 1.5, "case")
+    assert found <= 0.001 + (1.5 - 0.5) / 3.0 * 0.002
+    assert found == pytest.approx(0.00166666, abs=1e-11)

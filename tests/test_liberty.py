@@ -115,6 +115,16 @@ def test_an_output_slew_just_past_the_index_at_max_capacitance_is_found():
         "ul_case_1: A to Y rise_transition reaches 1.505 ns, past the index's 1.5 ns"]
 
 
+def test_a_slew_past_the_index_by_less_than_the_tables_sixth_digit_is_inside():
+    results = case()
+    cell = results["cells"]["ul_case_1"]
+    cell["max_capacitance_pf"]["Y"] = 0.05
+    cell["arcs"][0]["rise_transition"] = [[0.03, 0.9], [0.2, 1.500005]]
+    assert liberty.slew_misses(text(results)) == []
+    cell["arcs"][0]["rise_transition"] = [[0.03, 0.9], [0.2, 1.50002]]
+    assert len(liberty.slew_misses(text(results))) == 1
+
+
 def test_rows_past_the_inputs_max_transition_are_not_held_to_the_index():
     results = case()
     cell = results["cells"]["ul_case_1"]

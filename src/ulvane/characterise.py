@@ -629,7 +629,9 @@ def max_capacitance(loads_pf: list[float], slews_ns: list[list[float]], top_ns: 
                 share = (top_ns - row[i - 1]) / (row[i] - row[i - 1])
                 found = min(found, loads_pf[i - 1] + share * (loads_pf[i] - loads_pf[i - 1]))
                 break
-    return float(f"{found:.6g}")
+    # six digits, rounded down so that the limit's own slew stays inside
+    digits = 10 ** (5 - math.floor(math.log10(found)))
+    return math.floor(found * digits) / digits
 
 
 def results(plan_list: list[Plan], corner: Corner, values: dict[str, float]) -> dict:

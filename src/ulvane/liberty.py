@@ -12,6 +12,7 @@ from ulvane import cells, logic
 
 SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.M)
 EDGES = ("rise", "fall")
+PRINTED = 1e-5
 
 
 class LibertyError(ValueError):
@@ -289,7 +290,8 @@ def slew_misses(text: str) -> list[str]:
                         if load_limit not in loads:
                             reach.append(_interpolate(loads, row, load_limit))
                         worst = max(reach)
-                        if worst > slews[-1] * (1 + 1e-9):
+                        # the tables hold six digits: a slew read between them is as good as that
+                        if worst > slews[-1] * (1 + PRINTED):
                             problems.append(f"{name}: {related} to {output} {kind} reaches {worst:.4g} ns, past "
                                             f"the index's {slews[-1]:g} ns")
                             break
