@@ -181,9 +181,10 @@ the design.
        constraint trials with a bracket and at most 6 refining steps, and ``make lib`` held to 20 minutes of wall
        time on 2 cores, its count and time printed per corner.
      - ``make lib`` prints each corner's count of copy-transients and its time (library reference,
-       Characterisation, Budget). For the first three cells and their kit cells it took 17.7 minutes of wall time
-       on 2 cores, and every scenario that the scan flagged ran, so the pick saved little. The flops and six
-       more cells do not fit into the remaining 2.3 minutes at this rate.
+       Characterisation, Budget). For the first three cells and their kit cells its three sessions ended within
+       772 s of wall time on 2 cores in ``.ci/run`` at commit 0d574cd. The scan flagged every scenario of
+       ul_fs_1, so the pick saved little there. The flops and six more cells will not fit into the remaining
+       7 minutes at this rate.
    * - M3
      - ul_axs3_1 at ss_n40C_1v60 with 5 fF and an inv_1 on each output: 5 ns after the edge BOUT's highest 0
        lies above its lowest 1, and the inv_1 misreads every arriving 0. In a chain, D's 0 from an upstream BOUT

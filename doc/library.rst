@@ -559,19 +559,20 @@ A pass output repeats its input's edge: its max_capacitance is ``max_load_pf``, 
 of every committed table inside its index, for input slews up to the input's max_transition and loads up to
 max_capacitance.
 
-Budget. ``taskset -c 0,1 make lib`` at commit 4da9be9, the three sessions side by side on 2 cores:
+Budget. ``.ci/run`` on a clean clone at commit 0d574cd, under ``taskset -c 0,1`` with an empty HOME, ran the three
+sessions side by side on 2 cores:
 
-=============  ================  ===============================
-corner         copy-transients   session time (s), shared cores
-=============  ================  ===============================
-tt_025C_1v80   1411              788
-ss_100C_1v60   1446              1028
-ff_n40C_1v95   1446              1039
-=============  ================  ===============================
+=============  ================  ================
+corner         copy-transients   session time (s)
+=============  ================  ================
+tt_025C_1v80   1411              430
+ss_100C_1v60   1446              768
+ff_n40C_1v95   1446              772
+=============  ================  ================
 
-The whole of ``make lib``, views and extraction included, took 1063 s of wall time. A copy-transient is one copy
-of a cell in one transient. ul_fs_1's twelve scenarios were all flagged by the scan at every corner, so it ran
-every scenario at every slew, 588 copy-transients a corner.
+A copy-transient is one copy of a cell in one transient. ul_fs_1's twelve scenarios were all flagged by the scan
+at every corner, so it ran every scenario at every slew, 588 copy-transients a corner. The tables were the same,
+byte for byte, as those of an earlier ``make lib`` on the same netlists.
 
 Signoff's arcs check. On the tables of that run, ``signoff run signoff/ulvane.toml`` passes every item of
 ul_fs_1 and ul_tgmux2_1 at the three corners. Six items of ul_axs3_1 fail and stand in signoff/pending: its weak
@@ -617,6 +618,24 @@ critical path delay               OpenSTA's path against the datapath bench's, a
 ``python -m pytest -m slow tests/test_leakage_crosscheck.py`` at commit aedde85 found the largest deviations at
 1.55 % below (gmin 1e-18, ul_dfrsbq_1 storing 0 with CLK and D low) and 0.013 % above (the transient, dfbbp_1
 storing 0 with CLK and D low). That check runs in CI.
+
+``python -m pytest -m slow tests/test_liberty_crosscheck.py`` at commit 0d574cd, tt_025C_1v80, slew and load
+index 3 of each cell, found:
+
+=============  ==============================  ==================  ==================  ==========
+cell           figure                          Liberty             bench               deviation
+=============  ==============================  ==================  ==================  ==========
+ul_fs_1        BIN to BOUT cell_rise           0.412653 ns         0.412602 ns         -0.01 %
+ul_fs_1        rise_power + fall_power         0.0313697 pJ        0.0314345 pJ        +0.21 %
+ul_tgmux2_1    S to X cell_rise                0.126665 ns         0.126648 ns         -0.01 %
+ul_tgmux2_1    rise_power + fall_power         0.0103761 pJ        0.0103834 pJ        +0.07 %
+ul_axs3_1      Y to BOUT cell_rise             1.06713 ns          1.06713 ns          +0.00 %
+ul_axs3_1      rise_power + fall_power         0.00274688 pJ       0.00274226 pJ       -0.17 %
+=============  ==============================  ==================  ==================  ==========
+
+ul_axs3_1's two side states for Y to BOUT, X = 0 and X = 1, give delays less than 2 ps apart but energies of
+0.85 and 1.80 fJ per cycle, so the Liberty's energy follows whichever delay happens to be the larger. The bench accepts
+any side state within 2 % of the slowest delay. That check runs in CI.
 
 ``python -m pytest -m slow tests/test_binpoint_crosscheck.py`` at commit 7317a20 found the ramps' crossings
 within 0.52 mV of the DC switching points (BOUT on the falling ramp, 0.52 mV below). It runs in CI.

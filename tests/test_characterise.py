@@ -1,7 +1,10 @@
 import math
+import tomllib
+from pathlib import Path
 
 import pytest
 
+from ulvane import cells, spice
 from ulvane import characterise as ch
 from ulvane import logic
 
@@ -145,3 +148,65 @@ def test_max_capacitance_is_rounded_down():
     found = ch.max_capacitance([0.001, 0.003], [[0.5, 3.5]], 1.5, "case")
     assert found <= 0.001 + (1.5 - 0.5) / 3.0 * 0.002
     assert found == pytest.approx(0.00166666, abs=1e-11)
+
+
+def tgmux_session(tmp_path):
+    table = tomllib.loads(cells.TABLE.read_text())
+    corner = ch.corner_named("tt_025C_1v80")
+    plans = ch.plans(corner, table, ["ul_tgmux2_1"], tmp_path)
+    deck, measures, _ = ch.session(corner, plans, tmp_path, tmp_path, Path("/opt/pdk"))
+    return corner, plans, deck, measures
+
+
+def printed(names, value=1e-10):
+    return "\n".join(f"{name} = {value:e}" for name in names) + "\n"
+
+
+def test_the_corners_deck_takes_one_thread_and_names_its_measures(tmp_path):
+    _, plans, deck, measures = tgmux_session(tmp_path)
+    spice.check_threads(deck.text, "case")
+    assert [p.cell for p in plans] == ["ul_tgmux2_1", "mux2_1"]
+    assert "need_p0s0" in deck.measures and "p1s0r3k3x_v0" in deck.measures
+    assert sorted(measures.picked) == [f"need_p0s{i}" for i in range(6)]
+
+
+def test_a_missing_measure_fails_the_corner(tmp_path):
+    _, _, deck, _ = tgmux_session(tmp_path)
+    output = printed(deck.measures[:-1])
+    with pytest.raises(spice.SpiceError, match="missing"):
+        spice.parse(output, 0, deck.measures, "case")
+
+
+def test_an_ngspice_error_fails_the_corner(tmp_path):
+    _, _, deck, _ = tgmux_session(tmp_path)
+    output = printed(deck.measures) + "Error: measure  p0s0r6k0xe1_d  TRIG/TARG : out of interval\n"
+    with pytest.raises(spice.SpiceError, match="ngspice"):
+        spice.parse(output, 0, deck.measures, "case")
+
+
+def test_a_picked_scenario_without_its_measures_fails_the_corner(tmp_path):
+    _, _, deck, measures = tgmux_session(tmp_path)
+    values = {name: 1e-10 for name in deck.measures}
+    values.update({flag: 1.0 for flag in measures.picked})
+    wanted = [name for names in measures.picked.values() for name in names]
+    with pytest.raises(spice.SpiceError, match="missing"):
+        ch.read_picked(printed(wanted[1:]), measures, values, "case")
+    values["need_p0s0"] = 0.5
+    with pytest.raises(ch.CharacteriseError, match="neither 0 nor 1"):
+        ch.read_picked(printed(wanted), measures, values, "case")
+
+
+def test_a_scenario_the_scan_needs_but_ngspice_skipped_fails_the_corner(tmp_path):
+    corner, plans, deck, measures = tgmux_session(tmp_path)
+    plan = plans[0]
+    values = {name: 1e-10 for name in deck.measures}
+    for names in measures.picked.values():
+        values.update({name: 1e-10 for name in names})
+    values.update({flag: 1.0 for flag in measures.picked})
+    # A0 to X: scenario 1 slower than scenario 0 at every corner of the table, yet only 0 ran
+    for name in list(values):
+        if name.startswith("p0s1r") and name.endswith("_d"):
+            values[name] = 2e-10
+    values["need_p0s1"] = 0.0
+    with pytest.raises(ch.CharacteriseError, match="scan needs"):
+        ch.results(plans, corner, values)
