@@ -45,7 +45,8 @@ def test_scenarios_of_the_full_subtractor():
 
 def test_scenarios_of_the_mux_and_of_ul_axs3_1():
     mux = ch.scenarios(["A0", "A1", "S"], ["X"], {"X": "(!S&A0) | (S&A1)"})
-    assert [(s.pin, dict(s.side)) for s in mux if s.pin == "S"] == [("S", {"A0": 0, "A1": 1}), ("S", {"A0": 1, "A1": 0})]
+    by_s = [(s.pin, dict(s.side)) for s in mux if s.pin == "S"]
+    assert by_s == [("S", {"A0": 0, "A1": 1}), ("S", {"A0": 1, "A1": 0})]
     gdi = ch.scenarios(["X", "Y", "BIN"], ["BOUT", "D"], {"BOUT": "Y | BIN", "D": "!X | !Y | BIN"})
     assert {(s.pin, tuple(s.side)) for s in gdi if s.pin == "X"} == {("X", (("Y", 1), ("BIN", 0)))}
 

@@ -121,8 +121,9 @@ def test_a_way_to_the_operating_point_that_gave_up_before_another_got_there_pass
 @pytest.mark.parametrize("converged", ["Note: Source stepping completed", "Note: True gmin stepping completed",
                                        "Note: spice3 gmin stepping completed", "Note: Dynamic gmin stepping completed"])
 def test_other_stepping_lines_are_excused_too(failed, converged):
-    """Written by hand: "spice3 gmin stepping failed" is what a real run printed under .options gminsteps=10;
-    the rest are texts from `strings` on the ngspice 45 binary, with the Warning: and Note: ngspice puts before them."""
+    """Lines set into a recorded output: "spice3 gmin stepping failed" is what a real run printed under
+    .options gminsteps=10; the rest are texts from `strings` on the ngspice 45 binary, with the Warning: and Note:
+    that ngspice puts before them."""
     lines = (CASES / "stepping_source.out").read_text().splitlines()
     at = lines.index("Note: Source stepping completed")
     text = "\n".join(lines[:at] + [failed, converged] + lines[at + 1:])
@@ -163,7 +164,7 @@ def test_a_failure_after_the_operating_point_was_found_fails(line):
     "Warning: singular matrix:  check node b",
 ])
 def test_an_unknown_stepping_line_fails_though_the_operating_point_was_found(line):
-    """Written by hand: none of these is one of ngspice 45's stepping texts."""
+    """Lines made up for the test: none of these is one of ngspice 45's stepping texts."""
     lines = (CASES / "stepping_source.out").read_text().splitlines()
     at = lines.index("Note: Source stepping completed")
     text = "\n".join(lines[:at] + [line] + lines[at:])

@@ -231,8 +231,8 @@ def kit_references(own: Plan, entry: dict) -> list[Plan]:
                   max_load_pf=own.max_load_pf, compared_with=own.cell)
     if kit == [KIT + "fa_1", KIT + "inv_1"] and own.inputs == ["X", "Y", "BIN"]:
         # inv_1 on X into fa_1's A, Y on B, BIN on CIN: COUT is BOUT and SUM is !D
-        return [Plan("", "fa_1 + inv_1", "ulvane_kit_fs", ["X", "Y", "BIN", "VGND", "VNB", "VPB", "VPWR", "BOUT", "SUM"],
-                     ["X", "Y", "BIN"], ["BOUT", "SUM"],
+        ports = ["X", "Y", "BIN", "VGND", "VNB", "VPB", "VPWR", "BOUT", "SUM"]
+        return [Plan("", "fa_1 + inv_1", "ulvane_kit_fs", ports, ["X", "Y", "BIN"], ["BOUT", "SUM"],
                      {"BOUT": "(!X&Y) | (!X&BIN) | (Y&BIN)", "SUM": "!(X ^ Y ^ BIN)"},
                      netlists=[KIT + "inv_1", KIT + "fa_1"], **common)]
     if kit == [KIT + "mux2_1"]:
@@ -536,9 +536,7 @@ def edge_energy(plan: Plan, corner: Corner, scenario: Scenario, leak_w: dict[tup
     energy = vdd * charge - leak
     load_f = plan.loads_pf[copy] * 1e-12
     for output, sense in scenario.toggles:
-        edge = input_edge(sense, "rise")
-        before = values[f"{name}k{copy}{output.lower()}_v0"] if edge == 1 else values[f"{name}k{copy}{output.lower()}e1_v"]
-        swing = values[f"{name}k{copy}{output.lower()}e{edge}_v"] - before
+        swing = rise_swing(values, name, copy, output, sense)
         if swing > 0 and supplied(plan, values, name, output, sense):
             energy -= vdd * load_f * swing
     return energy / 2 / len(scenario.toggles)
@@ -549,10 +547,16 @@ def supplied(plan: Plan, values: dict[str, float], name: str, output: str, sense
     most of the cycle's, so that one answer holds for every load of the run."""
     copy = plan.copies[-1]
     cycle = -values[f"{name}k{copy}_q"]
-    edge = input_edge(sense, "rise")
-    before = values[f"{name}k{copy}{output.lower()}_v0"] if edge == 1 else values[f"{name}k{copy}{output.lower()}e1_v"]
-    swing = values[f"{name}k{copy}{output.lower()}e{edge}_v"] - before
+    swing = rise_swing(values, name, copy, output, sense)
     return cycle >= 0.5 * plan.loads_pf[copy] * 1e-12 * swing
+
+
+def rise_swing(values: dict[str, float], name: str, copy: int, output: str, sense: str) -> float:
+    """How far OUTPUT rose on its rising edge in the run NAME, copy COPY, in V."""
+    edge = input_edge(sense, "rise")
+    base = f"{name}k{copy}{output.lower()}"
+    before = values[f"{base}_v0"] if edge == 1 else values[f"{base}e1_v"]
+    return values[f"{base}e{edge}_v"] - before
 
 
 def tables(plan: Plan, corner: Corner, values: dict[str, float], needed: set[int]) -> dict:
