@@ -224,21 +224,46 @@ def plans(corner: Corner, table: dict, names: list[str], extracted: Path) -> lis
     return found
 
 
+@dataclasses.dataclass(frozen=True)
+class KitReference:
+    """How a kit reference is wired for the comparison, and how its pins read against the cell's."""
+    name: str
+    subckt: str
+    ports: tuple[str, ...]
+    function: dict[str, str]
+    netlists: tuple[str, ...]
+    outputs: dict[str, tuple[str, bool]]   # own output: (kit output, inverted)
+    pins: dict[str, str]                   # own input: the kit cell's pin that it drives
+    wiring: str
+
+    @property
+    def inputs(self) -> list[str]:
+        return list(self.ports[:self.ports.index("VGND")])
+
+
+KIT_REFERENCES = {
+    (KIT + "fa_1", KIT + "inv_1"): KitReference(
+        "fa_1 + inv_1", "ulvane_kit_fs", ("X", "Y", "BIN", "VGND", "VNB", "VPB", "VPWR", "BOUT", "SUM"),
+        {"BOUT": "(!X&Y) | (!X&BIN) | (Y&BIN)", "SUM": "!(X ^ Y ^ BIN)"}, (KIT + "inv_1", KIT + "fa_1"),
+        {"BOUT": ("BOUT", False), "D": ("SUM", True)}, {"X": "inv_1 A", "Y": "fa_1 B", "BIN": "fa_1 CIN"},
+        "inv_1 on X into fa_1's A, Y on B, BIN on CIN. COUT is BOUT and SUM is !D, so a rise of D is compared "
+        "with a fall of SUM"),
+    (KIT + "mux2_1",): KitReference(
+        "mux2_1", KIT + "mux2_1", ("A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "X"), {"X": "(!S&A0) | (S&A1)"},
+        (KIT + "mux2_1",), {"X": ("X", False)}, {"A0": "mux2_1 A0", "A1": "mux2_1 A1", "S": "mux2_1 S"},
+        "mux2_1 with the same pin names"),
+}
+
+
 def kit_references(own: Plan, entry: dict) -> list[Plan]:
-    kit = entry["kit"]
-    common = dict(stage="restoring", library="kit", slews_ns=own.slews_ns, loads_pf=own.loads_pf,
-                  thresholds=own.thresholds, rows=KIT_ROWS, copies=KIT_ROWS, pick=False,
-                  max_load_pf=own.max_load_pf, compared_with=own.cell)
-    if kit == [KIT + "fa_1", KIT + "inv_1"] and own.inputs == ["X", "Y", "BIN"]:
-        # inv_1 on X into fa_1's A, Y on B, BIN on CIN: COUT is BOUT and SUM is !D
-        ports = ["X", "Y", "BIN", "VGND", "VNB", "VPB", "VPWR", "BOUT", "SUM"]
-        return [Plan("", "fa_1 + inv_1", "ulvane_kit_fs", ports, ["X", "Y", "BIN"], ["BOUT", "SUM"],
-                     {"BOUT": "(!X&Y) | (!X&BIN) | (Y&BIN)", "SUM": "!(X ^ Y ^ BIN)"},
-                     netlists=[KIT + "inv_1", KIT + "fa_1"], **common)]
-    if kit == [KIT + "mux2_1"]:
-        return [Plan("", "mux2_1", KIT + "mux2_1", ["A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "X"],
-                     ["A0", "A1", "S"], ["X"], {"X": "(!S&A0) | (S&A1)"}, netlists=[KIT + "mux2_1"], **common)]
-    raise CharacteriseError(f"{own.cell}: no kit reference wired for {kit}")
+    reference = KIT_REFERENCES.get(tuple(entry["kit"]))
+    if reference is None or reference.inputs != own.inputs:
+        raise CharacteriseError(f"{own.cell}: no kit reference wired for {entry['kit']}")
+    ports = list(reference.ports)
+    outputs = ports[ports.index("VPWR") + 1:]
+    return [Plan("", reference.name, reference.subckt, ports, reference.inputs, outputs, dict(reference.function),
+                 "restoring", "kit", own.slews_ns, own.loads_pf, own.thresholds, KIT_ROWS, KIT_ROWS, False,
+                 list(reference.netlists), own.max_load_pf, compared_with=own.cell)]
 
 
 COMPOSITE = """.subckt ulvane_kit_fs X Y BIN VGND VNB VPB VPWR BOUT SUM

@@ -33,25 +33,8 @@ class CompareError(ValueError):
     """An input of the comparison is missing or garbled; the message names the file and the key."""
 
 
-@dataclasses.dataclass(frozen=True)
-class Reference:
-    name: str
-    outputs: dict[str, tuple[str, bool]]   # own output: (kit output, inverted)
-    pins: dict[str, str]                   # own input: the kit cell's pin that it drives
-    wiring: str
-
-
-# the characteriser's wiring of each kit reference (characterise.kit_references)
-REFERENCES = {
-    (characterise.KIT + "fa_1", characterise.KIT + "inv_1"): Reference(
-        "fa_1 + inv_1", {"BOUT": ("BOUT", False), "D": ("SUM", True)},
-        {"X": "inv_1 A", "Y": "fa_1 B", "BIN": "fa_1 CIN"},
-        "inv_1 on X into fa_1's A, Y on B, BIN on CIN. COUT is BOUT and SUM is !D, so a rise of D is compared "
-        "with a fall of SUM"),
-    (characterise.KIT + "mux2_1",): Reference(
-        "mux2_1", {"X": ("X", False)}, {"A0": "mux2_1 A0", "A1": "mux2_1 A1", "S": "mux2_1 S"},
-        "mux2_1 with the same pin names"),
-}
+Reference = characterise.KitReference
+REFERENCES = characterise.KIT_REFERENCES
 
 
 @dataclasses.dataclass(frozen=True)
@@ -149,7 +132,8 @@ def names(value, where: str) -> list[str]:
 
 
 def input_edge(sense: str, edge: str) -> str:
-    return "rise" if (sense == "positive_unate") == (edge == "rise") else "fall"
+    """The input's edge that gives OUTPUT's EDGE in an arc of SENSE."""
+    return "rise" if characterise.input_edge(sense, edge) == 1 else "fall"
 
 
 def other(edge: str) -> str:

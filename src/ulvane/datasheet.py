@@ -12,6 +12,7 @@ from xml.sax.saxutils import escape
 from liberty.parser import parse_liberty
 
 from ulvane import cells
+from ulvane.liberty import text_of
 
 ROOT = Path(__file__).resolve().parents[2]
 SWING_REPORT = ROOT / "reports" / "swing.md"
@@ -64,9 +65,6 @@ class View:
     def point(self) -> tuple[int, int]:
         return len(self.slews) // 2, len(self.loads) // 2
 
-
-def text_of(value) -> str:
-    return str(value).strip().strip('"')
 
 
 def figure(value: float) -> str:

@@ -19,6 +19,11 @@ class LibertyError(ValueError):
     """A table can't be written as Liberty; the message names the cell, the arc and the table."""
 
 
+def text_of(value) -> str:
+    """A Liberty attribute or group name as liberty-parser gives it, without its quotes."""
+    return str(value).strip().strip('"')
+
+
 def area_um2(lef: Path) -> float:
     found = SIZE.findall(lef.read_text())
     if len(found) != 1:
@@ -250,25 +255,25 @@ def slew_misses(text: str) -> list[str]:
     default = parsed["default_max_transition"]
     problems = []
     for cell in parsed.get_groups("cell"):
-        name = str(cell.args[0]).strip('"')
+        name = text_of(cell.args[0])
         limits = {}
         for pin in cell.get_groups("pin"):
-            if str(pin["direction"]).strip('"') == "input":
+            if text_of(pin["direction"]) == "input":
                 value = pin["max_transition"] if pin["max_transition"] is not None else default
                 if value is None:
                     problems.append(f"{name}: input {pin.args[0]} has no max_transition")
                     continue
-                limits[str(pin.args[0]).strip('"')] = float(value)
+                limits[text_of(pin.args[0])] = float(value)
         for pin in cell.get_groups("pin"):
-            if str(pin["direction"]).strip('"') != "output":
+            if text_of(pin["direction"]) != "output":
                 continue
-            output = str(pin.args[0]).strip('"')
+            output = text_of(pin.args[0])
             if pin["max_capacitance"] is None:
                 problems.append(f"{name}: {output} has no max_capacitance")
                 continue
             load_limit = float(pin["max_capacitance"])
             for timing in pin.get_groups("timing"):
-                related = str(timing["related_pin"]).strip('"')
+                related = text_of(timing["related_pin"])
                 if related not in limits:
                     problems.append(f"{name}: {related} to {output}: no max_transition for {related}")
                     continue

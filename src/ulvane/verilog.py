@@ -9,6 +9,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from ulvane import cells, logic
+from ulvane.liberty import text_of
 
 # the table's centre: input slew and load index 3 of 0 to 6
 POINT = (3, 3)
@@ -17,9 +18,6 @@ POINT = (3, 3)
 class VerilogError(ValueError):
     """A Verilog view can't be written from the Liberty; the message names the cell and the pin."""
 
-
-def text_of(value) -> str:
-    return str(value).strip().strip('"')
 
 
 def read(path: Path):
