@@ -10,8 +10,10 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from ulvane import spice
+from ulvane.liberty import text_of
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "crosscheck.sp"
@@ -26,109 +28,37 @@ LIMIT = 0.05
 SMALL_PJ, SMALL_MARGIN_PJ = 0.001, 0.0005
 # window edges of benches/crosscheck.sp: the input rises at TA, falls at TB, and the window ends at TS
 TA_S, TB_S, TS_S = 0.1e-9, 25.1e-9, 50.1e-9
-# side states whose delays lie this close are a tie the bench can't break: the characteriser's largest step of 50 ps
-# moves a delay by up to 2.1 % (its note on ul_fs_1 at tt), so either state may be the one its table took
+# side states whose delays lie this close are a tie the bench can't break: ul_axs3_1's two states of Y to BOUT lie
+# less than 2 ps apart, and the table takes whichever ngspice found the slower
 TIE = 0.02
-TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("[^"]*")|([A-Za-z0-9_.+\-!&|]+)|([(){}:;,]))', re.S)
 
 
 class CrossCheckError(Exception):
     """The Liberty and the bench disagree, or either lacks a figure; the message says which, on one line."""
 
 
-@dataclasses.dataclass
-class Group:
-    kind: str
-    name: str
-    attributes: dict[str, str | list[str]]
-    groups: list[Group]
-
-    def children(self, kind: str, **wanted: str) -> list[Group]:
-        return [g for g in self.groups if g.kind == kind and all(g.attributes.get(k) == v for k, v in wanted.items())]
-
-    def child(self, kind: str, where: str, name: str | None = None, **wanted: str) -> Group:
-        found = [g for g in self.children(kind, **wanted) if name is None or g.name == name]
-        label = f"{kind} ({name or ''})" + "".join(f" {k} {v}" for k, v in wanted.items())
-        if len(found) != 1:
-            raise CrossCheckError(f"{where}: {len(found)} groups {label}, one expected")
-        return found[0]
+def parse(text: str, where: str):
+    """The library group; CrossCheckError when liberty-parser cannot read the text."""
+    try:
+        return parse_liberty(text)
+    except Exception as error:
+        raise CrossCheckError(f"{where}: not Liberty: {str(error).splitlines()[0]}") from None
 
 
-def tokens(text: str, where: str) -> list[str]:
-    text = text.replace("\\\n", " ")
-    found, position = [], 0
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            if text[position:].strip():
-                raise CrossCheckError(f"{where}: can't read {text[position:position + 30].strip()!r}")
-            break
-        position = match.end()
-        if not match.group(1):
-            found.append(match.group(match.lastindex))
-    return found
+def child(group, kind: str, where: str, name: str | None = None, **wanted: str):
+    """The one group of KIND (named NAME) whose attributes hold WANTED."""
+    found = [g for g in group.get_groups(kind)
+             if (name is None or (g.args and text_of(g.args[0]) == name))
+             and all(text_of(g[key]) == value for key, value in wanted.items())]
+    label = f"{kind} ({name or ''})" + "".join(f" {k} {v}" for k, v in wanted.items())
+    if len(found) != 1:
+        raise CrossCheckError(f"{where}: {len(found)} groups {label}, one expected")
+    return found[0]
 
 
-class Reader:
-    """Liberty tokens read one at a time; CrossCheckError on anything that is not a group, an attribute or a comment."""
-
-    def __init__(self, text: str, where: str) -> None:
-        self.items, self.where, self.position = tokens(text, where), where, 0
-
-    def peek(self) -> str:
-        if self.position >= len(self.items):
-            raise CrossCheckError(f"{self.where}: the file ends inside a group")
-        return self.items[self.position]
-
-    def take(self, expected: str | None = None) -> str:
-        item = self.peek()
-        if expected is not None and item != expected:
-            raise CrossCheckError(f"{self.where}: {expected!r} expected, {item!r} found")
-        self.position += 1
-        return item
-
-    def arguments(self) -> list[str]:
-        self.take("(")
-        found = []
-        while self.peek() != ")":
-            found.append(self.take().strip('"'))
-            if self.peek() != ")":
-                self.take(",")
-        self.take(")")
-        return found
-
-    def group(self, kind: str, arguments: list[str]) -> Group:
-        self.take("{")
-        found = Group(kind, arguments[0] if arguments else "", {}, [])
-        while self.peek() != "}":
-            name = self.take()
-            if self.peek() == ":":
-                self.take(":")
-                found.attributes[name] = self.take().strip('"')
-                self.take(";")
-                continue
-            values = self.arguments()
-            if self.peek() == "{":
-                found.groups.append(self.group(name, values))
-            else:
-                self.take(";")
-                found.attributes[name] = values
-        self.take("}")
-        return found
-
-
-def parse_liberty(text: str, where: str) -> Group:
-    """The Liberty's one top group."""
-    reader = Reader(text, where)
-    kind = reader.take()
-    top = reader.group(kind, reader.arguments())
-    if reader.position != len(reader.items):
-        raise CrossCheckError(f"{where}: {reader.items[reader.position]!r} after the library's closing brace")
-    return top
-
-
-def numbers(values: str | list[str], where: str) -> list[float]:
-    text = ",".join(values) if isinstance(values, list) else values
+def numbers(values, where: str) -> list[float]:
+    texts = values if isinstance(values, list) else [values]
+    text = ",".join(text_of(v) for v in texts)
     try:
         found = [float(v) for v in text.split(",")]
     except ValueError:
@@ -138,11 +68,11 @@ def numbers(values: str | list[str], where: str) -> list[float]:
     return found
 
 
-def table_point(table: Group, where: str) -> tuple[float, float, float]:
+def table_point(table, where: str) -> tuple[float, float, float]:
     """(slew in ns, load in pF, value) of a 7 x 7 table at ROW, COLUMN."""
-    slews = numbers(table.attributes.get("index_1", []), f"{where} index_1")
-    loads = numbers(table.attributes.get("index_2", []), f"{where} index_2")
-    rows = table.attributes.get("values")
+    slews = numbers(table["index_1"] or [], f"{where} index_1")
+    loads = numbers(table["index_2"] or [], f"{where} index_2")
+    rows = table["values"]
     if len(slews) != 7 or len(loads) != 7 or not isinstance(rows, list) or len(rows) != 7:
         raise CrossCheckError(f"{where}: a 7 x 7 table expected")
     row = numbers(rows[ROW], f"{where} values")
@@ -201,9 +131,9 @@ class Stated:
     energy_pj: float
 
 
-def threshold(library: Group, name: str, where: str) -> float:
+def threshold(library, name: str, where: str) -> float:
     """A threshold in %, the same for rise and fall."""
-    values = {str(library.attributes.get(f"{name}_{edge}")) for edge in ("rise", "fall")}
+    values = {text_of(library[f"{name}_{edge}"]) for edge in ("rise", "fall")}
     if len(values) != 1:
         raise CrossCheckError(f"{where}: {name}_rise and _fall differ: {sorted(values)}")
     return numbers(values.pop(), f"{where} {name}")[0]
@@ -215,23 +145,24 @@ def stated(check: Check, folder: Path = LIB) -> Stated:
     if not path.is_file():
         raise CrossCheckError(f"{path} is missing")
     where = f"{path.name} {check.cell}"
-    library = parse_liberty(path.read_text(), path.name)
+    library = parse(path.read_text(), path.name)
     lower, upper, delay_pct, output_pct = (threshold(library, name, path.name) for name in (
         "slew_lower_threshold_pct", "slew_upper_threshold_pct", "input_threshold_pct", "output_threshold_pct"))
     # the bench measures delays at 0.9 V, half of VDD
     if not (delay_pct == output_pct == 50 and 0 <= lower < 50 < upper <= 100):
         raise CrossCheckError(f"{path.name}: thresholds {delay_pct} % and {output_pct} %, slew {lower} to {upper} %")
-    pin = library.child("cell", where, check.cell).child("pin", where, check.output)
-    timing = pin.child("timing", where, related_pin=check.pin, timing_sense=check.sense)
-    slew, load, delay = table_point(timing.child("cell_rise", where), f"{where} cell_rise")
-    power = pin.child("internal_power", where, related_pin=check.pin)
+    pin = child(child(library, "cell", where, check.cell), "pin", where, check.output)
+    timing = child(pin, "timing", where, related_pin=check.pin, timing_sense=check.sense)
+    slew, load, delay = table_point(child(timing, "cell_rise", where), f"{where} cell_rise")
+    power = child(pin, "internal_power", where, related_pin=check.pin)
     energy = 0.0
     for edge in ("rise", "fall"):
-        at = table_point(power.child(f"{edge}_power", where), f"{where} {edge}_power")
+        at = table_point(child(power, f"{edge}_power", where), f"{where} {edge}_power")
         if at[:2] != (slew, load):
             raise CrossCheckError(f"{where}: {edge}_power's point {at[:2]} is not cell_rise's {(slew, load)}")
         energy += at[2]
-    senses = sorted(t.attributes.get("timing_sense") for t in pin.children("timing", related_pin=check.pin))
+    senses = sorted(text_of(t["timing_sense"]) for t in pin.get_groups("timing")
+                    if text_of(t["related_pin"]) == check.pin)
     if senses != sorted(check.arcs):
         raise CrossCheckError(f"{where}: arcs {senses} from {check.pin}, the bench runs {sorted(check.arcs)}")
     return Stated(slew, load, slew * 100 / (upper - lower), delay, energy)
@@ -387,9 +318,9 @@ def test_case_liberty_gives_its_point():
 
 
 @pytest.mark.parametrize("library, message", [
-    ("ulvane_truncated", "the file ends inside a group"),
+    ("ulvane_truncated", "ulvane_truncated__tt_025C_1v80.lib: not Liberty"),
     ("ulvane_text", "is not a list of numbers"),
-    ("ulvane_stray", r"'\(' expected, 'pin' found"),
+    ("ulvane_stray", "ulvane_stray__tt_025C_1v80.lib: not Liberty"),
     ("ulvane_thresholds", "slew_upper_threshold_pct_rise and _fall differ"),
     ("ulvane_absent", "ulvane_absent__tt_025C_1v80.lib is missing"),
 ])
