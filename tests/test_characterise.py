@@ -155,7 +155,7 @@ def tgmux_session(tmp_path):
     table = tomllib.loads(cells.TABLE.read_text())
     corner = ch.corner_named("tt_025C_1v80")
     plans = ch.plans(corner, table, ["ul_tgmux2_1"], tmp_path)
-    deck, measures, _ = ch.session(corner, plans, tmp_path, tmp_path, Path("/opt/pdk"))
+    deck, measures = ch.session(corner, plans, tmp_path, tmp_path, Path("/opt/pdk"))
     return corner, plans, deck, measures
 
 

@@ -4,8 +4,9 @@ import argparse
 import dataclasses
 import json
 import math
+import os
+import shutil
 import sys
-import time
 import tomllib
 from pathlib import Path
 
@@ -498,7 +499,7 @@ def control(plan: Plan, corner: Corner) -> tuple[list[str], Measures]:
 
 
 def session(corner: Corner, plan_list: list[Plan], folder: Path, extracted: Path, pdk_root: Path
-            ) -> tuple[spice.Deck, Measures, list[str]]:
+            ) -> tuple[spice.Deck, Measures]:
     """The corner's one ngspice deck: the first group's circuit, then each other group sourced in turn."""
     grouping = [[p for p in plan_list if p.library != "kit" and p.stage == "restoring"],
                 [p for p in plan_list if p.library != "kit" and p.stage == "pass"],
@@ -524,7 +525,7 @@ def session(corner: Corner, plan_list: list[Plan], folder: Path, extracted: Path
     deck_text = first + ".control\n" + "\n".join(body) + "\n.endc\n.end\n"
     for name, text in files:
         (folder / name).write_text(text)
-    return spice.Deck(deck_text, tuple(measures.always), "characterise.sp"), measures, [n for n, _ in files]
+    return spice.Deck(deck_text, tuple(measures.always), "characterise.sp"), measures
 
 
 def read_picked(output: str, measures: Measures, values: dict[str, float], where: str) -> dict[str, float]:
@@ -719,12 +720,12 @@ def characterise(corner: Corner, names: list[str], folder: Path, extracted: Path
                  ngspice: str | None = None) -> dict:
     table = tomllib.loads(cells.TABLE.read_text())
     plan_list = plans(corner, table, names, extracted)
-    for path in [extracted / f"{n}.spice" for n in names] + [extracted / f"{KIT}{n}.spice" for n in
-                                                              ("fa_1", "inv_1", "mux2_1")]:
+    netlists = {n for plan in plan_list for n in plan.netlists}
+    for path in sorted(Path(n) if n.endswith(".spice") else extracted / f"{n}.spice" for n in netlists):
         if not path.is_file():
             raise CharacteriseError(f"{path} is missing: run signoff extract signoff/ulvane.toml first")
     folder.mkdir(parents=True, exist_ok=True)
-    deck, measures, _ = session(corner, plan_list, folder, extracted, pdk_root)
+    deck, measures = session(corner, plan_list, folder, extracted, pdk_root)
     where = f"characterisation at {corner.name}"
     result = spice.run(folder, deck, SESSION_LIMIT_S, ngspice=ngspice, where=where)
     output = result.output.read_text(errors="replace")
@@ -744,7 +745,6 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
-    import os
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     try:
         corner = corner_named(args.corner)
@@ -752,7 +752,6 @@ def main(argv: list[str] | None = None) -> int:
         names = args.cells or [n for n, e in table.items() if e.get("built") and "library" in e]
         folder = args.out / args.corner
         if folder.exists():
-            import shutil
             shutil.rmtree(folder)
         found = characterise(corner, names, folder / "run", args.extracted.resolve(), pdk_root)
     except (spice.SpiceError, OSError, KeyError, logic.LogicError) as error:
