@@ -488,3 +488,22 @@ def test_run_each_lets_other_errors_through():
 
     with pytest.raises(ValueError):
         spice.run_each([broken], 1)
+
+
+def test_mark_lines_are_timed_in_order_with_ngspice_processor_time(tmp_path):
+    body = (f'echo "ulvane_mark first"\ni=0; while [ $i -lt 200000 ]; do i=$((i+1)); done\necho "ulvane_mark second"\n'
+            f'cat "{CASES / "rc.out"}"\n')
+    ngspice = fake_ngspice(tmp_path, body)
+    result = spice.run(tmp_path / "run", spice.Deck(RC, MEASURES, "rc.sp"), 30, ngspice=ngspice)
+    assert [mark.name for mark in result.marks] == ["first", "second"]
+    first, second = result.marks
+    assert 0 <= first.wall_s <= second.wall_s <= result.seconds
+    assert second.cpu_s - first.cpu_s > 0.05
+    assert "ulvane_mark second\n" in result.output.read_text()
+
+
+def test_a_line_that_only_contains_a_mark_is_not_one(tmp_path):
+    body = f'echo "note: ulvane_mark first"\necho "ulvane_mark two words"\ncat "{CASES / "rc.out"}"\n'
+    ngspice = fake_ngspice(tmp_path, body)
+    result = spice.run(tmp_path / "run", spice.Deck(RC, MEASURES, "rc.sp"), 10, ngspice=ngspice)
+    assert result.marks == ()

@@ -8,6 +8,7 @@ import re
 import shutil
 import signal
 import subprocess
+import threading
 import time
 from collections.abc import Callable, Mapping, Sequence
 from pathlib import Path
@@ -32,6 +33,8 @@ PAIR = re.compile(r"([a-z]+)=\s*(\S+)")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 NUM_THREADS = re.compile(r"\bnum_threads\s*=\s*([^\s;]*)", re.I)
 ONE_THREAD = re.compile(r"set\s+num_threads\s*=\s*1", re.I)
+# a line that a deck echoes to have the runner note the time there
+MARK = re.compile(r"ulvane_mark (\S+)\s*")
 
 
 class SpiceError(RuntimeError):
@@ -53,10 +56,19 @@ class Deck:
 
 
 @dataclasses.dataclass(frozen=True)
+class Mark:
+    """A `ulvane_mark NAME` line: when ngspice printed it, in seconds of wall time and of its own processor time."""
+    name: str
+    wall_s: float
+    cpu_s: float
+
+
+@dataclasses.dataclass(frozen=True)
 class Result:
     values: dict[str, float]
     seconds: float
     output: Path
+    marks: tuple[Mark, ...] = ()
 
 
 def check_names(measures: Sequence[str], where: str) -> None:
@@ -144,15 +156,22 @@ def run(folder: Path, deck: Deck, timeout: float, *, ngspice: str | None = None,
         raise SpiceError(f"{where}: {error}") from None
 
     start = time.monotonic()
+    marks: list[Mark] = []
     with out:
         try:
-            process = subprocess.Popen(line_buffered + [program, "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL, stdout=out,
-                                       stderr=subprocess.STDOUT, start_new_session=True,
+            process = subprocess.Popen(line_buffered + [program, "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, start_new_session=True,
                                        env={**os.environ, "OMP_NUM_THREADS": "1"})
         except OSError as error:
             raise SpiceError(f"{where}: ngspice did not start: {error}") from None
+        copier = threading.Thread(target=copy_output, args=(process, out, start, marks), daemon=True)
+        copier.start()
         try:
-            returncode = process.wait(timeout=timeout)
+            # the output's end first: until it is reaped, an ended ngspice still shows its processor time
+            copier.join(timeout)
+            if copier.is_alive():
+                raise subprocess.TimeoutExpired(program, timeout)
+            returncode = process.wait(timeout=max(start + timeout - time.monotonic(), 0.001))
         except BaseException as error:
             # ngspice runs in a session of its own: end it and anything it started
             try:
@@ -160,6 +179,7 @@ def run(folder: Path, deck: Deck, timeout: float, *, ngspice: str | None = None,
             except ProcessLookupError:
                 pass
             process.wait()
+            copier.join()
             if not isinstance(error, subprocess.TimeoutExpired):
                 raise
             timed_out = True
@@ -173,7 +193,28 @@ def run(folder: Path, deck: Deck, timeout: float, *, ngspice: str | None = None,
             file.write(f"\nError: ulvane.spice ended ngspice after {timeout:g} s, its time limit\n")
         raise SpiceError(f"{where}: ngspice ran over {timeout:g} s")
     values = parse(output.read_text(errors="replace"), returncode, deck.measures, where)
-    return Result(values, seconds, output)
+    return Result(values, seconds, output, tuple(marks))
+
+
+def copy_output(process: subprocess.Popen, out, start: float, marks: list[Mark]) -> None:
+    """ngspice's output into OUT line by line, noting the time of each mark line."""
+    for raw in process.stdout:
+        line = raw.decode(errors="replace")
+        out.write(line)
+        found = MARK.fullmatch(line.rstrip("\n"))
+        if found:
+            out.flush()
+            marks.append(Mark(found.group(1), time.monotonic() - start, processor_seconds(process.pid)))
+    out.flush()
+
+
+def processor_seconds(pid: int) -> float:
+    """User and system time of process PID so far, in s; NaN where the system does not tell."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, IndexError, ValueError):
+        return math.nan
 
 
 def parse(output: str, returncode: int, measures: Sequence[str], where: str) -> dict[str, float]:
