@@ -7,13 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from ulvane import characterise, flopcompare, spice
+from ulvane import flopcompare, session, spice
 
 # figures.txt that benches/compare.sp wrote at tt_025C_1v80 (its first line says how it was made)
 CASES = Path(__file__).parent / "cases" / "flopcompare"
 GOOD = (CASES / "figures_tt.txt").read_text()
 VDD = 1.8
-TT = characterise.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+TT = session.Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 NAMES = flopcompare.measure_names()
 STEPS = flopcompare.BRACKET.trials
 
@@ -91,8 +91,8 @@ def test_bench_that_moved_a_time_fails(old, new, message):
 
 
 def test_the_point_is_the_middle_of_the_indexes():
-    assert flopcompare.SLEW_NS == characterise.geometric(0.01, 1.5)[3] == 0.1224745
-    assert flopcompare.LOAD_PF == characterise.geometric(0.0005, 0.2)[3] == 0.01
+    assert flopcompare.SLEW_NS == session.geometric(0.01, 1.5)[3] == 0.1224745
+    assert flopcompare.LOAD_PF == session.geometric(0.0005, 0.2)[3] == 0.01
 
 
 def test_every_trial_is_named_padded_to_the_step_count():

@@ -10,59 +10,27 @@ import sys
 import tomllib
 from pathlib import Path
 
-from ulvane import cells, logic, sequential, spice
+from ulvane import cells, logic, sequential, session, spice
+from ulvane.session import CharacteriseError, Corner, Thresholds, number
 
-ROOT = cells.ROOT
-LIMITS = ROOT / "signoff" / "ulvane.limits.toml"
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
-KIT = "sky130_fd_sc_hd__"
-SLEW_LOW_NS, SLEW_TOP_NS, PASS_SLEW_TOP_NS = 0.01, 1.5, 3.0
+KIT = session.KIT
+POINTS = session.POINTS
+PASS_SLEW_TOP_NS = 3.0
 # a GDI output's weak edge, timed between thresholds just inside its swing, took up to 10.3 ns at 15.7 fF with a
 # 1.5 ns input (tt_025C_1v80, make lib at 4182d53), so its library's index must reach past that
 GDI_SLEW_TOP_NS = 12.0
-LOAD_LOW_PF, LOAD_TOP_PF = 0.0005, 0.2
-POINTS = 7
 # kit comparison: the table's corners, edge centres and centre
 KIT_ROWS = (0, 3, 6)
-START_NS = 0.1
-# the first row of each scenario runs before any delay is known
+# the first run of each scenario, at the greatest slew and load, before any delay is known
 FIRST_SETTLE_NS = {"restoring": 12.0, "pass": 25.0}
-SETTLE_FACTOR, SETTLE_MARGIN_NS = 1.3, 0.3
-# gear with a tight truncation limit: ul_fs_1's delays at tt came within 0.3 ps of trapezoidal steps of at most
-# 5 ps, so the largest step can be a twentieth of the window. trtol 0.5 rather than signoff's 0.15 moved its
-# delays and slews by at most 0.5 % and saves a quarter of the time
-TRANSIENT_ABSTOL = "1.8e-09"
-ACCURACY = f"klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.5 abstol={TRANSIENT_ABSTOL}"
-STEPS_PER_WINDOW = 20
-# leakage is read at the operating point, where currents of a few pA must converge
-LEAKAGE_ABSTOL = "1e-15"
-SESSION_LIMIT_S = 4 * 3600
-# levels at a window's end are read just inside it: ngspice refuses a find at its last time point
-END_SHARE = 0.9999
+# a side state is run at every slew unless, at each of the table's four corners and on both edges, its delay lies
+# more than this share below the slowest of its arc
+PICK_MARGIN = 0.02
+PRINTED_SHARE = 2e-5
 LIBRARIES = {"ulvane": "ulvane", "ulvane_gdi": "ulvane_gdi"}
-
-
-class CharacteriseError(spice.SpiceError):
-    """The characterisation of a corner could not finish; the message says where and why."""
-
-
-@dataclasses.dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-@dataclasses.dataclass(frozen=True)
-class Thresholds:
-    delay_pct: float
-    lower_pct: float
-    upper_pct: float
-
-    def ramp_ns(self, slew_ns: float) -> float:
-        """The full 0 to 100 % ramp whose time between the slew thresholds is SLEW_NS."""
-        return slew_ns * 100.0 / (self.upper_pct - self.lower_pct)
+# holds a GDI output at a rail from the operating point until its input edge starts; open, it leaks 1 fA a volt
+HOLD_MODEL = ".model ulvane_hold sw vt=0.5 vh=0.1 ron=1 roff=1e15"
+RAMP_PIECE_NS, RAMP_PIECES = 0.01, 20
 
 
 @dataclasses.dataclass(frozen=True)
@@ -79,7 +47,7 @@ class Scenario:
 
 @dataclasses.dataclass
 class Plan:
-    tag: str                  # short name used in SPICE names
+    tag: str                  # short name used in SPICE measure names
     cell: str                 # what the Liberty and the report call it
     subckt: str
     ports: list[str]
@@ -92,21 +60,25 @@ class Plan:
     loads_pf: list[float]
     thresholds: Thresholds
     rows: tuple[int, ...]     # slew rows run
-    copies: tuple[int, ...]   # load columns, one copy each
+    columns: tuple[int, ...]  # load columns run
     pick: bool                # side states scanned and the slowest taken
     netlists: list[str]
     max_load_pf: float
     compared_with: str = ""
+    # each input edge in a transient of its own, every output held at a rail until the edge starts
+    hold: bool = False
+    node: str = ""            # the instance's node prefix in its group's circuit
 
     @property
     def scenarios(self) -> list[Scenario]:
         return scenarios(self.inputs, self.outputs, self.function)
 
-
-def geometric(low: float, high: float, count: int = POINTS) -> list[float]:
-    if not (0 < low < high) or count < 2:
-        raise CharacteriseError(f"an index from {low} to {high} in {count} points is not increasing")
-    return [float(f"{low * (high / low) ** (i / (count - 1)):.7g}") for i in range(count)]
+    @property
+    def label(self) -> str:
+        """The plan's name in the session's timing marks."""
+        if self.library == "kit":
+            return f"{self.cell.replace(' ', '')}:{self.compared_with}"
+        return self.cell
 
 
 def scenarios(inputs: list[str], outputs: list[str], function: dict[str, str]) -> list[Scenario]:
@@ -145,10 +117,12 @@ def input_edge(sense: str, edge: str) -> int:
     return 1 if (sense == "positive_unate") == (edge == "rise") else 2
 
 
-def pick(values: dict[int, list[float]]) -> set[int]:
-    """Scenarios that are the slowest (ties kept) at any of the points; VALUES maps scenario to its delays."""
+def pick(values: dict[int, list[float]], margin: float = PICK_MARGIN) -> set[int]:
+    """Scenarios within MARGIN of the slowest at any of the points (ties kept); VALUES maps scenario to delays."""
     if not values:
         raise CharacteriseError("no scenario to pick from")
+    if not 0 <= margin < 1:
+        raise CharacteriseError(f"a pick margin of {margin}")
     lengths = {len(v) for v in values.values()}
     if len(lengths) != 1:
         raise CharacteriseError("scenarios measured at unequal numbers of points")
@@ -159,7 +133,7 @@ def pick(values: dict[int, list[float]]) -> set[int]:
             if not math.isfinite(value):
                 raise CharacteriseError(f"a delay of {value} at point {point}")
         top = max(column.values())
-        chosen |= {s for s, value in column.items() if value >= top}
+        chosen |= {s for s, value in column.items() if value >= (1 - margin) * top}
     return chosen
 
 
@@ -178,21 +152,6 @@ def gdi_thresholds(swing: dict, vdd: float, where: str) -> Thresholds:
     return Thresholds(50.0, float(lower), float(upper))
 
 
-def corners(path: Path = LIMITS) -> list[Corner]:
-    table = tomllib.loads(path.read_text())
-    found = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"])) for c in table.get("corner", [])]
-    if not found:
-        raise CharacteriseError(f"{path}: no [[corner]]")
-    return found
-
-
-def corner_named(name: str) -> Corner:
-    for corner in corners():
-        if corner.name == name:
-            return corner
-    raise CharacteriseError(f"no corner {name} in {LIMITS.name}")
-
-
 def plans(corner: Corner, table: dict, names: list[str], extracted: Path) -> list[Plan]:
     """The library's own cells (whole tables) and their kit references (nine points each)."""
     found = []
@@ -207,19 +166,19 @@ def plans(corner: Corner, table: dict, names: list[str], extracted: Path) -> lis
         library = entry.get("library")
         if stage not in FIRST_SETTLE_NS or library not in LIBRARIES:
             raise CharacteriseError(f"cells.toml: [{name}] needs output_stage (restoring or pass) and library")
-        top_load = float(entry.get("max_load_pf", LOAD_TOP_PF))
-        top_slew = PASS_SLEW_TOP_NS if stage == "pass" else SLEW_TOP_NS
+        top_load = float(entry.get("max_load_pf", session.LOAD_TOP_PF))
+        top_slew = PASS_SLEW_TOP_NS if stage == "pass" else session.SLEW_TOP_NS
         if library == "ulvane_gdi":
             top_slew = GDI_SLEW_TOP_NS
-        if library == "ulvane_gdi":
             swing = entry.get("swing", {}).get(corner.name)
             thresholds = gdi_thresholds(swing, corner.vdd, f"{name} at {corner.name}")
         else:
             thresholds = Thresholds(50.0, 20.0, 80.0)
         tag = f"p{len(found)}"
         own = Plan(tag, name, name, ports, inputs, outputs, dict(entry["function"]), stage, library,
-                   geometric(SLEW_LOW_NS, top_slew), geometric(LOAD_LOW_PF, top_load), thresholds,
-                   tuple(range(POINTS)), tuple(range(POINTS)), True, [str(extracted / f"{name}.spice")], top_load)
+                   session.geometric(session.SLEW_LOW_NS, top_slew), session.geometric(session.LOAD_LOW_PF, top_load),
+                   thresholds, tuple(range(POINTS)), tuple(range(POINTS)), True, [str(extracted / f"{name}.spice")],
+                   top_load, hold=library == "ulvane_gdi")
         found.append(own)
         for reference in kit_references(own, entry):
             reference.tag = f"p{len(found)}"
@@ -280,48 +239,6 @@ x2 xn Y BIN VGND VNB VPB VPWR BOUT SUM sky130_fd_sc_hd__fa_1
 .ends"""
 
 
-def number(value: float) -> str:
-    return f"{value:.6g}"
-
-
-def circuit(title: str, corner: Corner, group: list[Plan], extracted: Path, pdk_root: Path) -> str:
-    """The netlist of one group of plans: every copy of every plan, inputs held until the plan's turn."""
-    lines = [title, f".lib {pdk_root / MODELS} {corner.process}"]
-    included = set()
-    for plan in group:
-        for netlist in plan.netlists:
-            path = netlist if netlist.endswith(".spice") else str(extracted / f"{netlist}.spice")
-            if path not in included:
-                included.add(path)
-                lines.append(f".include {path}")
-        if plan.subckt == "ulvane_kit_fs" and "composite" not in included:
-            included.add("composite")
-            lines.append(COMPOSITE)
-    lines += [f".temp {number(corner.temp)}", f".options gmin=1e-15 {ACCURACY}", f".param vdd={number(corner.vdd)}"]
-    for plan in group:
-        p = plan.tag
-        params = [f"{p}_ta={START_NS}n", f"{p}_tr=0.01n", f"{p}_tb=1n"]
-        params += [f"{p}_a_{pin.lower()}=0 {p}_b_{pin.lower()}=0" for pin in plan.inputs]
-        lines.append(".param " + " ".join(params))
-        for copy in plan.copies:
-            node = f"{p}k{copy}"
-            lines.append(f"vp{node} vp{node} 0 {{vdd}}")
-            pins = []
-            for pin in plan.inputs:
-                a, b = f"{p}_a_{pin.lower()}", f"{p}_b_{pin.lower()}"
-                lines.append(f"v{node}{pin.lower()} {node}{pin.lower()} 0 pwl(0 {{{a}}} {{{p}_ta}} {{{a}}} "
-                             f"{{{p}_ta+{p}_tr}} {{{b}}} {{{p}_tb}} {{{b}}} {{{p}_tb+{p}_tr}} {{{a}}})")
-                pins.append(f"{node}{pin.lower()}")
-            wires = {pin: wire for pin, wire in zip(plan.inputs, pins)}
-            wires.update({"VGND": "0", "VNB": "0", "VPB": f"vp{node}", "VPWR": f"vp{node}"})
-            wires.update({out: f"{node}{out.lower()}" for out in plan.outputs})
-            lines.append(f"x{node} " + " ".join(wires[port] for port in plan.ports) + f" {plan.subckt}")
-            for out in plan.outputs:
-                lines.append(f"c{node}{out.lower()} {node}{out.lower()} 0 {number(plan.loads_pf[copy])}p")
-    lines.append("")
-    return "\n".join(lines)
-
-
 @dataclasses.dataclass
 class Measures:
     """What the control script prints: measures that must be there, and those that only a picked scenario prints."""
@@ -329,137 +246,231 @@ class Measures:
     picked: dict[str, list[str]] = dataclasses.field(default_factory=dict)   # flag name -> measures
 
 
-def run_name(plan: Plan, scenario: int, row: int) -> str:
-    return f"{plan.tag}s{scenario}r{row}"
+def run_name(plan: Plan, scenario: int, row: int, column: int) -> str:
+    """The name of one table point of one scenario: its transient, or with hold its pair of transients."""
+    return f"{plan.tag}s{scenario}r{row}k{column}"
 
 
-def measure_names(plan: Plan, scenario: Scenario, name: str) -> list[str]:
-    found = [f"{name}_tb", f"{name}_ts"]
-    for copy in plan.copies:
-        for output, _ in scenario.toggles:
-            for edge in (1, 2):
-                base = f"{name}k{copy}{output.lower()}e{edge}"
-                found += [f"{base}_d", f"{base}_t", f"{base}_v"]
-            found.append(f"{name}k{copy}{output.lower()}_v0")
-        found.append(f"{name}k{copy}_q")
-    first = plan.copies[0]
-    found += [f"{name}k{first}in{edge}_q" for edge in (1, 2)]
-    return found
+def column_order(plan: Plan) -> list[int]:
+    """The greatest load first, whose window is fixed, then the least, then those between, sized from the two."""
+    first, last = plan.columns[0], plan.columns[-1]
+    return [last, first] + [c for c in plan.columns if c not in (first, last)]
 
 
-def transient(plan: Plan, corner: Corner, index: int, scenario: Scenario, row: int, fixed: bool) -> list[str]:
-    """Commands for one transient: levels, ramp, window, the run and its measures."""
-    p, name = plan.tag, run_name(plan, index, row)
-    ramp_ns = plan.thresholds.ramp_ns(plan.slews_ns[row])
-    vdd = corner.vdd
-    lines = [f"* {plan.cell} {scenario.pin} {dict(scenario.side)} slew {plan.slews_ns[row]} ns"]
-    for pin in plan.inputs:
-        a = 0.0 if pin == scenario.pin else vdd * dict(scenario.side)[pin]
-        b = vdd if pin == scenario.pin else a
-        lines.append(f"alterparam {p}_a_{pin.lower()}={number(a)}")
-        lines.append(f"alterparam {p}_b_{pin.lower()}={number(b)}")
-    lines.append(f"alterparam {p}_tr={number(ramp_ns)}n")
-    if fixed:
-        half = ramp_ns + FIRST_SETTLE_NS[plan.stage]
-        stop = (START_NS + 2 * half) * 1e-9
-        lines += [f"set tb = {number((START_NS + half) * 1e-9)}", f"set ts = {number(stop)}",
-                  f"set te = {number(stop * END_SHARE)}", f"set tm = {number(stop / STEPS_PER_WINDOW)}"]
+def share(values: list[float], low: int, high: int, at: int) -> float:
+    return (values[at] - values[low]) / (values[high] - values[low])
+
+
+def settle(plan: Plan, index: int, row: int, column: int) -> str:
+    """The time after each input edge, in s, as a control-language expression. The greatest slew and load get a
+    fixed time; every other point 1.3 times the delay plus slew that the runs around it took, plus 0.3 ns, read
+    on a straight line between loads (on the scan's rows) or between slews (between them)."""
+    first_row, last_row = plan.rows[0], plan.rows[-1]
+    first, last = plan.columns[0], plan.columns[-1]
+
+    def took(r: int, c: int) -> str:
+        return f"$st_{run_name(plan, index, r, c)}"
+
+    def between(a: str, b: str, part: float) -> str:
+        return f"{a} + ({b} - {a})*{number(part)}"
+
+    if row == last_row and column == last:
+        return f"{number(FIRST_SETTLE_NS[plan.stage])}e-9"
+    if row == last_row and column == first:
+        base = took(last_row, last)
+    elif row == first_row and column in (first, last):
+        base = took(last_row, column)
+    elif row in (first_row, last_row):
+        base = between(took(row, first), took(row, last), share(plan.loads_pf, first, last, column))
     else:
-        settle = f"{SETTLE_FACTOR}*$settle_{p}s{index} + {SETTLE_MARGIN_NS}e-9"
-        lines += [f"let tbv = {START_NS}e-9 + {number(ramp_ns)}e-9 + {settle}",
-                  f"let tsv = tbv + {number(ramp_ns)}e-9 + {settle}",
-                  f"let tev = tsv * {END_SHARE}", f"let tmv = tsv / {STEPS_PER_WINDOW}",
-                  'set tb = "$&tbv"', 'set ts = "$&tsv"', 'set te = "$&tev"', 'set tm = "$&tmv"']
-    lines += [f"alterparam {p}_tb=$tb", "reset", "tran 1p $ts 0 $tm",
-              f"echo {name}_tb = $tb", f"echo {name}_ts = $ts"]
+        base = between(took(first_row, column), took(last_row, column),
+                       share(plan.slews_ns, first_row, last_row, row))
+    return f"{session.SETTLE_FACTOR}*({base}) + {session.SETTLE_MARGIN_NS}e-9"
+
+
+def ramp_points(at: str, ramp_ns: float, start: float, stop: float, vdd: float) -> tuple[list[str], str]:
+    """A straight edge from START to STOP (shares of VDD) beginning at the control-language time AT, as pwl
+    points, and the lines that compute their times. The points between its ends lie on the line and only make
+    ngspice step through it. On a pass cell whose output follows a 5 ns ramp a step of a twentieth of the window
+    put the delay 10 % off one taken with 5 ps steps, and 20 pieces brought it within 0.5 %. On ul_axs3_1's BOUT
+    following a 2.17 ns ramp of BIN, pieces of 240 ps left it 3.4 % off and 20 pieces 0.4 %. A ramp takes 20
+    pieces, or pieces of 10 ps where it is shorter than 0.2 ns."""
+    pieces = min(RAMP_PIECES, max(1, math.ceil(ramp_ns / RAMP_PIECE_NS - 1e-9)))
+    lines, points = [], []
+    for k in range(pieces + 1):
+        name = f"w{k}"
+        lines.append(f"let {name} = {at} + {number(ramp_ns * k / pieces)}e-9")
+        level = start + (stop - start) * k / pieces
+        points.append(f"$&{name} {number(vdd * level)}")
+    return lines, " ".join(points)
+
+
+def waveform(plan: Plan, corner: Corner, scenario: Scenario, start: int, ramp_ns: float, second: str | None
+             ) -> list[str]:
+    """Each input's source: the scenario's pin from START to its other level at ta, and back at SECOND; the other
+    inputs held at their side levels."""
+    vdd = corner.vdd
+    lines = []
+    for pin in plan.inputs:
+        source = f"@v{plan.node}{pin.lower()}[pwl]"
+        if pin != scenario.pin:
+            level = number(vdd * dict(scenario.side)[pin])
+            lines.append(f"alter {source} = [ 0 {level} 1 {level} ]")
+            continue
+        first, points = ramp_points(f"{session.START_NS}e-9", ramp_ns, start, 1 - start, vdd)
+        lines += first + [f'set wave = "0 {number(vdd * start)} {points}"']
+        if second is not None:
+            back, points = ramp_points(second, ramp_ns, 1 - start, start, vdd)
+            lines += back + [f'set wave = "$wave {points}"']
+        lines.append(f"alter {source} = [ $wave ]")
+    return lines
+
+
+def edge_measures(plan: Plan, corner: Corner, point: str, scenario: Scenario, edge: int, start: str, end: str
+                  ) -> list[str]:
+    """Delay, slew, and the output's levels where the edge starts and where its window ends."""
+    vdd = corner.vdd
     mid = vdd * plan.thresholds.delay_pct / 100
     low, high = vdd * plan.thresholds.lower_pct / 100, vdd * plan.thresholds.upper_pct / 100
-    ta = f"{START_NS}e-9"
-    for copy in plan.copies:
-        node = f"{p}k{copy}"
-        source = f"v({node}{scenario.pin.lower()})"
-        for output, sense in scenario.toggles:
-            out = f"v({node}{output.lower()})"
-            lines.append(f"meas tran {name}k{copy}{output.lower()}_v0 find {out} at={ta}")
-            for edge, (start, way_in) in ((1, (ta, "rise")), (2, ("$tb", "fall"))):
-                way = output_edge(sense, edge)
-                base = f"{name}k{copy}{output.lower()}e{edge}"
-                first, second = (low, high) if way == "rise" else (high, low)
-                end = "$tb" if edge == 1 else "$te"
-                lines += [f"meas tran {base}_d trig {source} val={number(mid)} {way_in}=1 td={start} "
-                          f"targ {out} val={number(mid)} {way}=1 td={start}",
-                          f"meas tran {base}_t trig {out} val={number(first)} {way}=1 td={start} "
-                          f"targ {out} val={number(second)} {way}=1 td={start}",
-                          f"meas tran {base}_v find {out} at={end}"]
-        lines.append(f"meas tran {name}k{copy}_q integ i(vp{node}) from={ta} to=$ts")
-    node = f"{p}k{plan.copies[0]}"
-    lines += [f"meas tran {name}k{plan.copies[0]}in1_q integ i(v{node}{scenario.pin.lower()}) from={ta} to=$tb",
-              f"meas tran {name}k{plan.copies[0]}in2_q integ i(v{node}{scenario.pin.lower()}) from=$tb to=$ts"]
-    return lines
-
-
-def settle_lines(plan: Plan, index: int, scenario: Scenario, row: int) -> list[str]:
-    """The slowest delay plus slew of the run just made, kept for the windows of the other rows."""
-    name = run_name(plan, index, row)
-    lines = ["let st = 0"]
-    for copy in plan.copies:
-        for output, _ in scenario.toggles:
-            for edge in (1, 2):
-                base = f"{name}k{copy}{output.lower()}e{edge}"
-                lines += [f"let x = {base}_d + {base}_t", "if x > st", "let st = x", "end"]
-    lines.append(f'set settle_{plan.tag}s{index} = "$&st"')
-    return lines
-
-
-def keep_lines(plan: Plan, index: int, scenario: Scenario, row: int) -> list[str]:
-    """Delays at the table's first and last load, kept as variables for the pick."""
-    name = run_name(plan, index, row)
+    source = f"v({plan.node}{scenario.pin.lower()})"
+    way_in = "rise" if edge == 1 else "fall"
     lines = []
-    for copy in (plan.copies[0], plan.copies[-1]):
-        for output, _ in scenario.toggles:
-            for edge in (1, 2):
-                base = f"{name}k{copy}{output.lower()}e{edge}"
-                lines.append(f'set {base} = "$&{base}_d"')
+    for output, sense in scenario.toggles:
+        out = f"v({plan.node}{output.lower()})"
+        way = output_edge(sense, edge)
+        base = f"{point}{output.lower()}e{edge}"
+        first, second = (low, high) if way == "rise" else (high, low)
+        lines += [f"meas tran {base}_d trig {source} val={number(mid)} {way_in}=1 td={start} "
+                  f"targ {out} val={number(mid)} {way}=1 td={start}",
+                  f"meas tran {base}_t trig {out} val={number(first)} {way}=1 td={start} "
+                  f"targ {out} val={number(second)} {way}=1 td={start}",
+                  f"meas tran {base}_s find {out} at={start}",
+                  f"meas tran {base}_v find {out} at={end}"]
     return lines
+
+
+def took_lines(point: str, scenario: Scenario, edges: tuple[int, ...], keep: bool) -> list[str]:
+    """The slowest delay plus slew of the run just made (with KEEP, and of the point's run before it), kept for the
+    windows of the points after it."""
+    lines = [f"let st = $st_{point}"] if keep else ["let st = 0"]
+    for output, _ in scenario.toggles:
+        for edge in edges:
+            base = f"{point}{output.lower()}e{edge}"
+            lines += [f"let x = {base}_d + {base}_t", "if x > st", "let st = x", "end"]
+    return lines + [f'set st_{point} = "$&st"']
+
+
+def point_lines(plan: Plan, corner: Corner, index: int, scenario: Scenario, row: int, column: int,
+                keep: bool = False) -> list[str]:
+    """The transients of one table point: both input edges in one window, or with hold one window each. With
+    KEEP its delays are kept for the pick."""
+    point = run_name(plan, index, row, column)
+    ramp_ns = plan.thresholds.ramp_ns(plan.slews_ns[row])
+    ramp = f"{number(ramp_ns)}e-9"
+    ta = f"{session.START_NS}e-9"
+    pin = f"v{plan.node}{scenario.pin.lower()}"
+    lines = [f"* {plan.cell} {scenario.pin} {dict(scenario.side)} slew {plan.slews_ns[row]} ns, "
+             f"load {plan.loads_pf[column]} pF"]
+    lines += [f"alter c{plan.node}{output.lower()} = {number(plan.loads_pf[column])}p" for output in plan.outputs]
+    lines.append(f"let sett = {settle(plan, index, row, column)}")
+    if not plan.hold:
+        lines += [f"let tb = {ta} + {ramp} + sett", f"let ts = tb + {ramp} + sett",
+                  f"let te = ts * {session.END_SHARE}", f"let tm = ts / {session.STEPS_PER_WINDOW}",
+                  'set tbs = "$&tb"', 'set tss = "$&ts"', 'set tes = "$&te"', 'set tms = "$&tm"']
+        lines += waveform(plan, corner, scenario, 0, ramp_ns, "tb")
+        lines += ["tran 1p $tss 0 $tms", f"echo {point}_tb = $tbs", f"echo {point}_ts = $tss"]
+        lines += edge_measures(plan, corner, point, scenario, 1, ta, "$tbs")
+        lines += edge_measures(plan, corner, point, scenario, 2, "$tbs", "$tes")
+        lines += [f"meas tran {point}_q integ i(vp{plan.node}) from={ta} to=$tss",
+                  f"meas tran {point}in1_q integ i({pin}) from={ta} to=$tbs",
+                  f"meas tran {point}in2_q integ i({pin}) from=$tbs to=$tss"]
+        kept = keep_lines(point, scenario, (1, 2)) if keep else []
+        return lines + took_lines(point, scenario, (1, 2), False) + kept + ["destroy all"]
+    for edge, run in ((1, "a"), (2, "b")):
+        before = scenario.state(0 if edge == 1 else 1)
+        lines += [f"let ts = {ta} + {ramp} + sett", f"let te = ts * {session.END_SHARE}",
+                  f"let tm = ts / {session.STEPS_PER_WINDOW}",
+                  'set tss = "$&ts"', 'set tes = "$&te"', 'set tms = "$&tm"']
+        for output in plan.outputs:
+            level = logic.evaluate(plan.function[output], before)
+            lines.append(f"alter v{plan.node}h{output.lower()} = {number(corner.vdd * level)}")
+        lines.append(f"alter @v{plan.node}g[pwl] = [ 0 1 {number(session.START_NS * 1e-9)} 1 "
+                     f"{number(session.START_NS * 1e-9 + 1e-12)} 0 ]")
+        lines += waveform(plan, corner, scenario, 0 if edge == 1 else 1, ramp_ns, None)
+        lines += ["tran 1p $tss 0 $tms", f"echo {point}{run}_ts = $tss"]
+        lines += edge_measures(plan, corner, point, scenario, edge, ta, "$tes")
+        lines += [f"meas tran {point}{run}_q integ i(vp{plan.node}) from={ta} to=$tss",
+                  f"meas tran {point}in{edge}_q integ i({pin}) from={ta} to=$tss"]
+        kept = keep_lines(point, scenario, (edge,)) if keep else []
+        lines += took_lines(point, scenario, (edge,), edge == 2) + kept + ["destroy all"]
+    return lines
+
+
+def point_names(plan: Plan, scenario: Scenario, point: str) -> list[str]:
+    runs = [f"{point}a", f"{point}b"] if plan.hold else [point]
+    found = [f"{run}_q" for run in runs] + [f"{run}_ts" for run in runs]
+    if not plan.hold:
+        found.append(f"{point}_tb")
+    for output, _ in scenario.toggles:
+        for edge in (1, 2):
+            found += [f"{point}{output.lower()}e{edge}_{kind}" for kind in "dtsv"]
+    return found + [f"{point}in1_q", f"{point}in2_q"]
+
+
+def scan_points(plan: Plan) -> list[tuple[int, int]]:
+    """The table's four corners, where the scan compares side states."""
+    return [(row, column) for row in (plan.rows[0], plan.rows[-1]) for column in (plan.columns[0], plan.columns[-1])]
+
+
+def keep_lines(point: str, scenario: Scenario, edges: tuple[int, ...]) -> list[str]:
+    """Delays at one of the table's corners, kept as variables for the pick."""
+    return [f'set d_{point}{output.lower()}e{edge} = "$&{point}{output.lower()}e{edge}_d"'
+            for output, _ in scenario.toggles for edge in edges]
 
 
 def pick_lines(plan: Plan) -> list[str]:
-    """need_PLAN_sN = 1 for each scenario that is the slowest of its arc at one of the table's four corners."""
+    """need_PLAN_sN = 1 for each scenario within the margin of the slowest of its arc at one of the table's four
+    corners, on either edge."""
     plan_scenarios = plan.scenarios
     lines = [f"set need_{plan.tag}s{i} = 0" for i in range(len(plan_scenarios))]
-    first, last = plan.rows[0], plan.rows[-1]
-    corners_ = [(row, copy) for row in (first, last) for copy in (plan.copies[0], plan.copies[-1])]
+    share_kept = number(1 - PICK_MARGIN)
     for (pin, output, sense), members in groups(plan_scenarios).items():
         for member in members:
-            conditions = []
-            for row, copy in corners_:
+            for row, column in scan_points(plan):
                 for edge in (1, 2):
-                    mine = f"$" + f"{run_name(plan, member, row)}k{copy}{output.lower()}e{edge}"
-                    others = [f"{mine} >= ${run_name(plan, other, row)}k{copy}{output.lower()}e{edge}"
-                              for other in members if other != member]
-                    conditions.append(" & ".join(others) if others else "1 > 0")
-            for condition in conditions:
-                lines += [f"if {condition}", f"set need_{plan.tag}s{member} = 1", "end"]
+                    def delay(scenario: int) -> str:
+                        return f"$d_{run_name(plan, scenario, row, column)}{output.lower()}e{edge}"
+                    others = [f"{delay(member)} >= {share_kept}*{delay(other)}" for other in members if other != member]
+                    lines += [f"if {' & '.join(others) if others else '1 > 0'}", f"set need_{plan.tag}s{member} = 1",
+                              "end"]
     lines += [f"echo need_{plan.tag}s{i} = $need_{plan.tag}s{i}" for i in range(len(plan_scenarios))]
     return lines
 
 
+def held_inputs(plan: Plan, levels: dict[str, int], vdd: float) -> list[str]:
+    lines = []
+    for pin, level in levels.items():
+        value = number(vdd * level)
+        lines.append(f"alter @v{plan.node}{pin.lower()}[pwl] = [ 0 {value} 1 {value} ]")
+    if plan.hold:
+        lines.append(f"alter @v{plan.node}g[pwl] = [ 0 0 1 0 ]")
+    return lines
+
+
 def leakage_lines(plan: Plan, corner: Corner) -> tuple[list[str], list[str]]:
-    """Power drawn from every source of the first copy at the operating point of each input state."""
-    lines, names = [f"option abstol={LEAKAGE_ABSTOL}"], []
-    p, node = plan.tag, f"{plan.tag}k{plan.copies[0]}"
+    """Power drawn from every source at the operating point of each input state; then the inputs back at 0, so
+    that the instance stays still while the group's other plans run."""
+    lines, names = [f"option abstol={session.LEAKAGE_ABSTOL}"], []
+    vdd = number(corner.vdd)
     for number_, levels in enumerate(logic.states(plan.inputs)):
-        for pin, level in levels.items():
-            value = number(corner.vdd * level)
-            lines += [f"alterparam {p}_a_{pin.lower()}={value}", f"alterparam {p}_b_{pin.lower()}={value}"]
-        name = f"{p}lk{number_}"
-        drawn = [f"{number(corner.vdd)}*i(vp{node})"]
-        drawn += [f"{number(corner.vdd)}*i(v{node}{pin.lower()})" for pin, level in levels.items() if level]
-        lines += ["reset", "op", f"let {name} = -({' + '.join(drawn)})", f"print {name}", "destroy all"]
+        name = f"{plan.tag}lk{number_}"
+        drawn = [f"{vdd}*i(vp{plan.node})"]
+        drawn += [f"{vdd}*i(v{plan.node}{pin.lower()})" for pin, level in levels.items() if level]
+        lines += held_inputs(plan, levels, corner.vdd)
+        lines += ["op", f"let {name} = -({' + '.join(drawn)})", f"print {name}", "destroy all"]
         names.append(name)
-    for pin in plan.inputs:
-        lines += [f"alterparam {p}_a_{pin.lower()}=0", f"alterparam {p}_b_{pin.lower()}=0"]
-    lines.append(f"option abstol={TRANSIENT_ABSTOL}")
+    lines += held_inputs(plan, {pin: 0 for pin in plan.inputs}, corner.vdd)
+    lines.append(f"option abstol={session.TRANSIENT_ABSTOL}")
     return lines, names
 
 
@@ -470,22 +481,16 @@ def control(plan: Plan, corner: Corner) -> tuple[list[str], Measures]:
     plan_scenarios = plan.scenarios
     if not plan_scenarios:
         raise CharacteriseError(f"{plan.cell}: no input moves an output")
-    last, first = plan.rows[-1], plan.rows[0]
+    first, last = plan.rows[0], plan.rows[-1]
     middle = plan.rows[1:-1]
+    corners_ = scan_points(plan) if plan.pick else []
     for index, scenario in enumerate(plan_scenarios):
-        for row, fixed in ((last, True), (first, False)):
-            name = run_name(plan, index, row)
-            lines += transient(plan, corner, index, scenario, row, fixed)
-            measures.always += measure_names(plan, scenario, name)
-            if fixed:
-                lines += settle_lines(plan, index, scenario, row)
-            lines += keep_lines(plan, index, scenario, row)
-            lines.append("destroy all")
-        if not plan.pick:
-            for row in middle:
-                lines += transient(plan, corner, index, scenario, row, False)
-                lines.append("destroy all")
-                measures.always += measure_names(plan, scenario, run_name(plan, index, row))
+        rows = (last, first) if plan.pick else (last, first) + middle
+        for row in rows:
+            for column in column_order(plan):
+                point = run_name(plan, index, row, column)
+                lines += point_lines(plan, corner, index, scenario, row, column, (row, column) in corners_)
+                measures.always += point_names(plan, scenario, point)
     if plan.pick:
         lines += pick_lines(plan)
         measures.always += [f"need_{plan.tag}s{i}" for i in range(len(plan_scenarios))]
@@ -494,54 +499,15 @@ def control(plan: Plan, corner: Corner) -> tuple[list[str], Measures]:
             lines.append(f"if ${flag} > 0")
             names = []
             for row in middle:
-                lines += transient(plan, corner, index, scenario, row, False)
-                lines.append("destroy all")
-                names += measure_names(plan, scenario, run_name(plan, index, row))
+                for column in column_order(plan):
+                    lines += point_lines(plan, corner, index, scenario, row, column)
+                    names += point_names(plan, scenario, run_name(plan, index, row, column))
             lines.append("end")
             measures.picked[flag] = names
     leak, names = leakage_lines(plan, corner)
     lines += leak
     measures.always += names
     return lines, measures
-
-
-def session(corner: Corner, plan_list: list[Plan], folder: Path, extracted: Path, pdk_root: Path,
-            flops: list[sequential.FlopPlan] = ()) -> tuple[spice.Deck, Measures]:
-    """The corner's one ngspice deck: the first group's circuit, then each other group sourced in turn. A flop is a
-    group of its own: its constraint trials run one copy at a time, and idle copies would cost as much as it."""
-    grouping = [[p for p in plan_list if p.library != "kit" and p.stage == "restoring"],
-                [p for p in plan_list if p.library != "kit" and p.stage == "pass"],
-                [p for p in plan_list if p.library == "kit"]]
-    grouping = [g for g in grouping if g] + [[flop] for flop in flops]
-    measures = Measures()
-    body = ["set num_threads=1"]
-    files = []
-    for number_, group in enumerate(grouping):
-        title = f"ulvane characterisation {corner.name} group {number_}"
-        if isinstance(group[0], sequential.FlopPlan):
-            text = sequential.circuit(title, corner, group[0], pdk_root)
-        else:
-            text = circuit(title, corner, group, extracted, pdk_root)
-        if number_ == 0:
-            first = text
-        else:
-            name = f"group{number_}.cir"
-            files.append((name, text + ".end\n"))
-            body += ["remcirc", f"source {name}"]
-        for plan in group:
-            if isinstance(plan, sequential.FlopPlan):
-                lines, names = sequential.control(plan, corner)
-                body += lines
-                measures.always += names
-                continue
-            lines, found = control(plan, corner)
-            body += lines
-            measures.always += found.always
-            measures.picked.update(found.picked)
-    deck_text = first + ".control\n" + "\n".join(body) + "\n.endc\n.end\n"
-    for name, text in files:
-        (folder / name).write_text(text)
-    return spice.Deck(deck_text, tuple(measures.always), "characterise.sp"), measures
 
 
 def read_picked(output: str, measures: Measures, values: dict[str, float], where: str) -> dict[str, float]:
@@ -557,62 +523,65 @@ def read_picked(output: str, measures: Measures, values: dict[str, float], where
     return spice.parse(output, 0, wanted, where)
 
 
-@dataclasses.dataclass
-class Point:
-    delay_ns: float
-    slew_ns: float
-    energy_pj: float
-    scenario: int
+def times(plan: Plan, values: dict[str, float], point: str) -> list[tuple[str, float, float, int]]:
+    """Each run of a point: its charge's measure, and from when to when it held which level of the scenario's pin."""
+    start = session.START_NS * 1e-9
+    if plan.hold:
+        return [(f"{point}a_q", start, values[f"{point}a_ts"], 1), (f"{point}b_q", start, values[f"{point}b_ts"], 0)]
+    middle, stop = values[f"{point}_tb"], values[f"{point}_ts"]
+    return [(f"{point}_q", start, middle, 1), (f"{point}_q", middle, stop, 0)]
+
+
+def cycle_charge(plan: Plan, values: dict[str, float], point: str) -> float:
+    """The charge that VPWR gives over the input's cycle, in C."""
+    return -sum(values[name] for name in dict.fromkeys(name for name, *_ in times(plan, values, point)))
 
 
 def edge_energy(plan: Plan, corner: Corner, scenario: Scenario, leak_w: dict[tuple[int, ...], float],
-                values: dict[str, float], name: str, copy: int) -> float:
+                values: dict[str, float], point: str, widest: str, column: int) -> float:
     """Half the energy of one input cycle from the supply, less leakage and the loads' charge where the supply gave
     it, in J, shared among the outputs that follow the input. A cycle returns every node to its start, so charge
-    that an edge only lends to the supply through the wells comes back within the same integral."""
+    that an edge only lends to the supply through the wells comes back within the same integral. WIDEST names the
+    same scenario and slew at the greatest load."""
     vdd = corner.vdd
-    charge = -values[f"{name}k{copy}_q"]
-    start, middle, stop = START_NS * 1e-9, values[f"{name}_tb"], values[f"{name}_ts"]
-    leak = (leak_w[tuple(scenario.state(1)[pin] for pin in plan.inputs)] * (middle - start)
-            + leak_w[tuple(scenario.state(0)[pin] for pin in plan.inputs)] * (stop - middle))
-    energy = vdd * charge - leak
-    load_f = plan.loads_pf[copy] * 1e-12
+    leak = sum(leak_w[tuple(scenario.state(level)[pin] for pin in plan.inputs)] * (stop - begin)
+               for _, begin, stop, level in times(plan, values, point))
+    energy = vdd * cycle_charge(plan, values, point) - leak
+    load_f = plan.loads_pf[column] * 1e-12
     for output, sense in scenario.toggles:
-        swing = rise_swing(values, name, copy, output, sense)
-        if swing > 0 and supplied(plan, values, name, output, sense):
+        swing = rise_swing(values, point, output, sense)
+        if swing > 0 and supplied(plan, values, widest, output, sense):
             energy -= vdd * load_f * swing
     return energy / 2 / len(scenario.toggles)
 
 
-def supplied(plan: Plan, values: dict[str, float], name: str, output: str, sense: str) -> bool:
-    """Whether the supply charges OUTPUT's load on its rise: read at the largest load, where the load's charge is
-    most of the cycle's, so that one answer holds for every load of the run."""
-    copy = plan.copies[-1]
-    cycle = -values[f"{name}k{copy}_q"]
-    swing = rise_swing(values, name, copy, output, sense)
-    return cycle >= 0.5 * plan.loads_pf[copy] * 1e-12 * swing
+def supplied(plan: Plan, values: dict[str, float], widest: str, output: str, sense: str) -> bool:
+    """Whether the supply charges OUTPUT's load on its rise: read at the greatest load, where the load's charge is
+    most of the cycle's, so that one answer holds for every load of the row."""
+    swing = rise_swing(values, widest, output, sense)
+    return cycle_charge(plan, values, widest) >= 0.5 * plan.loads_pf[plan.columns[-1]] * 1e-12 * swing
 
 
-def rise_swing(values: dict[str, float], name: str, copy: int, output: str, sense: str) -> float:
-    """How far OUTPUT rose on its rising edge in the run NAME, copy COPY, in V."""
-    edge = input_edge(sense, "rise")
-    base = f"{name}k{copy}{output.lower()}"
-    before = values[f"{base}_v0"] if edge == 1 else values[f"{base}e1_v"]
-    return values[f"{base}e{edge}_v"] - before
+def rise_swing(values: dict[str, float], point: str, output: str, sense: str) -> float:
+    """How far OUTPUT rose on its rising edge at POINT, in V."""
+    base = f"{point}{output.lower()}e{input_edge(sense, 'rise')}"
+    return values[f"{base}_v"] - values[f"{base}_s"]
 
 
-def slowest_tables(rows, columns, point) -> tuple[list, list, list, list]:
-    """Delay, slew, energy and the chosen case as tables, from POINT(row, column), which gives the slowest Point."""
-    found = ([], [], [], [])
-    for row in rows:
-        line = ([], [], [], [])
-        for column in columns:
-            best = point(row, column)
-            for target, value in zip(line, (best.delay_ns, best.slew_ns, best.energy_pj, best.scenario)):
-                target.append(value)
-        for table, values in zip(found, line):
-            table.append(values)
-    return found
+def check_windows(plan: Plan, corner: Corner, values: dict[str, float], index: int, scenario: Scenario,
+                  row: int, column: int) -> None:
+    """Every edge of one point starts at its rail and ends inside its window."""
+    vdd = corner.vdd
+    point = run_name(plan, index, row, column)
+    for output, sense in scenario.toggles:
+        for edge in (1, 2):
+            rises = output_edge(sense, edge) == "rise"
+            far = None
+            if plan.hold:
+                far = vdd * (plan.thresholds.upper_pct if rises else plan.thresholds.lower_pct) / 100
+            base = f"{point}{output.lower()}e{edge}"
+            session.edge_ended(values[f"{base}_s"], values[f"{base}_v"], rises, vdd, far,
+                               f"{plan.cell} at {corner.name}, {base}")
 
 
 def tables(plan: Plan, corner: Corner, values: dict[str, float], needed: set[int]) -> dict:
@@ -631,35 +600,36 @@ def tables(plan: Plan, corner: Corner, values: dict[str, float], needed: set[int
         for edge_name in ("rise", "fall"):
             edge = input_edge(sense, edge_name)
 
-            def point(row: int, copy: int) -> Point:
+            def point(row: int, column: int) -> session.Point:
                 best = None
                 for member in members:
-                    name = run_name(plan, member, row)
-                    base = f"{name}k{copy}{output.lower()}e{edge}"
+                    name = run_name(plan, member, row, column)
+                    base = f"{name}{output.lower()}e{edge}"
                     d = values[f"{base}_d"]
                     if not math.isfinite(d):
                         raise CharacteriseError(f"{plan.cell}: {base}_d = {d}")
                     if best is None or d > best.delay_ns * 1e-9:
-                        e = edge_energy(plan, corner, plan_scenarios[member], leak_w, values, name, copy)
-                        best = Point(d * 1e9, values[f"{base}_t"] * 1e9, e * 1e12, member)
+                        widest = run_name(plan, member, row, plan.columns[-1])
+                        e = edge_energy(plan, corner, plan_scenarios[member], leak_w, values, name, widest, column)
+                        best = session.Point(d * 1e9, values[f"{base}_t"] * 1e9, e * 1e12, member)
                 return best
 
-            delay, slew, energy, chosen = slowest_tables(plan.rows, plan.copies, point)
+            delay, slew, energy, chosen = session.slowest_tables(plan.rows, plan.columns, point)
             arc[f"cell_{edge_name}"] = delay
             arc[f"{edge_name}_transition"] = slew
             arc[f"{edge_name}_energy"] = energy
             arc[f"{edge_name}_scenario"] = chosen
         arcs.append(arc)
     capacitance = {}
-    first_row, first_copy = plan.rows[0], plan.copies[0]
+    first_row, first_column = plan.rows[0], plan.columns[0]
     for pin in plan.inputs:
         rise, fall = [], []
         for index, scenario in enumerate(plan_scenarios):
             if scenario.pin != pin:
                 continue
-            name = run_name(plan, index, first_row)
-            rise.append(-values[f"{name}k{first_copy}in1_q"] / corner.vdd * 1e12)
-            fall.append(values[f"{name}k{first_copy}in2_q"] / corner.vdd * 1e12)
+            name = run_name(plan, index, first_row, first_column)
+            rise.append(-values[f"{name}in1_q"] / corner.vdd * 1e12)
+            fall.append(values[f"{name}in2_q"] / corner.vdd * 1e12)
         if not rise:
             raise CharacteriseError(f"{plan.cell}: input {pin} moves no output, so it has no measured capacitance")
         capacitance[pin] = {"rise_pf": max(rise), "fall_pf": max(fall)}
@@ -668,103 +638,174 @@ def tables(plan: Plan, corner: Corner, values: dict[str, float], needed: set[int
     return {"arcs": arcs, "capacitance": capacitance, "leakage": leakage}
 
 
-def max_capacitance(loads_pf: list[float], slews_ns: list[list[float]], top_ns: float, where: str) -> float:
-    """The least load at which any of the top-row slews reaches TOP_NS, between loads by straight line; the last
-    load where none does."""
-    found = loads_pf[-1]
-    for row in slews_ns:
-        if len(row) != len(loads_pf):
-            raise CharacteriseError(f"{where}: {len(row)} slews for {len(loads_pf)} loads")
-        if any(not math.isfinite(s) for s in row):
-            raise CharacteriseError(f"{where}: a slew is not a number")
-        if row[0] >= top_ns:
-            raise CharacteriseError(f"{where}: slew {row[0]:.3f} ns at the least load is past {top_ns} ns already")
-        for i in range(1, len(row)):
-            if row[i] >= top_ns:
-                share = (top_ns - row[i - 1]) / (row[i] - row[i - 1])
-                found = min(found, loads_pf[i - 1] + share * (loads_pf[i] - loads_pf[i - 1]))
-                break
-    # six digits, rounded down so that the limit's own slew stays inside
-    digits = 10 ** (5 - math.floor(math.log10(found)))
-    return math.floor(found * digits) / digits
+def scanned(plan: Plan, values: dict[str, float]) -> set[int]:
+    """The scenarios that the scan needs run at every slew. The control script compares delays rounded to six
+    digits, and they are printed to seven, so a scenario within that rounding of the margin may go either way: it is
+    needed here only when it is inside the margin by more."""
+    chosen = set()
+    for (pin, output, sense), members in groups(plan.scenarios).items():
+        for edge in (1, 2):
+            delays = {m: [values[f"{run_name(plan, m, row, column)}{output.lower()}e{edge}_d"]
+                          for row, column in scan_points(plan)] for m in members}
+            chosen |= pick(delays, PICK_MARGIN - PRINTED_SHARE)
+    return chosen
 
 
-def results(plan_list: list[Plan], corner: Corner, values: dict[str, float]) -> dict:
-    cells_out, kit_out = {}, {}
-    copy_transients = 0
-    for plan in plan_list:
-        plan_scenarios = plan.scenarios
-        if plan.pick:
-            flags = {i for i in range(len(plan_scenarios)) if values[f"need_{plan.tag}s{i}"] == 1.0}
-            scan = {}
-            for (pin, output, sense), members in groups(plan_scenarios).items():
-                for edge in (1, 2):
-                    delays = {m: [values[f"{run_name(plan, m, row)}k{copy}{output.lower()}e{edge}_d"]
-                                  for row in (plan.rows[0], plan.rows[-1])
-                                  for copy in (plan.copies[0], plan.copies[-1])] for m in members}
-                    scan.setdefault("picked", set()).update(pick(delays))
-            expected = scan["picked"]
-            # the control script compares values rounded to six digits, so it may also run a scenario that ties
-            # within that rounding; one that the scan needs and ngspice skipped is an error
-            if not expected <= flags:
-                raise CharacteriseError(f"{plan.cell}: ngspice ran scenarios {sorted(flags)}, the scan needs "
-                                        f"{sorted(expected)}")
-            needed = flags
-            copy_transients += len(plan.copies) * (2 * len(plan_scenarios) + (len(plan.rows) - 2) * len(needed))
-        else:
-            needed = set(range(len(plan_scenarios)))
-            copy_transients += len(plan.copies) * len(plan.rows) * len(plan_scenarios)
-        found = tables(plan, corner, values, needed)
-        found.update({"slews_ns": [plan.slews_ns[r] for r in plan.rows],
-                      "loads_pf": [plan.loads_pf[c] for c in plan.copies],
-                      "thresholds": dataclasses.asdict(plan.thresholds), "function": plan.function,
-                      "inputs": plan.inputs, "outputs": plan.outputs, "stage": plan.stage,
-                      "library": plan.library, "scenarios_run": sorted(needed),
-                      "scenarios": [{"pin": s.pin, "side": dict(s.side)} for s in plan_scenarios]})
-        if plan.library == "kit":
-            found["compared_with"] = plan.compared_with
-            kit_out[plan.compared_with] = found
+def plan_results(plan: Plan, corner: Corner, values: dict[str, float]) -> tuple[dict, int]:
+    """One plan's results.json entry and its count of copy-transients."""
+    plan_scenarios = plan.scenarios
+    runs_a_point = 2 if plan.hold else 1
+    if plan.pick:
+        flags = {i for i in range(len(plan_scenarios)) if values[f"need_{plan.tag}s{i}"] == 1.0}
+        expected = scanned(plan, values)
+        # a scenario the script ran and Python did not pick can only come from a tie at the margin; one that the
+        # scan needs and ngspice skipped is an error
+        if not expected <= flags:
+            raise CharacteriseError(f"{plan.cell}: ngspice ran scenarios {sorted(flags)}, the scan needs "
+                                    f"{sorted(expected)}")
+        needed = flags
+        rows_run = {i: (plan.rows if i in needed else (plan.rows[0], plan.rows[-1]))
+                    for i in range(len(plan_scenarios))}
+    else:
+        needed = set(range(len(plan_scenarios)))
+        rows_run = {i: plan.rows for i in needed}
+    count = 0
+    for index, rows in rows_run.items():
+        for row in rows:
+            for column in plan.columns:
+                check_windows(plan, corner, values, index, plan_scenarios[index], row, column)
+                count += runs_a_point
+    found = tables(plan, corner, values, needed)
+    found.update({"slews_ns": [plan.slews_ns[r] for r in plan.rows],
+                  "loads_pf": [plan.loads_pf[c] for c in plan.columns],
+                  "thresholds": dataclasses.asdict(plan.thresholds), "function": plan.function,
+                  "inputs": plan.inputs, "outputs": plan.outputs, "stage": plan.stage,
+                  "library": plan.library, "scenarios_run": sorted(needed),
+                  "scenarios": [{"pin": s.pin, "side": dict(s.side)} for s in plan_scenarios]})
+    if plan.library == "kit":
+        found["compared_with"] = plan.compared_with
+        return found, count
+    limits = {}
+    for output in plan.outputs:
+        if plan.stage == "pass":
+            limits[output] = plan.max_load_pf
             continue
-        limits = {}
-        for output in plan.outputs:
-            if plan.stage == "pass":
-                limits[output] = plan.max_load_pf
+        rows = [arc[f"{edge}_transition"][-1] for arc in found["arcs"] if arc["output"] == output
+                for edge in ("rise", "fall")]
+        limits[output] = session.max_capacitance(found["loads_pf"], rows, plan.slews_ns[-1],
+                                                 f"{plan.cell} {output} at {corner.name}")
+    found["max_capacitance_pf"] = limits
+    found["max_transition_ns"] = session.SLEW_TOP_NS
+    return found, count
+
+
+class CellGroup:
+    """Combinational cells in one circuit, one copy each: plans of the same subcircuit share the copy."""
+
+    def __init__(self, plan_list: list[Plan], extracted: Path):
+        self.plans = plan_list
+        self.extracted = extracted
+        nodes: dict[str, str] = {}
+        for plan in plan_list:
+            plan.node = nodes.setdefault(plan.subckt, f"n{len(nodes)}")
+        self.measures: list[Measures] = []
+
+    def labels(self) -> list[str]:
+        return [plan.label for plan in self.plans]
+
+    def circuit(self, title: str, corner: Corner, models_file: Path) -> str:
+        includes = []
+        for plan in self.plans:
+            for netlist in plan.netlists:
+                path = netlist if netlist.endswith(".spice") else str(self.extracted / f"{netlist}.spice")
+                if path not in includes:
+                    includes.append(path)
+        lines = session.header(title, corner, models_file, includes)
+        if any(plan.subckt == "ulvane_kit_fs" for plan in self.plans):
+            lines.append(COMPOSITE)
+        if any(plan.hold for plan in self.plans):
+            lines.append(HOLD_MODEL)
+        done = set()
+        for plan in self.plans:
+            n = plan.node
+            if n in done:
                 continue
-            rows = [arc[f"{edge}_transition"][-1] for arc in found["arcs"] if arc["output"] == output
-                    for edge in ("rise", "fall")]
-            limits[output] = max_capacitance(found["loads_pf"], rows, plan.slews_ns[-1],
-                                             f"{plan.cell} {output} at {corner.name}")
-        found["max_capacitance_pf"] = limits
-        found["max_transition_ns"] = SLEW_TOP_NS
-        cells_out[plan.cell] = found
-    return {"corner": dataclasses.asdict(corner), "cells": cells_out, "kit": kit_out,
-            "copy_transients": copy_transients}
+            done.add(n)
+            lines.append(f"vp{n} vp{n} 0 {{vdd}}")
+            wires = {"VGND": "0", "VNB": "0", "VPB": f"vp{n}", "VPWR": f"vp{n}"}
+            # placeholders: every run sets each input's whole waveform with alter
+            for pin in plan.inputs:
+                lines.append(f"v{n}{pin.lower()} {n}{pin.lower()} 0 pwl(0 0 1 0)")
+                wires[pin] = f"{n}{pin.lower()}"
+            wires.update({out: f"{n}{out.lower()}" for out in plan.outputs})
+            lines.append(f"x{n} " + " ".join(wires[port] for port in plan.ports) + f" {plan.subckt}")
+            for out in plan.outputs:
+                lines.append(f"c{n}{out.lower()} {n}{out.lower()} 0 {number(plan.loads_pf[plan.columns[0]])}p")
+            if plan.hold:
+                lines.append(f"v{n}g {n}g 0 pwl(0 0 1 0)")
+                for out in plan.outputs:
+                    lines += [f"s{n}{out.lower()} {n}{out.lower()} {n}h{out.lower()} {n}g 0 ulvane_hold",
+                              f"v{n}h{out.lower()} {n}h{out.lower()} 0 0"]
+        lines.append("")
+        return "\n".join(lines)
+
+    def control(self, corner: Corner) -> tuple[list[list[str]], list[str]]:
+        parts, names = [], []
+        self.measures = []
+        for plan in self.plans:
+            lines, measures = control(plan, corner)
+            parts.append(lines)
+            names += measures.always
+            self.measures.append(measures)
+        return parts, names
+
+    def later(self, output: str, values: dict[str, float], where: str) -> dict[str, float]:
+        found = {}
+        for measures in self.measures:
+            found.update(read_picked(output, measures, values, where))
+        return found
+
+    def results(self, corner: Corner, values: dict[str, float]) -> tuple[dict, dict, int]:
+        own, kit, count = {}, {}, 0
+        for plan in self.plans:
+            found, runs = plan_results(plan, corner, values)
+            count += runs
+            if plan.library == "kit":
+                kit[plan.compared_with] = found
+            else:
+                own[plan.cell] = found
+        return own, kit, count
+
+
+def session_groups(corner: Corner, table: dict, names: list[str], extracted: Path) -> list:
+    """The corner's circuits: one for each subcircuit, so that no cell is evaluated in a run that is not its own
+    (a still copy costs its devices' evaluation in every run), with the kit references of one subcircuit
+    together; then each flop."""
+    by_subckt: dict[str, list[Plan]] = {}
+    for plan in plans(corner, table, names, extracted):
+        by_subckt.setdefault(plan.subckt, []).append(plan)
+    found: list = [CellGroup(chunk, extracted) for chunk in by_subckt.values()]
+    found += [sequential.FlopGroup(sequential.plan(name, table[name], extracted))
+              for name in names if is_flop(table[name])]
+    return found
 
 
 def characterise(corner: Corner, names: list[str], folder: Path, extracted: Path, pdk_root: Path,
                  ngspice: str | None = None) -> dict:
     table = tomllib.loads(cells.TABLE.read_text())
-    plan_list = plans(corner, table, names, extracted)
-    flops = [sequential.plan(name, table[name], extracted) for name in names if is_flop(table[name])]
-    netlists = {n for plan in plan_list for n in plan.netlists} | {flop.netlist for flop in flops}
-    for path in sorted(Path(n) if n.endswith(".spice") else extracted / f"{n}.spice" for n in netlists):
-        if not path.is_file():
-            raise CharacteriseError(f"{path} is missing: run signoff extract signoff/ulvane.toml first")
-    folder.mkdir(parents=True, exist_ok=True)
-    deck, measures = session(corner, plan_list, folder, extracted, pdk_root, flops)
-    where = f"characterisation at {corner.name}"
-    result = spice.run(folder, deck, SESSION_LIMIT_S, ngspice=ngspice, where=where)
-    output = result.output.read_text(errors="replace")
-    values = dict(result.values)
-    values.update(read_picked(output, measures, values, where))
-    if flops:
-        values.update(spice.parse(output, 0, sequential.trial_names(values), where))
-    found = results(plan_list, corner, values)
-    for flop in flops:
-        found["cells"][flop.cell], runs = sequential.results(flop, corner, values)
-        found["copy_transients"] += runs
-    found["seconds"] = round(result.seconds, 1)
-    return found
+    found_groups = session_groups(corner, table, names, extracted)
+    for group in found_groups:
+        for path in group_netlists(group, extracted):
+            if not path.is_file():
+                raise CharacteriseError(f"{path} is missing: run signoff extract signoff/ulvane.toml first")
+    return session.run(corner, found_groups, folder, pdk_root, ngspice)
+
+
+def group_netlists(group, extracted: Path) -> list[Path]:
+    if isinstance(group, CellGroup):
+        return [Path(n) if n.endswith(".spice") else extracted / f"{n}.spice"
+                for plan in group.plans for n in plan.netlists]
+    return [Path(group.flop.netlist)]
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -778,7 +819,7 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     try:
-        corner = corner_named(args.corner)
+        corner = session.corner_named(args.corner)
         table = tomllib.loads(cells.TABLE.read_text())
         names = args.cells or [n for n, e in table.items() if e.get("built") and "library" in e]
         folder = args.out / args.corner
@@ -789,6 +830,8 @@ def main(argv: list[str] | None = None) -> int:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     (folder / "results.json").write_text(json.dumps(found, indent=1) + "\n")
+    for part in found["parts"]:
+        print(f"{args.corner}: {part['part']} {part['cpu_s']} s of processor time, {part['wall_s']} s of wall time")
     print(f"{args.corner}: {found['copy_transients']} copy-transients in {found['seconds']} s")
     return 0
 

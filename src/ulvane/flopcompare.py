@@ -12,13 +12,13 @@ import shutil
 import sys
 from pathlib import Path
 
-from ulvane import cells, characterise, spice, swing
+from ulvane import cells, session, spice, swing
 
 DESCRIPTION = ("ul_dfrsbq_1 against the kit's dfbbp_1, dfrtp_1 and dfstp_1 at one corner: fills benches/compare.sp, "
                "runs ngspice once, writes CORNER/flops.json")
 ROOT = cells.ROOT
 BENCH = ROOT / "benches" / "compare.sp"
-KIT = characterise.KIT
+KIT = session.KIT
 # the bench's tag of each flop, its cell and its ports in the order the bench wires them
 FLOPS = {
     "dfrsbq": ("ul_dfrsbq_1", ["CLK", "D", "RESET_B", "SET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]),
@@ -38,19 +38,19 @@ WINDOWS_NS = {"q_fall": (31.5, 35.0), "clock_low": (35.5, 39.0), "q_rise": (39.9
               "clock_high": (43.9, 47.4), "data": (47.9, 51.4)}
 LEAK_NS = (52.9, 54.4)
 # the middle of the library's slew and load indexes
-SLEW_NS = characterise.geometric(characterise.SLEW_LOW_NS, characterise.SLEW_TOP_NS)[3]
-LOAD_PF = characterise.geometric(characterise.LOAD_LOW_PF, characterise.LOAD_TOP_PF)[3]
+SLEW_NS = session.geometric(session.SLEW_LOW_NS, session.SLEW_TOP_NS)[3]
+LOAD_PF = session.geometric(session.LOAD_LOW_PF, session.LOAD_TOP_PF)[3]
 THRESHOLDS = {"delay_pct": 50, "lower_pct": 20, "upper_pct": 80}
 # a trial passes when Q is past 50 % at the edge + MARGIN x the relaxed CLK to Q
 MARGIN = 1.1
 # ngspice's largest step: on probe runs of the four flops at tt, not kept, delays came within 0.5 ps and slews
 # within 0.5 % of 5 ps steps
 STEP = "20p"
-SESSION_LIMIT_S = characterise.SESSION_LIMIT_S
+SESSION_LIMIT_S = session.SESSION_LIMIT_S
 # the deck writes its figures to FIGURES in the run folder and ends both that file and ngspice.out with END
 FIGURES = "figures.txt"
 END = "compare_end"
-MODELS = characterise.MODELS
+MODELS = session.MODELS
 
 
 class FlopCompareError(spice.SpiceError):
@@ -138,7 +138,7 @@ def check_bench(text: str, where: str = BENCH.name) -> None:
         raise FlopCompareError(f"{where}: leakage window {leak} ns, this module reads {LEAK_NS}")
 
 
-def fields(corner: characterise.Corner, pdk_root: Path, netlists: dict[str, str], bracket: Bracket = BRACKET
+def fields(corner: session.Corner, pdk_root: Path, netlists: dict[str, str], bracket: Bracket = BRACKET
            ) -> dict[str, str]:
     bracket.check()
     found = {"LIB": str(pdk_root / MODELS), "CORNER": corner.process, "TEMP": f"{corner.temp:g}",
@@ -286,7 +286,7 @@ def netlist_of(extracted: Path, cell: str, ports: list[str]) -> str:
     return text
 
 
-def compare(corner: characterise.Corner, folder: Path, extracted: Path, pdk_root: Path, command: str,
+def compare(corner: session.Corner, folder: Path, extracted: Path, pdk_root: Path, command: str,
             ngspice: str | None = None, bracket: Bracket = BRACKET) -> dict:
     """One ngspice run in FOLDER (made afresh) for CORNER; the figures and where they came from."""
     if not (pdk_root / MODELS).is_file():
@@ -330,7 +330,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if target.exists():
             target.unlink()
-        corner = characterise.corner_named(args.corner)
+        corner = session.corner_named(args.corner)
         found = compare(corner, args.out / args.corner / "run", args.extracted, pdk_root, command)
         part = target.with_name(target.name + ".part")
         part.write_text(json.dumps(found, indent=1) + "\n")

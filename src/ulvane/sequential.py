@@ -4,7 +4,7 @@ import dataclasses
 import math
 from pathlib import Path
 
-from ulvane import characterise as base
+from ulvane import session
 from ulvane import logic, spice
 
 PINS = ("CLK", "D", "RESET_B", "SET_B")
@@ -120,7 +120,7 @@ class FlopPlan:
     function: dict[str, str]
     slews_ns: list[float]
     loads_pf: list[float]
-    thresholds: base.Thresholds
+    thresholds: session.Thresholds
     netlist: str
     nodes: dict[str, str]       # internal net: m, !m, q or !q (master value, stored bit)
     library: str = "ulvane"
@@ -130,13 +130,13 @@ class FlopPlan:
 def plan(name: str, entry: dict, extracted: Path) -> FlopPlan:
     ports = entry["ports"]
     if ports[:4] != list(PINS) or ports[8:] != ["Q"]:
-        raise base.CharacteriseError(f"{name}: a flop's ports are CLK D RESET_B SET_B, the supplies, then Q")
+        raise session.CharacteriseError(f"{name}: a flop's ports are CLK D RESET_B SET_B, the supplies, then Q")
     nodes = entry.get("state_nodes")
     if not isinstance(nodes, dict) or sorted(set(nodes.values())) != ["!m", "!q", "m", "q"]:
-        raise base.CharacteriseError(f"cells.toml: [{name}] needs state_nodes naming nets for m, !m, q and !q")
-    top = float(entry.get("max_load_pf", base.LOAD_TOP_PF))
-    return FlopPlan("f", name, ports, dict(entry["function"]), base.geometric(base.SLEW_LOW_NS, base.SLEW_TOP_NS),
-                    base.geometric(base.LOAD_LOW_PF, top), base.Thresholds(50.0, 20.0, 80.0),
+        raise session.CharacteriseError(f"cells.toml: [{name}] needs state_nodes naming nets for m, !m, q and !q")
+    top = float(entry.get("max_load_pf", session.LOAD_TOP_PF))
+    return FlopPlan("f", name, ports, dict(entry["function"]), session.geometric(session.SLEW_LOW_NS, session.SLEW_TOP_NS),
+                    session.geometric(session.LOAD_LOW_PF, top), session.Thresholds(50.0, 20.0, 80.0),
                     str(extracted / f"{name}.spice"), dict(nodes))
 
 
@@ -145,13 +145,12 @@ def node_level(kind: str, master: int, stored: int) -> int:
     return 1 - value if kind.startswith("!") else value
 
 
-def circuit(title: str, corner: base.Corner, flop: FlopPlan, pdk_root: Path) -> str:
-    n = base.number
-    lines = [title, f".lib {pdk_root / base.MODELS} {corner.process}", f".include {flop.netlist}",
-             f".temp {n(corner.temp)}", f".options gmin=1e-15 {base.ACCURACY}", f".param vdd={n(corner.vdd)}",
-             ".param " + " ".join(f"fn_{net}={n(corner.vdd * node_level(kind, 0, 0))}"
+def circuit(title: str, corner: session.Corner, flop: FlopPlan, models_file: Path) -> str:
+    n = session.number
+    lines = session.header(title, corner, models_file, [flop.netlist])
+    lines += [".param " + " ".join(f"fn_{net}={n(corner.vdd * node_level(kind, 0, 0))}"
                                   for net, kind in flop.nodes.items()),
-             "vfvp fvp 0 {vdd}"]
+              "vfvp fvp 0 {vdd}"]
     # placeholders: every run alters each source's whole waveform
     for pin in PINS:
         lines.append(f"vf{pin.lower()} f{pin.lower()} 0 pwl(0 0 1 0)")
@@ -166,11 +165,11 @@ def circuit(title: str, corner: base.Corner, flop: FlopPlan, pdk_root: Path) -> 
 
 def waveform(pin: str, start: int, edges: list[Edge], vdd: float) -> list[str]:
     """Control lines that set PIN's source to START and then each edge in turn."""
-    lines, points = [], [f"0 {base.number(vdd * start)}"]
+    lines, points = [], [f"0 {session.number(vdd * start)}"]
     level = start
     for number_, edge in enumerate(edges):
         lines += [f"let w{number_}a = {edge.start}", f"let w{number_}b = w{number_}a + {edge.ramp}"]
-        points += [f"$&w{number_}a {base.number(vdd * level)}", f"$&w{number_}b {base.number(vdd * edge.level)}"]
+        points += [f"$&w{number_}a {session.number(vdd * level)}", f"$&w{number_}b {session.number(vdd * edge.level)}"]
         level = edge.level
     lines += [f'set wave = "{" ".join(points)}"', f"alter @vf{pin.lower()}[pwl] = [ $wave ]"]
     return lines
@@ -200,7 +199,7 @@ def trial_lines(kind: SearchKind, label: str, row: int, related_ramp: float, con
     """One trial at offset x (a const vector): waveforms, the run, its levels, the verdict and the record. ROW is
     the related pin's slew among the constraint rows, which picks the relaxed reference."""
     reference = f"$ref_{kind.reference}_{row}"
-    rr, rc = f"{base.number(related_ramp)}e-9", f"{base.number(constrained_ramp)}e-9"
+    rr, rc = f"{session.number(related_ramp)}e-9", f"{session.number(constrained_ramp)}e-9"
     t0 = f"{FIRST_EVENT_NS}e-9"
     lines = []
     sources: dict[str, tuple[int, list[Edge]]] = {"CLK": (kind.clock, []), "D": (kind.d_level, [])}
@@ -230,7 +229,7 @@ def trial_lines(kind: SearchKind, label: str, row: int, related_ramp: float, con
               'set xs = "$&x"', "tran 1p $tends 0 $tmxs",
               f"meas tran tl find v(fq) at=$tlims", f"meas tran tf find v(fq) at=$tfins",
               f"meas tran tn min v(fq) from={t0} to=$tfins", f"meas tran tx max v(fq) from={t0} to=$tfins"]
-    mid = base.number(vdd / 2)
+    mid = session.number(vdd / 2)
     verdict = {"rise": f"(tl gt {mid}) and (tf gt {mid})", "fall": f"(tl lt {mid}) and (tf lt {mid})",
                "stay_high": f"(tn gt {mid}) and (tf gt {mid})", "stay_low": f"(tx lt {mid}) and (tf lt {mid})"}
     lines += [f"let okv = {verdict[kind.expect]}", 'set oks = "$&okv"',
@@ -246,7 +245,7 @@ def search_lines(kind: SearchKind, row: int, column: int | None, guess: str, rel
     """A bracket from the guess, then halvings; the result and its status are printed with fixed names."""
     label = search_label(kind, row, column)
     trial = trial_lines(kind, label, row, related_ramp, constrained_ramp, vdd)
-    floor = base.number(related_ramp + FLOOR_MARGIN_NS) + "e-9" if kind.family == "pulse" else "-1"
+    floor = session.number(related_ramp + FLOOR_MARGIN_NS) + "e-9" if kind.family == "pulse" else "-1"
     lines = [f"* {kind.name}: {kind.constrained} against {kind.related}, rows {row} {column}",
              "let hasp = 0", "let hasf = 0", "let lo = 0", "let hi = 0", 'set n = "0"',
              f"let floor = {floor}", f"let x = {guess}", f"let step = {SEARCH_STEP_NS}e-9", "let k = 0",
@@ -277,11 +276,11 @@ def table_name(which: str, side: int, row: int, column: int) -> str:
     return f"fc{row}{column}" if which == "clk" else f"fa{side}{row}{column}"
 
 
-def table_lines(flop: FlopPlan, corner: base.Corner, which: str, side: int, row: int, column: int, fixed: bool
+def table_lines(flop: FlopPlan, corner: session.Corner, which: str, side: int, row: int, column: int, fixed: bool
                 ) -> list[str]:
     """One point of a 7 x 7 table. clk: Q rises then falls on two CLK rises. async: SET_B then RESET_B pulses, with
     CLK held at SIDE."""
-    vdd, n = corner.vdd, base.number
+    vdd, n = corner.vdd, session.number
     ramp = ramp_ns(flop.slews_ns[row])
     r = f"{n(ramp)}e-9"
     name = table_name(which, side, row, column)
@@ -291,7 +290,7 @@ def table_lines(flop: FlopPlan, corner: base.Corner, which: str, side: int, row:
     if fixed:
         lines.append(f"let sett = {FIRST_SETTLE_NS}e-9")
     else:
-        lines.append(f"let sett = max({base.SETTLE_FACTOR}*${settle} + {base.SETTLE_MARGIN_NS}e-9, "
+        lines.append(f"let sett = max({session.SETTLE_FACTOR}*${settle} + {session.SETTLE_MARGIN_NS}e-9, "
                      f"{LEAST_PHASE_NS}e-9)")
     t1 = f"{FIRST_EVENT_NS}e-9"
     lines += [f"let ta = {t1}", f"let tb = ta + {r} + sett", f"let tc = tb + {r} + sett",
@@ -351,9 +350,9 @@ def table_names(which: str, side: int, row: int, column: int) -> list[str]:
     return found
 
 
-def pin_lines(flop: FlopPlan, corner: base.Corner, pin: str, row: int) -> list[str]:
+def pin_lines(flop: FlopPlan, corner: session.Corner, pin: str, row: int) -> list[str]:
     """PIN's own edges with Q still: the pin's energy and capacitance."""
-    vdd, n = corner.vdd, base.number
+    vdd, n = corner.vdd, session.number
     r = f"{n(ramp_ns(flop.slews_ns[row]))}e-9"
     name = f"fp{pin[0].lower()}{row}"
     release = Edge(f"{INIT_NS}e-9", 1, f"{INIT_RAMP_NS}e-9")
@@ -392,9 +391,9 @@ def pin_names(pin: str, row: int) -> list[str]:
                                                                       f"{name}_tb", f"{name}_tc"]
 
 
-def release_lines(flop: FlopPlan, corner: base.Corner, index: int) -> list[str]:
+def release_lines(flop: FlopPlan, corner: session.Corner, index: int) -> list[str]:
     """SET_B released while RESET_B stays low: Q falls, the reference of the non-sequential search."""
-    vdd, n = corner.vdd, base.number
+    vdd, n = corner.vdd, session.number
     row = CONSTRAINT_ROWS[index]
     r = f"{n(ramp_ns(flop.slews_ns[row]))}e-9"
     name = f"fs{index}"
@@ -424,9 +423,9 @@ def leakage_states() -> list[dict[str, int]]:
     return found
 
 
-def leakage_lines(flop: FlopPlan, corner: base.Corner) -> tuple[list[str], list[str]]:
-    vdd, n = corner.vdd, base.number
-    lines, names = [f"option abstol={base.LEAKAGE_ABSTOL}"], []
+def leakage_lines(flop: FlopPlan, corner: session.Corner) -> tuple[list[str], list[str]]:
+    vdd, n = corner.vdd, session.number
+    lines, names = [f"option abstol={session.LEAKAGE_ABSTOL}"], []
     for number_, state in enumerate(leakage_states()):
         master = state["Q"] if state["CLK"] else state["D"]
         for net, kind in flop.nodes.items():
@@ -440,7 +439,7 @@ def leakage_lines(flop: FlopPlan, corner: base.Corner) -> tuple[list[str], list[
         lines += ["op", f"let {name} = -({' + '.join(drawn)})", f"let {name}q = v(fq)", f"print {name}",
                   f"print {name}q", "destroy all"]
         names += [name, f"{name}q"]
-    lines.append(f"option abstol={base.TRANSIENT_ABSTOL}")
+    lines.append(f"option abstol={session.TRANSIENT_ABSTOL}")
     return lines, names
 
 
@@ -472,7 +471,7 @@ def points(kind: SearchKind) -> list[tuple[int, int | None]]:
     return [(i, j) for i in range(len(CONSTRAINT_ROWS)) for j in range(len(CONSTRAINT_ROWS))]
 
 
-def control(flop: FlopPlan, corner: base.Corner) -> tuple[list[str], list[str]]:
+def control(flop: FlopPlan, corner: session.Corner) -> tuple[list[str], list[str]]:
     """The flop's control lines, and the measures that must be printed (trial records are read afterwards)."""
     lines, names = [], []
     for pin in PINS:
@@ -592,7 +591,7 @@ def table_point(flop: FlopPlan, values: dict[str, float], leakage: dict, pin_ene
     d, t = values[f"{name}{way[0]}d"], values[f"{name}{way[0]}t"]
     for what, value in (("delay", d), ("slew", t)):
         if not math.isfinite(value) or value <= 0:
-            raise base.CharacteriseError(f"{flop.cell}: {pin} to Q {way} {what} {value} at row {row}, column "
+            raise session.CharacteriseError(f"{flop.cell}: {pin} to Q {way} {what} {value} at row {row}, column "
                                          f"{column}, CLK {side}")
     begin, end = ("ta", "tb") if way == "rise" else ("tc", "td")
     span = values[f"{name}_{end}"] - values[f"{name}_{begin}"]
@@ -607,7 +606,7 @@ def table_point(flop: FlopPlan, values: dict[str, float], leakage: dict, pin_ene
     return d * 1e9, t * 1e9, total * 1e12 - own
 
 
-def results(flop: FlopPlan, corner: base.Corner, values: dict[str, float]) -> tuple[dict, int]:
+def results(flop: FlopPlan, corner: session.Corner, values: dict[str, float]) -> tuple[dict, int]:
     """The flop's results.json entry and its count of runs."""
     vdd = corner.vdd
     states = leakage_states()
@@ -615,7 +614,7 @@ def results(flop: FlopPlan, corner: base.Corner, values: dict[str, float]) -> tu
     for number_, state in enumerate(states):
         q = values[f"flk{number_}q"]
         if (q > 0.9 * vdd) != bool(state["Q"]) or 0.1 * vdd < q < 0.9 * vdd:
-            raise base.CharacteriseError(f"{flop.cell}: leakage state {logic.when(state)} settled with Q at "
+            raise session.CharacteriseError(f"{flop.cell}: leakage state {logic.when(state)} settled with Q at "
                                          f"{q:.3f} V")
         leakage[tuple(state[k] for k in ("SET_B", "RESET_B", "CLK", "D", "Q"))] = values[f"flk{number_}"]
     rows, columns = range(len(flop.slews_ns)), range(len(flop.loads_pf))
@@ -631,7 +630,7 @@ def results(flop: FlopPlan, corner: base.Corner, values: dict[str, float]) -> tu
             low, high = values[f"{name}n"], values[f"{name}m"]
             stored = 1 if pin == "SET_B" else 0
             if (stored and low < 0.9 * vdd) or (not stored and high > 0.1 * vdd):
-                raise base.CharacteriseError(f"{flop.cell}: Q moved while {pin} alone switched ({low:.3f} to "
+                raise session.CharacteriseError(f"{flop.cell}: Q moved while {pin} alone switched ({low:.3f} to "
                                              f"{high:.3f} V)")
             first_span = values[f"{name}_tb"] - values[f"{name}_ta"]
             second_span = values[f"{name}_tc"] * 0.9999 - values[f"{name}_tb"]
@@ -654,15 +653,15 @@ def results(flop: FlopPlan, corner: base.Corner, values: dict[str, float]) -> tu
         sides = [side for kind, side in SIDES if kind == which]
         for way in edges:
 
-            def point(row: int, column: int) -> base.Point:
+            def point(row: int, column: int) -> session.Point:
                 best = None
                 for side in sides:
                     found = table_point(flop, values, leakage, pin_energy, which, side, row, column, way, vdd)
                     if best is None or found[0] > best.delay_ns:
-                        best = base.Point(*found, side)
+                        best = session.Point(*found, side)
                 return best
 
-            delay, slew, energy, chosen = base.slowest_tables(rows, columns, point)
+            delay, slew, energy, chosen = session.slowest_tables(rows, columns, point)
             arc[f"cell_{way}"] = delay
             arc[f"{way}_transition"] = slew
             arc[f"{way}_energy"] = energy
@@ -700,7 +699,7 @@ def results(flop: FlopPlan, corner: base.Corner, values: dict[str, float]) -> tu
     # row below the last may reach further
     transitions = [row for arc in arcs for way in ("rise", "fall") if f"{way}_transition" in arc
                    for row in arc[f"{way}_transition"]]
-    limit = base.max_capacitance(list(flop.loads_pf), transitions, flop.slews_ns[-1],
+    limit = session.max_capacitance(list(flop.loads_pf), transitions, flop.slews_ns[-1],
                                  f"{flop.cell} Q at {corner.name}")
     entry = {"kind": "flop", "inputs": list(PINS), "outputs": ["Q"], "function": flop.function,
              "ff": {"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B",
@@ -711,6 +710,31 @@ def results(flop: FlopPlan, corner: base.Corner, values: dict[str, float]) -> tu
              "capacitance": capacitance,
              "leakage": [{"when": logic.when(state), "nw": leakage[
                  tuple(state[k] for k in ("SET_B", "RESET_B", "CLK", "D", "Q"))] * 1e9} for state in states],
-             "max_capacitance_pf": {"Q": limit}, "max_transition_ns": base.SLEW_TOP_NS,
+             "max_capacitance_pf": {"Q": limit}, "max_transition_ns": session.SLEW_TOP_NS,
              "constraint_load_pf": flop.loads_pf[CONSTRAINT_COLUMN], "trials": trials}
     return entry, runs
+
+
+class FlopGroup:
+    """One flop in a circuit of its own: its constraint trials run one copy at a time, and a cell held still in the
+    same circuit would cost as much as it."""
+
+    def __init__(self, flop: FlopPlan):
+        self.flop = flop
+
+    def labels(self) -> list[str]:
+        return [self.flop.cell]
+
+    def circuit(self, title: str, corner: session.Corner, models_file: Path) -> str:
+        return circuit(title, corner, self.flop, models_file)
+
+    def control(self, corner: session.Corner) -> tuple[list[list[str]], list[str]]:
+        lines, names = control(self.flop, corner)
+        return [lines], names
+
+    def later(self, output: str, values: dict[str, float], where: str) -> dict[str, float]:
+        return spice.parse(output, 0, trial_names(values), where)
+
+    def results(self, corner: session.Corner, values: dict[str, float]) -> tuple[dict, dict, int]:
+        entry, runs = results(self.flop, corner, values)
+        return {self.flop.cell: entry}, {}, runs

@@ -1,0 +1,3 @@
+* a section with no .endl
+.lib tt
+.include continuous/parameters_fet_tt.spice
