@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import itertools
 import shutil
 import subprocess
 from pathlib import Path
@@ -13,14 +14,26 @@ def pytest_configure(config):
     config.addinivalue_line("markers", "slow: runs ngspice or another tool for real (seconds to a minute)")
 
 
-@pytest.fixture
-def extracted(tmp_path):
-    """A function that extracts CELL afresh with signoff and returns its netlist's path."""
-    def extract(cell: str) -> Path:
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory):
+    """A function that extracts CELLS with signoff, each once a session (a worker's under xdist), in one run, and
+    returns the folder of their netlists, CELL.spice."""
+    folder = tmp_path_factory.mktemp("extracted")
+    done: set[str] = set()
+    runs = itertools.count(1)
+
+    def extract(*cells: str) -> Path:
         for tool in ("signoff", "ngspice"):
             assert shutil.which(tool), f"{tool} is not on PATH"
-        done = subprocess.run(["signoff", "extract", "signoff/ulvane.toml", cell, "--to", str(tmp_path / "x"),
-                               "--out", str(tmp_path / "log")], cwd=ROOT, capture_output=True, text=True, timeout=600)
-        assert done.returncode == 0, done.stdout + done.stderr
-        return tmp_path / "x" / f"{cell}.spice"
+        assert cells, "no cell named"
+        todo = [cell for cell in dict.fromkeys(cells) if cell not in done]
+        if todo:
+            log = folder / f"log{next(runs)}"
+            run = subprocess.run(["signoff", "extract", "signoff/ulvane.toml", *todo, "--to", str(folder / "x"),
+                                  "--out", str(log)], cwd=ROOT, capture_output=True, text=True, timeout=600)
+            assert run.returncode == 0, run.stdout + run.stderr
+        for cell in todo:
+            assert (folder / "x" / f"{cell}.spice").is_file(), f"signoff extract wrote no {cell}.spice"
+            done.add(cell)
+        return folder / "x"
     return extract

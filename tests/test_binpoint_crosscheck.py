@@ -40,7 +40,7 @@ def differences(values: dict[str, float], dc: dict[str, float]) -> dict[str, flo
 @pytest.mark.slow
 def test_dc_switching_point_at_tt_agrees_with_slow_ramps(tmp_path, extracted):
     """SLOW: a fresh extraction of ul_fs_1, then two ngspice runs at tt_025C_1v80, about 60 s and 12 s."""
-    netlist = extracted("ul_fs_1")
+    netlist = extracted("ul_fs_1") / "ul_fs_1.spice"
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     dc = binpoint.prepare(tmp_path / "dc", CORNER, netlist.read_text(), pdk_root)
     binpoint.simulate(dc, spice.find_ngspice(), cells.load()["ul_fs_1"]["function"], 600)

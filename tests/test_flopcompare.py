@@ -280,8 +280,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 @pytest.mark.slow
 def test_bench_at_tt_gives_plausible_figures(tmp_path, extracted):
-    for cell in FLOP_CELLS:
-        folder = extracted(cell).parent
+    folder = extracted(*FLOP_CELLS)
     found = flopcompare.compare(TT, tmp_path / "run", folder, PDK_ROOT, "test")
     print(json.dumps({cell: {k: round(v, 4) for k, v in f.items() if k != "searches"}
                       for cell, f in found["flops"].items()}, indent=1))
@@ -304,8 +303,7 @@ STOPPING = flopcompare.Bracket(setup_hi=-0.5, setup_lo=-0.6, hold_hi=1.0, hold_l
 
 @pytest.mark.slow
 def test_bench_stops_a_search_that_never_passes_and_one_past_its_step_count(tmp_path, extracted):
-    for cell in FLOP_CELLS:
-        folder = extracted(cell).parent
+    folder = extracted(*FLOP_CELLS)
     with pytest.raises(flopcompare.FlopCompareError, match="setup_rise_dfrsbq: no trial passed in the 5 bracket"):
         flopcompare.compare(TT, tmp_path / "run", folder, PDK_ROOT, "test", bracket=STOPPING)
     names = flopcompare.measure_names(STOPPING)

@@ -20,7 +20,7 @@ def filled(netlist: Path) -> spice.Deck:
 
 @pytest.mark.slow
 def test_bout_highest_zero_at_tt_agrees_with_a_second_simulation(tmp_path, extracted):
-    values = spice.run(tmp_path / "check", filled(extracted("ul_axs3_1")), 600).values
+    values = spice.run(tmp_path / "check", filled(extracted("ul_axs3_1") / "ul_axs3_1.spice"), 600).values
     assert values["check_bin_at_11ns"] < 0.01  # the edge was applied
     second = values["check_bout_at_11ns"]
     stated = cells.load()["ul_axs3_1"]["swing"]["tt_025C_1v80"]["bout_hi0_v"]
