@@ -276,12 +276,14 @@ def test_main_with_an_unknown_corner_fails(tmp_path, capsys):
 
 FLOP_CELLS = [cell for cell, _ in flopcompare.FLOPS.values()]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+# every search at tt closes on its second trial (cases/flopcompare/figures_tt.txt): one halving makes 3 trials, not 8
+ONE_HALVING = flopcompare.Bracket(halvings=1)
 
 
 @pytest.mark.slow
 def test_bench_at_tt_gives_plausible_figures(tmp_path, extracted):
     folder = extracted(*FLOP_CELLS)
-    found = flopcompare.compare(TT, tmp_path / "run", folder, PDK_ROOT, "test")
+    found = flopcompare.compare(TT, tmp_path / "run", folder, PDK_ROOT, "test", bracket=ONE_HALVING)
     print(json.dumps({cell: {k: round(v, 4) for k, v in f.items() if k != "searches"}
                       for cell, f in found["flops"].items()}, indent=1))
     print(f"ngspice {found['seconds']} s")
@@ -296,28 +298,30 @@ def test_bench_at_tt_gives_plausible_figures(tmp_path, extracted):
             assert 1 < flop[key] < 500, f"{cell} {key} {flop[key]}"
 
 
-# setup trials from -0.5 ns up in 0.1 ns steps stay below every setup at tt; hold trials from 1 ns and from 0.45 ns
-# down stay above every hold, so both stop after their five bracket trials
-STOPPING = flopcompare.Bracket(setup_hi=-0.5, setup_lo=-0.6, hold_hi=1.0, hold_lo=0.45, widen=0.1, steps=5)
+# setup trials at -0.5 and -0.4 ns stay below every setup at tt; hold trials at 1 and 0.45 ns stay above every hold,
+# so both stop after their two bracket trials, the fewest a bracket takes
+STOPPING = flopcompare.Bracket(setup_hi=-0.5, setup_lo=-0.6, hold_hi=1.0, hold_lo=0.45, widen=0.1, steps=2)
 
 
 @pytest.mark.slow
 def test_bench_stops_a_search_that_never_passes_and_one_past_its_step_count(tmp_path, extracted):
     folder = extracted(*FLOP_CELLS)
-    with pytest.raises(flopcompare.FlopCompareError, match="setup_rise_dfrsbq: no trial passed in the 5 bracket"):
+    with pytest.raises(flopcompare.FlopCompareError, match="setup_rise_dfrsbq: no trial passed in the 2 bracket"):
         flopcompare.compare(TT, tmp_path / "run", folder, PDK_ROOT, "test", bracket=STOPPING)
     names = flopcompare.measure_names(STOPPING)
     values = spice.parse((tmp_path / "run" / "figures.txt").read_text(), 0, names, "test")
+    steps, trials = STOPPING.steps, STOPPING.trials
     for tag in flopcompare.FLOPS:
         for test in flopcompare.TESTS:
             name = flopcompare.search_name(test, tag)
             stopped = "nopass" if test.startswith("setup") else "overrun"
-            assert values[f"{stopped}_{name}"] == 1 and values[f"trials_{name}"] == 5, name
-            assert [values[f"ran{n}_{name}"] for n in range(1, 12)] == [1] * 5 + [0] * 6, name
-            passed = [values[f"pass{n}_{name}"] for n in range(1, 6)]
-            assert passed == ([0] * 5 if stopped == "nopass" else [1] * 5), name
+            assert values[f"{stopped}_{name}"] == 1 and values[f"trials_{name}"] == steps, name
+            ran = [values[f"ran{n}_{name}"] for n in range(1, trials + 1)]
+            assert ran == [1] * steps + [0] * (trials - steps), name
+            passed = [values[f"pass{n}_{name}"] for n in range(1, steps + 1)]
+            assert passed == ([0] * steps if stopped == "nopass" else [1] * steps), name
     with pytest.raises(flopcompare.FlopCompareError) as caught:
         flopcompare.search(values, "setup_fall", "dfbbp", TT.vdd, STOPPING)
-    assert "no trial passed" in str(caught.value) and "-0.1" not in str(caught.value)
-    with pytest.raises(flopcompare.FlopCompareError, match="ran past its step count of 5 bracket trials"):
+    assert "no trial passed" in str(caught.value) and "-0.4" not in str(caught.value)
+    with pytest.raises(flopcompare.FlopCompareError, match="ran past its step count of 2 bracket trials"):
         flopcompare.search(values, "hold_rise", "dfrsbq", TT.vdd, STOPPING)
