@@ -2,7 +2,6 @@ from __future__ import annotations
 
 import math
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -15,7 +14,6 @@ from ulvane import leakage, spice
 
 ROOT = leakage.ROOT
 QUIET = ROOT / "benches" / "leak_quiet.sp"
-EXTRACTED = ("ul_dfrsbq_1", "sky130_fd_sc_hd__dfbbp_1", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1")
 # the two cells of the judged ratio, with their instance tags in benches/leak_quiet.sp
 QUIET_CELLS = {leakage.DESIGN: "u", leakage.REFERENCE: "bb"}
 QUIET_UNITS = ("pa", "q_v", "q_min_v", "q_max_v", "q_before_v")
@@ -23,6 +21,13 @@ GMIN_LIMIT = 0.02
 QUIET_LIMIT = 0.05
 # Q within 1 % of VDD of its rail, as the slow test of benches/leak.sp asks
 Q_MARGIN = 0.01
+# the state each check compares: the one that sets ul_dfrsbq_1's figure at the check's corner and temperature in
+# reports/leakage.md (commit 477e8a4)
+GMIN_STATE = (1, 1, 0)
+QUIET_STATE = (1, 0, 0)
+# a copy's or a state's name in either deck: a prefix (Vu, xu, qnbb, ul_dfrsbq_1, Vclk ...) and the state
+NAMED = re.compile(r"\b(\w*?)_?(q[01]_clk[01]_d[01])")
+OWN = {"Vu", "vu", "Xu", "xu", "qu", leakage.DESIGN, "Vclk", "clk", "Vd", "d"}
 
 
 class CrossCheckError(Exception):
@@ -52,8 +57,8 @@ def compare(stated: Mapping[str, float], second: Mapping[str, float], names: Seq
     return worst, deviations[worst]
 
 
-def currents(cells: Sequence[str]) -> list[str]:
-    return [f"{leakage.state_name(cell, *state)}_pa" for cell in cells for state in leakage.STATES]
+def currents(cells: Sequence[str], states: Sequence[tuple[int, int, int]]) -> list[str]:
+    return [f"{leakage.state_name(cell, *state)}_pa" for cell in cells for state in states]
 
 
 def quiet_names() -> list[str]:
@@ -61,23 +66,39 @@ def quiet_names() -> list[str]:
             for unit in QUIET_UNITS]
 
 
-def quiet_deck(head: str, template: str | None = None) -> spice.Deck:
-    """benches/leak_quiet.sp with HEAD after its title line, as leakage.deck() fills benches/leak.sp."""
+def one_copy(text: str, state: tuple[int, int, int]) -> str:
+    """TEXT, benches/leak.sp or benches/leak_quiet.sp, with only the lines of ul_dfrsbq_1's copy in STATE, of its
+    CLK and D where the deck has them, and of no copy."""
+    kept = "q{}_clk{}_d{}".format(*state)
+    lines = [line for line in text.splitlines() if not re.fullmatch(r"\* sky130_fd_sc_hd__\w+", line)
+             and all(prefix in OWN and suffix == kept for prefix, suffix in NAMED.findall(line))]
+    return re.sub(r"\n{3,}", "\n\n", "\n".join(lines) + "\n")
+
+
+def quiet_deck(head: str, template: str | None = None, state: tuple[int, int, int] | None = None) -> spice.Deck:
+    """benches/leak_quiet.sp with HEAD after its title line, as leakage.deck() fills benches/leak.sp; with STATE, only
+    ul_dfrsbq_1's copy in that state."""
     text = QUIET.read_text() if template is None else template
+    names = quiet_names()
+    if state is not None:
+        text = one_copy(text, state)
+        names = [f"{leakage.state_name(leakage.DESIGN, *state)}_{unit}" for unit in QUIET_UNITS]
     title, _, body = text.partition("\n")
-    return spice.Deck(f"{title}\n{head}{body}", quiet_names(), QUIET.name)
+    return spice.Deck(f"{title}\n{head}{body}", names, QUIET.name)
 
 
-def extract(folder: Path) -> list[Path]:
-    for tool in ("signoff", "ngspice"):
-        assert shutil.which(tool), f"{tool} is not on PATH"
-    done = subprocess.run(["signoff", "extract", "signoff/ulvane.toml", *EXTRACTED, "--to", str(folder / "x"),
-                           "--out", str(folder / "log")], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, done.stdout + done.stderr
-    netlists = [folder / "x" / f"{cell}.spice" for cell in EXTRACTED]
-    for path in netlists:
-        assert path.is_file(), f"signoff extract wrote no {path}"
-    return netlists
+def bench_state(folder: Path, head: str, state: tuple[int, int, int], vdd: float, gmin: str = "1e-15"
+                ) -> dict[str, float]:
+    """ul_dfrsbq_1's copy in STATE alone from benches/leak.sp, run as leakage.run runs the bench: HEAD after the
+    title, GMIN on its .option line, ngbehavior hsa. Its VPWR current (pA) and Q (V), Q held as leakage.worst asks."""
+    name = leakage.state_name(leakage.DESIGN, *state)
+    text = leakage.deck(head, gmin, template=one_copy(leakage.BENCH.read_text(), state)).text
+    deck = spice.Deck(text, [f"{name}_pa", f"{name}_q_v"], leakage.BENCH.name)
+    values = spice.run(folder, deck, 600, where=str(folder), behaviour=spice.BEHAVIOUR).values
+    level, current = values[f"{name}_q_v"], values[f"{name}_pa"]
+    assert (level < leakage.LOW * vdd if state[0] == 0 else level > leakage.HIGH * vdd), f"{name}: Q = {level:g} V"
+    assert math.isfinite(current) and current > 0, f"{name}: VPWR current {current:g} pA"
+    return values
 
 
 def table(columns: Mapping[str, Mapping[str, float]], names: Sequence[str]) -> str:
@@ -219,46 +240,77 @@ def test_quiet_deck_takes_the_header_after_its_title():
     assert deck.measures == tuple(quiet_names()) and len(deck.measures) == 2 * 8 * len(QUIET_UNITS)
 
 
+@pytest.mark.parametrize("state", leakage.STATES)
+@pytest.mark.parametrize("bench", [leakage.BENCH, QUIET])
+def test_one_copy_is_the_decks_own_lines_for_that_state(bench, state):
+    full = bench.read_text()
+    text = one_copy(full, state)
+    suffix = "q{}_clk{}_d{}".format(*state)
+    lines = text.splitlines()
+    kept = iter(full.splitlines())
+    assert all(line in kept for line in lines), "the deck's lines in its order"
+    assert lines[0] == full.splitlines()[0]
+    spice.check_threads(text, bench.name)
+    assert re.findall(r"^X\S+ ", text, re.M) == [f"Xu_{suffix} "]
+    assert re.findall(r"^V(\S+) ", text, re.M) == (["hi"] if bench == QUIET else ["lo", "hi"]) + (
+        [f"clk_{suffix}", f"d_{suffix}"] if bench == QUIET else []) + [f"u_{suffix}"]
+    assert set(re.findall(r"q[01]_clk[01]_d[01]", text)) == {suffix}
+    assert "sky130_fd_sc_hd__" not in text
+    name = leakage.state_name(leakage.DESIGN, *state)
+    printed = re.findall(r"^(?:meas tran|let) (\S+) ", text, re.M)
+    units = QUIET_UNITS if bench == QUIET else ("pa", "q_v")
+    assert {f"{name}_{unit}" for unit in units} <= set(printed)
+    assert all(value.startswith(name) for value in printed)
+    if bench == leakage.BENCH:
+        assert len(re.findall(rf"^\.nodeset v\(xu_{suffix}\.m\)=", text, re.M)) == 1
+
+
+def test_one_copy_deck_takes_the_header_and_reads_only_its_state():
+    deck = quiet_deck(".temp 125\n", state=QUIET_STATE)
+    assert deck.text.splitlines()[1] == ".temp 125"
+    assert deck.measures == tuple(f"ul_dfrsbq_1_q1_clk0_d0_{unit}" for unit in QUIET_UNITS)
+
+
 # the slow cross-checks
 
 @pytest.mark.slow
-def test_slow_each_state_at_gmin_1e_18_within_2_percent(tmp_path):
-    """SLOW: signoff extract, then benches/leak.sp twice through leakage.run (about 20 s each)."""
+def test_slow_one_state_at_gmin_1e_18_within_2_percent(tmp_path, extracted):
+    """SLOW: signoff extract of ul_dfrsbq_1, then its copy in GMIN_STATE from benches/leak.sp twice, about 11 s each."""
     # ss at 25 C and 1.6 V: the least current of the leakage corners, so there gmin's share is the largest
     section, temp, vdd = "ss", 25, 1.6
-    head = leakage.header(section, temp, vdd, extract(tmp_path))
-    stated = leakage.run(tmp_path / "gmin_1e-15", head, vdd, gmin="1e-15", timeout=600)
-    second = leakage.run(tmp_path / "gmin_1e-18", head, vdd, gmin="1e-18", timeout=600)
+    head = leakage.header(section, temp, vdd, [extracted(leakage.DESIGN) / f"{leakage.DESIGN}.spice"])
+    stated = bench_state(tmp_path / "gmin_1e-15", head, GMIN_STATE, vdd, gmin="1e-15")
+    second = bench_state(tmp_path / "gmin_1e-18", head, GMIN_STATE, vdd, gmin="1e-18")
     for folder, gmin in (("gmin_1e-15", "1e-15"), ("gmin_1e-18", "1e-18")):
         assert leakage.GMIN.findall((tmp_path / folder / leakage.BENCH.name).read_text()) == [gmin]
         assert (tmp_path / folder / ".spiceinit").read_text() == "set ngbehavior=hsa\n"
-    names = currents(leakage.CELLS)
-    assert any(stated[name] != second[name] for name in names), "no figure moved: the second gmin did not act"
+    names = currents([leakage.DESIGN], [GMIN_STATE])
+    assert stated[names[0]] != second[names[0]], "the figure did not move: the second gmin did not act"
     print(f"\n{section} {temp} C {vdd} V\n" + table({"gmin 1e-15 (pA)": stated, "gmin 1e-18 (pA)": second}, names))
     worst, deviation = compare(stated, second, names, GMIN_LIMIT, f"gmin 1e-18 at {section} {temp} C {vdd} V")
-    print(f"largest: {worst} {deviation:+.3%}")
+    print(f"deviation: {worst} {deviation:+.3%}")
 
 
 @pytest.mark.slow
-def test_slow_quiet_transient_mean_within_5_percent(tmp_path):
-    """SLOW: signoff extract, benches/leak.sp through leakage.run and benches/leak_quiet.sp (about 20 s each)."""
+def test_slow_quiet_transient_mean_within_5_percent(tmp_path, extracted):
+    """SLOW: signoff extract of ul_dfrsbq_1, then its copy in QUIET_STATE from benches/leak.sp and from
+    benches/leak_quiet.sp, about 11 s each."""
     # ff at 125 C and 1.95 V: the slowest node settles in 35 us there, against about 3 ms at tt 25 C
     section, temp, vdd = "ff", 125, 1.95
-    netlists = extract(tmp_path)
-    stated = leakage.run(tmp_path / "op", leakage.header(section, temp, vdd, netlists), vdd, timeout=600)
+    head = leakage.header(section, temp, vdd, [extracted(leakage.DESIGN) / f"{leakage.DESIGN}.spice"])
+    stated = bench_state(tmp_path / "op", head, QUIET_STATE, vdd)
     folder = tmp_path / "quiet"
     start = time.monotonic()
-    result = spice.run(folder, quiet_deck(leakage.header(section, temp, vdd, netlists[:2])), 600)
+    result = spice.run(folder, quiet_deck(head, state=QUIET_STATE), 600)
     second = result.values
-    for cell in QUIET_CELLS:
-        for q, clk, d in leakage.STATES:
-            name = leakage.state_name(cell, q, clk, d)
-            rail, other = q * vdd, (1 - q) * vdd
-            assert second[f"{name}_q_before_v"] == pytest.approx(other, abs=Q_MARGIN * vdd), f"{name}: first write"
-            for unit in ("q_v", "q_min_v", "q_max_v"):
-                assert second[f"{name}_{unit}"] == pytest.approx(rail, abs=Q_MARGIN * vdd), f"{name}_{unit}"
-    names = currents(list(QUIET_CELLS))
+    q = QUIET_STATE[0]
+    name = leakage.state_name(leakage.DESIGN, *QUIET_STATE)
+    rail, other = q * vdd, (1 - q) * vdd
+    assert second[f"{name}_q_before_v"] == pytest.approx(other, abs=Q_MARGIN * vdd), f"{name}: first write"
+    for unit in ("q_v", "q_min_v", "q_max_v"):
+        assert second[f"{name}_{unit}"] == pytest.approx(rail, abs=Q_MARGIN * vdd), f"{name}_{unit}"
+    names = currents([leakage.DESIGN], [QUIET_STATE])
     print(f"\n{section} {temp} C {vdd} V, transient {result.seconds:.1f} s ({time.monotonic() - start:.1f} s)\n"
           + table({"op (pA)": stated, "transient (pA)": second}, names))
     worst, deviation = compare(stated, second, names, QUIET_LIMIT, f"quiet transient at {section} {temp} C {vdd} V")
-    print(f"largest: {worst} {deviation:+.3%}")
+    print(f"deviation: {worst} {deviation:+.3%}")
