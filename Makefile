@@ -137,8 +137,9 @@ compare-report: venv
 pending:
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 
+# two workers on any machine; a file's tests stay on one worker (loadfile), which balanced best
 test: lib
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -p xdist -n 2 --dist loadfile tests
 	$(MAKE) signoff
 
 clean:
