@@ -11,7 +11,7 @@ ulvane Liberty cross-check at tt_025C_1v80: one copy each of ul_fs_1, ul_tgmux2_
 .param fs_ramp=@FS_RAMP_NS@n fs_load=@FS_LOAD_PF@p
 .param tgmux_ramp=@TGMUX_RAMP_NS@n tgmux_load=@TGMUX_LOAD_PF@p
 .param axs_ramp=@AXS_RAMP_NS@n axs_load=@AXS_LOAD_PF@p
-.param fs_x=0 fs_y=0 tgmux_a0=0 tgmux_a1=0 axs_x=0 axs_bin=0
+.param fs_x=0 fs_y=0 tgmux_a0=0 tgmux_a1=0 axs_x=0 axs_bin=0 axs_y0=0 axs_y1=0 axs_bout_ic=0 axs_d_ic=1.8
 
 * ul_fs_1, BIN switching
 Vfs_pwr fs_vpwr 0 {vdd}
@@ -30,14 +30,16 @@ Vtgmux_s tgmux_s 0 pwl(0 0 {ta} 0 {ta+tgmux_ramp} {vdd} {tb} {vdd} {tb+tgmux_ram
 Xtgmux tgmux_a0 tgmux_a1 tgmux_s 0 0 tgmux_vpwr tgmux_vpwr tgmux_x ul_tgmux2_1
 Ctgmux_x tgmux_x 0 {tgmux_load}
 
-* ul_axs3_1, Y switching
+* ul_axs3_1, Y switching once a run at ta: each edge from an initial condition that puts every output on the rail of
+* its value before the edge, as the library's tables start it
 Vaxs_pwr axs_vpwr 0 {vdd}
 Vaxs_x axs_x 0 {axs_x}
 Vaxs_bin axs_bin 0 {axs_bin}
-Vaxs_y axs_y 0 pwl(0 0 {ta} 0 {ta+axs_ramp} {vdd} {tb} {vdd} {tb+axs_ramp} 0)
+Vaxs_y axs_y 0 pwl(0 {axs_y0} {ta} {axs_y0} {ta+axs_ramp} {axs_y1})
 Xaxs axs_x axs_y axs_bin 0 0 axs_vpwr axs_vpwr axs_bout axs_d ul_axs3_1
 Caxs_bout axs_bout 0 {axs_load}
 Caxs_d axs_d 0 {axs_load}
+.ic v(axs_bout)={axs_bout_ic} v(axs_d)={axs_d_ic}
 
 .control
 set num_threads=1
@@ -106,13 +108,25 @@ print tgmux1_leak0 tgmux1_leak1
 destroy all
 
 * ul_axs3_1 at X = 0, BIN = 0: BOUT follows Y, D stays 1
+* Y rises from BOUT at 0, then falls from BOUT at 1.8 V, each over half the window
+alterparam axs_y1=1.8
 reset
-tran 1p 51n 0 5p
+tran 1p 25.2n 0 5p
 meas tran axs0_bout_rise trig v(axs_y) val=0.9 rise=1 targ v(axs_bout) val=0.9 rise=1
-meas tran axs0_bout_fall trig v(axs_y) val=0.9 fall=1 targ v(axs_bout) val=0.9 fall=1
-meas tran axs0_q integ i(vaxs_pwr) from=0.1n to=50.1n
+meas tran axs0_qa integ i(vaxs_pwr) from=0.1n to=25.1n
 meas tran axs0_bout_v0 find v(axs_bout) at=0.1n
 meas tran axs0_bout_v1 find v(axs_bout) at=25.1n
+set axs0_keep = "$&axs0_qa"
+destroy all
+alterparam axs_y0=1.8
+alterparam axs_y1=0
+alterparam axs_bout_ic=1.8
+reset
+tran 1p 25.2n 0 5p
+meas tran axs0_bout_fall trig v(axs_y) val=0.9 fall=1 targ v(axs_bout) val=0.9 fall=1
+meas tran axs0_qb integ i(vaxs_pwr) from=0.1n to=25.1n
+let axs0_q = $axs0_keep + axs0_qb
+print axs0_q
 dc vaxs_y 0 1.8 1.8
 let axs0_leak0 = -1.8*vaxs_pwr#branch[0]
 let axs0_leak1 = -1.8*vaxs_pwr#branch[1]
@@ -121,15 +135,30 @@ destroy all
 
 * ul_axs3_1 at X = 1, BIN = 0: BOUT follows Y, D follows !Y
 alterparam axs_x=1.8
+alterparam axs_y0=0
+alterparam axs_y1=1.8
+alterparam axs_bout_ic=0
+alterparam axs_d_ic=1.8
 reset
-tran 1p 51n 0 5p
+tran 1p 25.2n 0 5p
 meas tran axs1_bout_rise trig v(axs_y) val=0.9 rise=1 targ v(axs_bout) val=0.9 rise=1
-meas tran axs1_bout_fall trig v(axs_y) val=0.9 fall=1 targ v(axs_bout) val=0.9 fall=1
-meas tran axs1_q integ i(vaxs_pwr) from=0.1n to=50.1n
+meas tran axs1_qa integ i(vaxs_pwr) from=0.1n to=25.1n
 meas tran axs1_bout_v0 find v(axs_bout) at=0.1n
 meas tran axs1_bout_v1 find v(axs_bout) at=25.1n
-meas tran axs1_d_v1 find v(axs_d) at=25.1n
-meas tran axs1_d_v2 find v(axs_d) at=50.1n
+set axs1_keep = "$&axs1_qa"
+destroy all
+alterparam axs_y0=1.8
+alterparam axs_y1=0
+alterparam axs_bout_ic=1.8
+alterparam axs_d_ic=0
+reset
+tran 1p 25.2n 0 5p
+meas tran axs1_bout_fall trig v(axs_y) val=0.9 fall=1 targ v(axs_bout) val=0.9 fall=1
+meas tran axs1_qb integ i(vaxs_pwr) from=0.1n to=25.1n
+meas tran axs1_d_v1 find v(axs_d) at=0.1n
+meas tran axs1_d_v2 find v(axs_d) at=25.1n
+let axs1_q = $axs1_keep + axs1_qb
+print axs1_q
 dc vaxs_y 0 1.8 1.8
 let axs1_leak0 = -1.8*vaxs_pwr#branch[0]
 let axs1_leak1 = -1.8*vaxs_pwr#branch[1]

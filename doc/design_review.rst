@@ -242,3 +242,45 @@ the design.
      - tests/test_template.py: a pad 5 nm short of a contact on each side and one just inside.
        tests/test_pins.py: every signal pin of every committed LEF holds a contact whose met1 pad clears other
        nets' met1, and the reader's own cases. ``make pins`` lists each pin's contact sites.
+   * - N1
+     - ``make lib`` took 1217 s of wall time for four cells (sessions side by side on 2 cores: 674 s at
+       tt_025C_1v80, 1211 s at ss_100C_1v60, 1217 s at ff_n40C_1v95, clean clone at commit 5a860c8) and pytest
+       436 s on one core, so ten cells would take about 48 minutes of ``make lib``, past the 60 minutes of all of
+       CI. A seven-copy ul_fs_1 transient over a 29 ns window took 1.64 s against 0.96 s over 15 ns.
+     - medium
+     - A profile of the session showed where the time went: the kit's model library read with ``.lib`` took 10,
+       27, 53 and 79 s for the four circuits in turn, the fa_1 and inv_1 reference ran twice in a circuit of 216
+       devices, and a seven-copy transient cost about 27 times one copy. Each circuit now reads the corner's
+       section of the library from a file (0.4 s), each subcircuit has a circuit of its own with one copy, each
+       load is a run of its own, windows are sized per point from the runs around it and checked, and pytest runs
+       on two workers with each slow second simulation at one point (library reference, Characterisation). The
+       budget is not met: signoff/pending row library:budget:make_lib holds the measured time.
+     - Each session prints every part's processor and wall seconds (``ulvane.session``), and the library
+       reference, Characterisation, Budget, gives them by cell with a projection for ten cells.
+       tests/test_session.py: a session whose timing mark is missing or out of order fails.
+       tests/test_characterise.py: a window just too short for its edge fails the corner, and the side-state
+       pick in both orders and just past its margin. ``make test`` runs pytest with ``-n 2``.
+   * - N2
+     - The six cells to come, weighed by their nearest built cell, cost 2.6 times the four, so a 10-minute
+       ``make lib`` for four gives 24 to 26 minutes for ten; with pytest, the block flows, the sign-off runs, the
+       block's leakage and the datapath bench CI would take about 57 minutes.
+     - medium
+     - ``make lib`` has 15 minutes for ten cells and 6 for the four. The budget is kept per cell in processor
+       seconds a corner, each cell's circuit timed on its own.
+     - The library reference, Characterisation, Budget: each cell's seconds at each corner in the ``.ci/run``
+       of record and the projection for ten cells against 15 minutes. signoff/pending row
+       library:budget:make_lib.
+   * - N3
+     - The characteriser started a GDI output's edge from the weak level that the edge before left, signoff's arcs
+       check from the other rail: ul_axs3_1's D fall from BIN at ss_100C_1v60 was 1270 ps in the table against
+       1686 ps from the rail at a 3.68 ns input, an optimistic table that an STA tool believes. Six arcs items
+       stood pending.
+     - high
+     - Each input edge of a GDI cell runs in a transient of its own, every output held at the rail of its value
+       before the edge by a switch from the operating point until the edge starts (library reference,
+       Characterisation, Start of an edge). benches/crosscheck.sp starts ul_axs3_1's edges the same way with an
+       initial condition.
+     - ``signoff run signoff/ulvane.toml`` passes every arcs item of ul_axs3_1 at the three corners, and the six
+       pending rows are gone. tests/test_gdi_rail_crosscheck.py: a hand-written deck (benches/gdi_rail_check.sp)
+       starting D from 1.8 V with ``.ic``, at tt_025C_1v80 and the tables' centre, against the Liberty's D fall
+       from BIN within 5 %. tests/test_characterise.py: the held levels and the release at the edge.

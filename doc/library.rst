@@ -578,27 +578,55 @@ ss_100C_1v60   40 %              50 %
 ff_n40C_1v95   39 %              59 %
 =============  ================  ================
 
-Arcs. Each input, with the other inputs held at each of their states, is a scenario when an output follows it. A
-scenario's transient carries seven copies of the cell, one for each load, with the input rising and then falling
-in one window. The arcs are grouped by input, output and sense. Each group's scenarios are first run at the
-table's least and greatest input slew, and every scenario that gives the group's slowest delay at one of the four
-corners of the table, on either edge, is then run at the other five slews. A table point is the slowest of those
-scenarios at that point, and its slew and energy come from the same scenario. The control script makes the pick
-from the values that it prints, and ``ulvane.characterise`` makes it again from those values and fails the corner
-when the two differ. A group's Liberty timing has no ``when``.
+Arcs. Each input, with the other inputs held at each of their states, is a scenario when an output follows it.
+The session holds one copy of each cell, and each table point of a scenario is a transient of its own: the
+input rises and then falls in one window, with the load of that column on every output. The arcs are grouped by
+input, output and sense. Each group's scenarios are first run at the table's least and greatest input slew, at
+every load. A scenario is then run at the other five slews unless, at each of the table's four corners and on
+both edges, its delay lies more than 2 % below the slowest of its group. A table point is the slowest of the
+scenarios run there, and its slew and energy come from the same scenario. The control script makes the pick from
+the values that it prints, and ``ulvane.characterise`` makes it again from the printed values and fails the
+corner when the script skipped a scenario inside the margin. The script reads six digits and the printed lines
+give seven, so a delay within 0.002 % of the margin may go either way. A group's Liberty timing has no ``when``.
 
-Windows. The first transient of a scenario, at the greatest input slew, has a fixed window: the ramp and 12 ns
-after each edge (25 ns for a pass output). The later ones are sized from it: the ramp, then 1.3 times the largest
-delay plus slew of that first transient, then 0.3 ns. The greatest time step is a twentieth of the window.
+Start of an edge. Every output edge in a table starts at the rail that it leaves, as signoff's arcs check starts
+it. A restoring or transmission-gate output gets there by itself: the operating point puts it on a rail before
+the first edge, and its window lets it reach the other rail before the second. A GDI output in ulvane_gdi does
+not, since its weak levels stay inside the rails, so each input edge of a GDI cell is a transient of its own. An
+initial condition puts every output of the cell on the rail of its value before the edge: a switch
+(``ulvane_hold``, 1 ohm closed, 1e15 ohm open) ties the output to a source at that rail from the operating point
+until the input edge starts, and then opens. Between the edges the output's other nodes settle with it, as they
+would behind a strong driver.
 
-Simulator. Besides ``gmin=1e-15`` and ngbehavior hsa, the transients run with ``method=gear trtol=0.5
+Windows. The transient at the greatest input slew and load has a fixed window: the ramp and 12 ns after each edge
+(25 ns for a pass output). Every other point is sized from points already run: the ramp, then 1.3 times the
+largest delay plus slew there, then 0.3 ns, after each edge. That delay plus slew is taken at the greatest load
+for the least and greatest loads of the least and greatest slews, and read on a straight line between loads for
+the other loads of those two slews, and between slews at the same load for the five slews between. The greatest
+time step is a twentieth of the window. A window that turns out too short fails the corner rather than give a
+delay cut off by the next edge: each edge must start within 5 % of VDD of the rail it leaves and end within 5 %
+of the rail it moves to, and a GDI output, which never reaches a rail, past its far slew threshold.
+
+Simulator. Besides ``gmin=1e-15`` and ngbehavior hsa, the transients run with ``method=gear trtol=1
 reltol=1e-3 chgtol=1e-16 abstol=1.8e-09`` and the klu solver. signoff's arcs check runs the same with trtol
-0.15. On ul_fs_1 at tt_025C_1v80, seven loads, trtol 0.5 moved delays and slews by at most 0.5 % against 0.15 and
-took about a quarter less time, and the delays of trtol 0.15 came within 0.3 ps of trapezoidal steps of at most
-5 ps. The leakage operating
-points run with ``abstol=1e-15``. Changing a source or a load with ``alterparam`` and ``reset`` takes well under a
-second, but reading the kit's models takes about 10 s, and about 28 s for each further circuit in the same session.
-A session therefore holds four circuits: the restoring cells, the pass cells, the kit cells, and the flop.
+0.15. An input ramp is drawn through points on its line, 20 pieces, or pieces of 10 ps where it is shorter than
+0.2 ns, which make ngspice step through it. Without them the step of a slow ramp is set by the window alone: on
+ul_tgmux2_1 at tt_025C_1v80, a 5 ns ramp of A0 and 1.29 fF, a step of a twentieth of the window gave 104.5 and
+136.6 ps for the rise and fall delays against 101.9 and 147.6 ps with steps of at most 5 ps and trtol 0.15, and
+with 20 pieces and trtol 1 it gave 102.0 and 146.8 ps. On ul_axs3_1's BOUT falling with a 2.17 ns ramp of BIN,
+nine pieces of 240 ps gave 104.7 ps and 20 pieces 101.7 ps against 101.3 ps. On one copy of ul_fs_1 trtol 1
+moved delays by at most 0.1 % against trtol 0.5. The leakage operating points run with ``abstol=1e-15``.
+
+Session. One ngspice session a corner holds one circuit for each subcircuit that it characterises: ul_fs_1, the
+kit's fa_1 with inv_1 (both references of it in one circuit), ul_axs3_1, ul_tgmux2_1, mux2_1 and the flop. A cell
+held still in a circuit costs its devices' evaluation in every run: a transient of ul_fs_1 took 0.165 s alone and
+0.656 s beside still copies of the other cells. Each circuit reads the corner's section of the kit's model
+library from a file that ``ulvane.session`` writes into the run folder: the section's own ``.param`` lines and
+its ``.include`` lines with the kit's files named by absolute path. Read with ``.lib``, ngspice parses the whole
+library for each circuit and keeps what it has read, so that in one session four circuits took 10, 33, 54 and
+73 s to load, against 0.4 s each from the section file, with delays and currents equal to the last printed digit
+(tests/test_session.py runs both on ul_fs_1). Every run sets each input source's whole waveform and each load
+with ``alter``, which needs no ``reset``.
 
 Energy. The internal energy of an arc is taken over the input's whole cycle: the charge drawn from VPWR (VPB is
 tied to it) times VDD, less the leakage of the two held states over their times, less VDD times the load and its
@@ -606,24 +634,27 @@ swing for each output whose load the supply charges. Half is given to the rising
 and it is shared equally among the outputs that follow the input. The supply is taken to charge a load when,
 at the greatest load, the cycle draws at least half of that load's charge from VPWR. A pass output's load is
 charged by the input's driver, so a data arc of ul_tgmux2_1 has almost no internal energy. One cycle returns
-every node to its start, so the charge that an edge only moves between a well and VPWR cancels within it.
+every node to its start, so the charge that an edge only moves between a well and VPWR cancels within it. A GDI
+cell's cycle is its two transients together, each from its held start, so the charge that the holding switch
+gives is left out.
 
 Pins and leakage. A pin's capacitance is the charge that its source gives over the swing, at the least slew and
 load, the greatest over the scenarios of that pin, rise and fall apart. Leakage is the power drawn from every
 source of one copy at the operating point of each input state, with ``cell_leakage_power`` their mean.
 
-Output limits. A restoring output's max_capacitance is the least load at which a slew of its tables, at the
-greatest input slew, reaches 1.5 ns, read on a straight line between two loads, or the last load where none does.
-The flop's is taken over every input slew: Q's slew hardly depends on the input's, and an async point's slew comes
-from the slower CLK level, so a lower row may reach 1.5 ns at a lighter load than the last.
+Output limits. A restoring output's max_capacitance is the least load at which a slew of its tables, at any input
+slew, reaches 1.5 ns, read on a straight line between two loads, or the last load where none does. Taken at the
+greatest input slew alone, ul_fs_1's BOUT limit at ss_100C_1v60 let a lower row of Y to BOUT reach 1.5 ns inside
+it. For the flop Q's slew hardly depends on the input's, and an async point's slew comes from the slower CLK
+level, so there too a lower row may reach 1.5 ns at a lighter load than the last.
 A pass output repeats its input's edge: its max_capacitance is ``max_load_pf``, its cell's slew index runs to
 3 ns, and every input of the library carries max_transition 1.5 ns. tests/test_liberty.py holds every output slew
 of every committed table inside its index, for input slews up to the input's max_transition and loads up to
 max_capacitance.
 
-Flop. ul_dfrsbq_1 is a circuit of its own in the session, with one copy on its own VPWR source: its
-constraint trials run one at a time, and idle copies would cost as much as it. Every run sets the whole waveform
-of each of the four input sources with ``alter``, which needs no ``reset``. The stored bit is set by an
+Flop. ul_dfrsbq_1 is a circuit of its own in the session, with one copy on its own VPWR source, and its
+constraint trials run one at a time. Every run sets the whole waveform of each of the four input sources with
+``alter``. The stored bit is set by an
 asynchronous pin held low at the operating point and released between 0.05 and 0.07 ns, 0.93 ns before the first
 event.
 

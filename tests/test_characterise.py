@@ -353,3 +353,12 @@ def test_a_scenario_the_scan_needs_but_ngspice_skipped_fails_the_corner(tmp_path
     values["need_p0s1"] = 0.0
     with pytest.raises(ch.CharacteriseError, match="scan needs"):
         group.results(corner, values)
+
+
+def test_the_flop_keeps_its_finer_truncation_limit(tmp_path):
+    table = tomllib.loads(cells.TABLE.read_text())
+    corner = session.corner_named("tt_025C_1v80")
+    groups = ch.session_groups(corner, table, ["ul_dfrsbq_1", "ul_fs_1"], tmp_path)
+    texts = [group.circuit("case", corner, tmp_path / "models.spice") for group in groups]
+    assert [" trtol=1 " in text for text in texts] == [True, True, False]
+    assert [" trtol=0.5 " in text for text in texts] == [False, False, True]

@@ -126,7 +126,7 @@ def judged(values: dict[str, float], point: Point) -> tuple[list[str], list[str]
 def test_slow_d_fall_from_the_rail_within_5_percent_of_the_liberty(tmp_path, extracted):
     """SLOW: signoff extract of ul_axs3_1, then benches/gdi_rail_check.sp (one transient, about 11 s)."""
     point = stated()
-    result = spice.run(tmp_path / "run", filled(extracted(CELL), point), 300)
+    result = spice.run(tmp_path / "run", filled(extracted(CELL) / f"{CELL}.spice", point), 300)
     lines, failures = judged(result.values, point)
     print(f"\ntt_025C_1v80, slew index {ROW}, load index {COLUMN}, deck {result.seconds:.1f} s\n" + "\n".join(lines))
     assert not failures, "\n".join(failures)

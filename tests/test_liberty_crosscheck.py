@@ -307,7 +307,10 @@ def test_deck_is_one_copy_of_each_cell_with_one_thread_and_the_stated_options():
     assert (TA_S, TB_S, TS_S) == (0.1e-9, 25.1e-9, 50.1e-9)
     printed = re.findall(r"^meas tran (\S+) ", deck.text, re.M)
     printed += [name for line in re.findall(r"^print (.*)$", deck.text, re.M) for name in line.split()]
-    assert sorted(printed) == sorted(deck.measures)
+    # ul_axs3_1's cycle charge is the sum of its two runs' charges
+    halves = {f"axs{state}_q{run}" for state in "01" for run in "ab"}
+    assert halves <= set(printed)
+    assert sorted(set(printed) - halves) == sorted(deck.measures)
 
 
 def test_case_liberty_gives_its_point():

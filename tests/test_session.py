@@ -182,7 +182,7 @@ print supply
 
 @pytest.mark.slow
 def test_slow_the_section_file_gives_what_the_library_statement_gives(tmp_path, extracted):
-    netlist = extracted("ul_fs_1")
+    netlist = extracted("ul_fs_1") / "ul_fs_1.spice"
     corner = session.corner_named("tt_025C_1v80")
     pdk_root = Path("/opt/pdk")
     found = {}
@@ -193,3 +193,12 @@ def test_slow_the_section_file_gives_what_the_library_statement_gives(tmp_path, 
         found[way] = spice.run(tmp_path / way, deck, 300).values
     assert found["lib"] == found["section"]
     assert found["lib"]["d_fall"] > 0 and found["lib"]["supply"] < 0
+
+
+def test_the_section_file_is_named_by_absolute_path_from_a_relative_run_folder(tmp_path, monkeypatch):
+    # ngspice runs in the run folder, so a relative name would be read from the wrong place
+    monkeypatch.chdir(tmp_path)
+    Path("run").mkdir()
+    found = session.models(TT, Path("/opt/pdk"), Path("run"))
+    assert found.is_absolute() and found == (tmp_path / "run" / "models_tt.spice")
+    assert "parameters_fet_tt.spice" in found.read_text()

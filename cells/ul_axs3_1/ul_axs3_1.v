@@ -31,11 +31,11 @@ module ul_axs3_1 (
     assign D = ~X | ~Y | BIN;
 
     specify
-        (X => D) = (0.626, 0.147);
-        (Y => BOUT) = (1.067, 1.058);
-        (Y => D) = (0.493, 0.141);
-        (BIN => BOUT) = (0.348, 0.227);
-        (BIN => D) = (0.332, 0.251);
+        (X => D) = (0.626, 0.175);
+        (Y => BOUT) = (1.067, 1.068);
+        (Y => D) = (0.492, 0.141);
+        (BIN => BOUT) = (0.356, 0.224);
+        (BIN => D) = (0.340, 0.411);
     endspecify
 endmodule
 `endcelldefine

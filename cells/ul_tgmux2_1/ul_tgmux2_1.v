@@ -28,8 +28,8 @@ module ul_tgmux2_1 (
     assign X = (~S&A0) | (S&A1);
 
     specify
-        (A0 => X) = (0.067, 0.071);
-        (A1 => X) = (0.073, 0.066);
+        (A0 => X) = (0.068, 0.071);
+        (A1 => X) = (0.074, 0.066);
         (S => X) = (0.157, 0.182);
     endspecify
 endmodule

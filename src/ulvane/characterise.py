@@ -690,8 +690,9 @@ def plan_results(plan: Plan, corner: Corner, values: dict[str, float]) -> tuple[
         if plan.stage == "pass":
             limits[output] = plan.max_load_pf
             continue
-        rows = [arc[f"{edge}_transition"][-1] for arc in found["arcs"] if arc["output"] == output
-                for edge in ("rise", "fall")]
+        # every row: a slew near the top of the index can peak below the greatest input slew
+        rows = [row for arc in found["arcs"] if arc["output"] == output for edge in ("rise", "fall")
+                for row in arc[f"{edge}_transition"]]
         limits[output] = session.max_capacitance(found["loads_pf"], rows, plan.slews_ns[-1],
                                                  f"{plan.cell} {output} at {corner.name}")
     found["max_capacitance_pf"] = limits

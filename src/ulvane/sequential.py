@@ -147,7 +147,7 @@ def node_level(kind: str, master: int, stored: int) -> int:
 
 def circuit(title: str, corner: session.Corner, flop: FlopPlan, models_file: Path) -> str:
     n = session.number
-    lines = session.header(title, corner, models_file, [flop.netlist])
+    lines = session.header(title, corner, models_file, [flop.netlist], session.FLOP_TRTOL)
     lines += [".param " + " ".join(f"fn_{net}={n(corner.vdd * node_level(kind, 0, 0))}"
                                   for net, kind in flop.nodes.items()),
               "vfvp fvp 0 {vdd}"]

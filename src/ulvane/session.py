@@ -18,10 +18,15 @@ POINTS = 7
 # the input edge of a run starts here
 START_NS = 0.1
 SETTLE_FACTOR, SETTLE_MARGIN_NS = 1.3, 0.3
-# gear with a truncation limit of 2: on one copy of ul_fs_1 at tt_025C_1v80 its delays came within 0.2 % of
-# trtol 0.5 in about half the time, and signoff's arcs check allows 5 %
+# gear with a truncation limit of 1: on one copy of ul_fs_1 at tt_025C_1v80 its delays came within 0.1 % of trtol
+# 0.5 in a quarter less time. The flop keeps 0.5: at 1 its pin energies, differences of two integrals, moved by up
+# to 54 % and its constraints by up to 6 ps
 TRANSIENT_ABSTOL = "1.8e-09"
-ACCURACY = f"klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol={TRANSIENT_ABSTOL}"
+TRTOL, FLOP_TRTOL = 1.0, 0.5
+
+
+def accuracy(trtol: float) -> str:
+    return f"klu method=gear reltol=1e-3 chgtol=1e-16 trtol={trtol:g} abstol={TRANSIENT_ABSTOL}"
 STEPS_PER_WINDOW = 20
 # leakage is read at the operating point, where currents of a few pA must converge
 LEAKAGE_ABSTOL = "1e-15"
@@ -148,17 +153,18 @@ def section(library: Path, name: str) -> str:
 
 def models(corner: Corner, pdk_root: Path, folder: Path) -> Path:
     """The corner's section of the kit's model library as a file in the run folder."""
-    path = folder / f"models_{corner.process}.spice"
+    path = (folder / f"models_{corner.process}.spice").resolve()
     path.write_text(f"* section {corner.process} of {pdk_root / MODELS}, written by ulvane.session\n"
                     + section(pdk_root / MODELS, corner.process))
     return path
 
 
-def header(title: str, corner: Corner, models_file: Path, includes: list[str]) -> list[str]:
+def header(title: str, corner: Corner, models_file: Path, includes: list[str], trtol: float = TRTOL) -> list[str]:
     """A circuit's first lines: models, netlists, temperature, options and vdd."""
     lines = [title, f".include {models_file}"]
     lines += [f".include {path}" for path in includes]
-    lines += [f".temp {number(corner.temp)}", f".options gmin=1e-15 {ACCURACY}", f".param vdd={number(corner.vdd)}"]
+    lines += [f".temp {number(corner.temp)}", f".options gmin=1e-15 {accuracy(trtol)}",
+              f".param vdd={number(corner.vdd)}"]
     return lines
 
 

@@ -56,8 +56,9 @@ stated swing of ul_axs3_1. Areas are signoff's `CELL.area_um2` figures (`signoff
                               ngspice, reading measures), swing.py (the swing runner), binpoint.py (ul_fs_1's
                               BIN switching point), leakage.py (the leakage bench's post script),
                               leakreport.py (reports/leakage.md), pins.py (each LEF pin's on-track contact
-                              sites), characterise.py (one ngspice session a corner), sequential.py (the
-                              flop's runs and constraint searches in it), logic.py (cell functions), liberty.py, verilog.py, datasheet.py, compare.py (reports/compare.md),
+                              sites), session.py (one ngspice session a corner: its circuits, timing and
+                              windows), characterise.py (the combinational cells' runs), sequential.py (the
+                              flop's runs and constraint searches), logic.py (cell functions), liberty.py, verilog.py, datasheet.py, compare.py (reports/compare.md),
                               flopcompare.py (ul_dfrsbq_1 against the kit's flops, benches/compare.sp)
     lib/                      the Liberty of each corner: ulvane__CORNER.lib (ul_dfrsbq_1, ul_fs_1, ul_tgmux2_1) and
                               ulvane_gdi__CORNER.lib (ul_axs3_1), written by make lib

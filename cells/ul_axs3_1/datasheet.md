@@ -19,9 +19,9 @@
 
 | pin | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|
-| X | 0.001748 | 0.001745 | 0.001701 | 0.001536 | 0.001787 | 0.001668 |
-| Y | 0.002758 | 0.002805 | 0.002704 | 0.002625 | 0.002819 | 0.002786 |
-| BIN | 0.004149 | 0.003557 | 0.004265 | 0.003931 | 0.003957 | 0.00359 |
+| X | 0.001749 | 0.00175 | 0.001703 | 0.001702 | 0.00179 | 0.001787 |
+| Y | 0.00276 | 0.002745 | 0.002708 | 0.002678 | 0.002808 | 0.002809 |
+| BIN | 0.004175 | 0.003975 | 0.004292 | 0.004286 | 0.004039 | 0.003789 |
 
 ## Delay, slew and energy at the table's centre
 
@@ -37,31 +37,31 @@ Every figure below is read at this point of the corner's tables (index counted f
 
 | arc | sense | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|---|
-| Y to BOUT | positive_unate | 1.067 | 1.058 | 2.157 | 1.658 | 0.7738 | 0.8165 |
-| BIN to BOUT | positive_unate | 0.3482 | 0.2274 | 0.5456 | 0.3338 | 0.2445 | 0.1582 |
-| X to D | negative_unate | 0.6261 | 0.1475 | 1.529 | 0.4578 | 0.4127 | 0.03278 |
-| Y to D | negative_unate | 0.4926 | 0.1413 | 0.9018 | 0.4066 | 0.3453 | 0.03588 |
-| BIN to D | positive_unate | 0.3325 | 0.2507 | 1.933 | 0.5378 | 0.102 | 0.1404 |
+| Y to BOUT | positive_unate | 1.067 | 1.068 | 2.156 | 1.705 | 0.7738 | 0.8189 |
+| BIN to BOUT | positive_unate | 0.3557 | 0.2242 | 0.5594 | 0.311 | 0.2561 | 0.156 |
+| X to D | negative_unate | 0.6258 | 0.1754 | 1.53 | 0.479 | 0.4128 | 0.06006 |
+| Y to D | negative_unate | 0.492 | 0.1407 | 0.902 | 0.4063 | 0.3451 | 0.03566 |
+| BIN to D | positive_unate | 0.3399 | 0.4106 | 2.048 | 0.866 | 0.0995 | 0.2386 |
 
 ### Output slew (ns)
 
 | arc | sense | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|---|
-| Y to BOUT | positive_unate | 0.7132 | 1.737 | 0.6507 | 1.663 | 0.5494 | 1.792 |
-| BIN to BOUT | positive_unate | 0.0826 | 2.029 | 0.07731 | 1.874 | 0.09334 | 2.13 |
-| X to D | negative_unate | 0.5669 | 0.04599 | 0.5539 | 0.04325 | 0.3675 | 0.04579 |
-| Y to D | negative_unate | 0.07182 | 0.0548 | 0.0757 | 0.05768 | 0.06559 | 0.05045 |
-| BIN to D | positive_unate | 2.386 | 0.1523 | 2.034 | 0.1452 | 2.016 | 0.1628 |
+| Y to BOUT | positive_unate | 0.6937 | 1.634 | 0.6495 | 1.574 | 0.5537 | 1.705 |
+| BIN to BOUT | positive_unate | 0.08101 | 2.053 | 0.07519 | 1.949 | 0.08736 | 2.146 |
+| X to D | negative_unate | 0.5663 | 0.04138 | 0.5544 | 0.04162 | 0.3667 | 0.0386 |
+| Y to D | negative_unate | 0.07166 | 0.05457 | 0.07639 | 0.05754 | 0.06581 | 0.05038 |
+| BIN to D | positive_unate | 2.419 | 0.06067 | 2.164 | 0.05398 | 2.06 | 0.06807 |
 
 ### Energy per transition (internal_power, pJ)
 
 | arc | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|
-| Y to BOUT | 0.001373 | 0.001373 | 0.0009709 | 0.0009709 | 0.0003905 | 0.0003905 |
-| BIN to BOUT | -0.0001914 | -0.0001914 | -0.0001478 | -0.0001478 | -0.0001886 | -0.0001886 |
-| X to D | 0.004006 | 0.004006 | 0.002868 | 0.002868 | 0.005855 | 0.005855 |
-| Y to D | 0.001373 | 0.001373 | 0.0009709 | 0.0009709 | 0.002071 | 0.002071 |
-| BIN to D | -5.818e-07 | -5.818e-07 | -4.86e-06 | -4.86e-06 | 2.261e-07 | 2.261e-07 |
+| Y to BOUT | 0.001481 | 0.001481 | 0.001062 | 0.001062 | 0.00221 | 0.00221 |
+| BIN to BOUT | -0.0002508 | -0.0002508 | 2.511e-05 | -0.0002048 | -0.0001359 | -0.0001359 |
+| X to D | 0.004019 | 0.004019 | 0.002854 | 0.002854 | 0.00589 | 0.00589 |
+| Y to D | 0.001481 | 0.001481 | 0.001062 | 0.001062 | 0.00221 | 0.00221 |
+| BIN to D | 0.0003579 | 0.0003579 | 0.0003827 | 0.0003827 | 0.000339 | 0.000339 |
 
 ## Leakage (nW)
 
@@ -69,7 +69,7 @@ Every figure below is read at this point of the corner's tables (index counted f
 |---|---|---|---|---|
 | tt_025C_1v80 | `X&Y&!BIN` | 0.01038 | 0.002128 | 8 |
 | ss_100C_1v60 | `X&Y&!BIN` | 0.01137 | 0.008328 | 8 |
-| ff_n40C_1v95 | `X&Y&!BIN` | 0.02521 | 0.005161 | 8 |
+| ff_n40C_1v95 | `X&Y&!BIN` | 0.02521 | 0.00516 | 8 |
 
 ## Load limit (pF)
 
@@ -110,6 +110,6 @@ Written by `python -m ulvane.datasheet` from cells/cells.toml, reports/swing.md 
 
 | corner | Liberty file | sha256 |
 |---|---|---|
-| tt_025C_1v80 | build/lib/ulvane_gdi__tt_025C_1v80.lib | 53647ea213d5 |
-| ss_100C_1v60 | build/lib/ulvane_gdi__ss_100C_1v60.lib | 8363d2a0ce0a |
-| ff_n40C_1v95 | build/lib/ulvane_gdi__ff_n40C_1v95.lib | 4c6dc537f3f4 |
+| tt_025C_1v80 | build/lib/ulvane_gdi__tt_025C_1v80.lib | 68c0e4595609 |
+| ss_100C_1v60 | build/lib/ulvane_gdi__ss_100C_1v60.lib | f7aff63aa23b |
+| ff_n40C_1v95 | build/lib/ulvane_gdi__ff_n40C_1v95.lib | 74d7ab5b7f1c |

@@ -143,6 +143,6 @@ Written by `python -m ulvane.datasheet` from cells/cells.toml and the Liberty fi
 
 | corner | Liberty file | sha256 |
 |---|---|---|
-| tt_025C_1v80 | build/lib/ulvane__tt_025C_1v80.lib | 18efef219dbe |
-| ss_100C_1v60 | build/lib/ulvane__ss_100C_1v60.lib | 90af973fd6d3 |
-| ff_n40C_1v95 | build/lib/ulvane__ff_n40C_1v95.lib | e09d74b57826 |
+| tt_025C_1v80 | build/lib/ulvane__tt_025C_1v80.lib | ae8bf6729009 |
+| ss_100C_1v60 | build/lib/ulvane__ss_100C_1v60.lib | 3c3cce55aca6 |
+| ff_n40C_1v95 | build/lib/ulvane__ff_n40C_1v95.lib | 20f6e79542ce |

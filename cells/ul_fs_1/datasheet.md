@@ -19,9 +19,9 @@
 
 | pin | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|
-| X | 0.007214 | 0.006981 | 0.007043 | 0.00693 | 0.00733 | 0.007199 |
-| Y | 0.001711 | 0.00171 | 0.001668 | 0.001623 | 0.001746 | 0.001741 |
-| BIN | 0.002221 | 0.002211 | 0.002178 | 0.002163 | 0.002253 | 0.002243 |
+| X | 0.007203 | 0.006985 | 0.007043 | 0.006827 | 0.007332 | 0.007151 |
+| Y | 0.00171 | 0.001696 | 0.001666 | 0.001635 | 0.001746 | 0.00171 |
+| BIN | 0.002217 | 0.002195 | 0.002171 | 0.002132 | 0.002251 | 0.002245 |
 
 ## Delay, slew and energy at the table's centre
 
@@ -37,40 +37,40 @@ Every figure below is read at this point of the corner's tables (index counted f
 
 | arc | sense | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|---|
-| X to BOUT | negative_unate | 0.5092 | 0.1428 | 0.8719 | 0.2286 | 0.3584 | 0.1029 |
-| Y to BOUT | positive_unate | 0.5777 | 0.4052 | 0.9933 | 0.6891 | 0.3979 | 0.2886 |
-| BIN to BOUT | positive_unate | 0.4127 | 0.2501 | 0.6149 | 0.3776 | 0.2853 | 0.1904 |
-| X to D | negative_unate | 0.8035 | 0.5467 | 1.433 | 0.9762 | 0.5349 | 0.3603 |
-| X to D | positive_unate | 0.248 | 0.5569 | 0.3965 | 1.014 | 0.1709 | 0.3686 |
-| Y to D | negative_unate | 0.5055 | 0.65 | 0.8472 | 1.159 | 0.3533 | 0.4295 |
-| Y to D | positive_unate | 0.8747 | 0.804 | 1.559 | 1.428 | 0.576 | 0.5443 |
-| BIN to D | negative_unate | 0.3576 | 0.6715 | 0.5593 | 1.215 | 0.2578 | 0.4367 |
-| BIN to D | positive_unate | 0.6771 | 0.6186 | 1.081 | 1.065 | 0.4471 | 0.4262 |
+| X to BOUT | negative_unate | 0.5095 | 0.1429 | 0.8722 | 0.2289 | 0.3586 | 0.1029 |
+| Y to BOUT | positive_unate | 0.5779 | 0.4053 | 0.9934 | 0.6895 | 0.3981 | 0.2887 |
+| BIN to BOUT | positive_unate | 0.4128 | 0.2504 | 0.6151 | 0.378 | 0.2853 | 0.1906 |
+| X to D | negative_unate | 0.8036 | 0.5471 | 1.432 | 0.9776 | 0.535 | 0.3606 |
+| X to D | positive_unate | 0.2485 | 0.5573 | 0.3975 | 1.014 | 0.1712 | 0.3686 |
+| Y to D | negative_unate | 0.5063 | 0.6503 | 0.8481 | 1.16 | 0.3537 | 0.4295 |
+| Y to D | positive_unate | 0.8744 | 0.8044 | 1.558 | 1.429 | 0.5761 | 0.5446 |
+| BIN to D | negative_unate | 0.3577 | 0.6716 | 0.5591 | 1.214 | 0.258 | 0.4365 |
+| BIN to D | positive_unate | 0.6773 | 0.619 | 1.081 | 1.065 | 0.4472 | 0.4264 |
 
 ### Output slew (ns)
 
 | arc | sense | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|---|
-| X to BOUT | negative_unate | 0.5373 | 0.1106 | 0.9212 | 0.1988 | 0.3751 | 0.07847 |
-| Y to BOUT | positive_unate | 0.539 | 0.1294 | 0.9236 | 0.23 | 0.3763 | 0.08746 |
-| BIN to BOUT | positive_unate | 0.3616 | 0.1111 | 0.5229 | 0.196 | 0.2507 | 0.07481 |
-| X to D | negative_unate | 0.1187 | 0.08592 | 0.178 | 0.1464 | 0.08179 | 0.06144 |
-| X to D | positive_unate | 0.12 | 0.1093 | 0.1806 | 0.1863 | 0.08244 | 0.07863 |
-| Y to D | negative_unate | 0.1212 | 0.1099 | 0.1824 | 0.1869 | 0.08334 | 0.07899 |
-| Y to D | positive_unate | 0.1186 | 0.08588 | 0.1777 | 0.1464 | 0.08177 | 0.06122 |
-| BIN to D | negative_unate | 0.1201 | 0.1093 | 0.1808 | 0.1863 | 0.0827 | 0.07864 |
-| BIN to D | positive_unate | 0.1187 | 0.08349 | 0.1782 | 0.1431 | 0.0817 | 0.05908 |
+| X to BOUT | negative_unate | 0.5376 | 0.1111 | 0.922 | 0.2002 | 0.3752 | 0.07851 |
+| Y to BOUT | positive_unate | 0.5392 | 0.1303 | 0.9242 | 0.232 | 0.3764 | 0.08801 |
+| BIN to BOUT | positive_unate | 0.3617 | 0.1116 | 0.5233 | 0.1969 | 0.2508 | 0.07508 |
+| X to D | negative_unate | 0.119 | 0.08758 | 0.1794 | 0.1482 | 0.08246 | 0.06247 |
+| X to D | positive_unate | 0.121 | 0.1112 | 0.182 | 0.1899 | 0.08313 | 0.07978 |
+| Y to D | negative_unate | 0.122 | 0.1114 | 0.1856 | 0.1903 | 0.08372 | 0.08021 |
+| Y to D | positive_unate | 0.1196 | 0.08751 | 0.1792 | 0.1492 | 0.08221 | 0.06203 |
+| BIN to D | negative_unate | 0.1208 | 0.1109 | 0.1829 | 0.1902 | 0.08342 | 0.07982 |
+| BIN to D | positive_unate | 0.12 | 0.0847 | 0.1807 | 0.145 | 0.08242 | 0.05989 |
 
 ### Energy per transition (internal_power, pJ)
 
 | arc | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|
-| X to BOUT | 0.01043 | 0.01037 | 0.008402 | 0.008355 | 0.0119 | 0.01185 |
-| Y to BOUT | 0.01704 | 0.01735 | 0.01356 | 0.01384 | 0.0198 | 0.02013 |
-| BIN to BOUT | 0.01575 | 0.01562 | 0.01261 | 0.01251 | 0.01822 | 0.0181 |
-| X to D | 0.01081 | 0.01153 | 0.008754 | 0.009424 | 0.01235 | 0.01311 |
-| Y to D | 0.0257 | 0.02607 | 0.02042 | 0.02061 | 0.0299 | 0.03042 |
-| BIN to D | 0.02569 | 0.02535 | 0.0206 | 0.02026 | 0.02967 | 0.02939 |
+| X to BOUT | 0.01031 | 0.01024 | 0.008287 | 0.008238 | 0.01178 | 0.01172 |
+| Y to BOUT | 0.01693 | 0.01725 | 0.01346 | 0.01375 | 0.01969 | 0.02002 |
+| BIN to BOUT | 0.0157 | 0.01556 | 0.01256 | 0.01246 | 0.01816 | 0.01801 |
+| X to D | 0.01074 | 0.01146 | 0.008676 | 0.009354 | 0.01228 | 0.01302 |
+| Y to D | 0.02562 | 0.02594 | 0.02035 | 0.02052 | 0.02981 | 0.03029 |
+| BIN to D | 0.02553 | 0.02524 | 0.02046 | 0.02015 | 0.02952 | 0.02927 |
 
 ## Leakage (nW)
 
@@ -84,7 +84,7 @@ Every figure below is read at this point of the corner's tables (index counted f
 
 | output | tt_025C_1v80 max_capacitance | ss_100C_1v60 max_capacitance | ff_n40C_1v95 max_capacitance |
 |---|---|---|---|
-| BOUT | 0.02289 | 0.01124 | 0.0343 |
+| BOUT | 0.02287 | 0.01124 | 0.03428 |
 | D | 0.05 | 0.05 | 0.05 |
 
 cells.toml max_load_pf: 0.05 pF.
@@ -101,6 +101,6 @@ Written by `python -m ulvane.datasheet` from cells/cells.toml and the Liberty fi
 
 | corner | Liberty file | sha256 |
 |---|---|---|
-| tt_025C_1v80 | build/lib/ulvane__tt_025C_1v80.lib | 18efef219dbe |
-| ss_100C_1v60 | build/lib/ulvane__ss_100C_1v60.lib | 90af973fd6d3 |
-| ff_n40C_1v95 | build/lib/ulvane__ff_n40C_1v95.lib | e09d74b57826 |
+| tt_025C_1v80 | build/lib/ulvane__tt_025C_1v80.lib | ae8bf6729009 |
+| ss_100C_1v60 | build/lib/ulvane__ss_100C_1v60.lib | 3c3cce55aca6 |
+| ff_n40C_1v95 | build/lib/ulvane__ff_n40C_1v95.lib | 20f6e79542ce |

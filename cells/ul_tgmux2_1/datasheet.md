@@ -18,9 +18,9 @@
 
 | pin | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|
-| A0 | 0.00326 | 0.003266 | 0.003372 | 0.003265 | 0.003138 | 0.003098 |
-| A1 | 0.003117 | 0.003125 | 0.003209 | 0.003217 | 0.003016 | 0.003013 |
-| S | 0.003533 | 0.003532 | 0.003441 | 0.003436 | 0.003608 | 0.00359 |
+| A0 | 0.003243 | 0.003229 | 0.003362 | 0.003341 | 0.00312 | 0.003107 |
+| A1 | 0.003104 | 0.003049 | 0.003196 | 0.003184 | 0.003002 | 0.002984 |
+| S | 0.003528 | 0.003464 | 0.003436 | 0.003373 | 0.003601 | 0.003583 |
 
 ## Delay, slew and energy at the table's centre
 
@@ -36,27 +36,27 @@ Every figure below is read at this point of the corner's tables (index counted f
 
 | arc | sense | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|---|
-| A0 to X | positive_unate | 0.06704 | 0.07097 | 0.1169 | 0.1079 | 0.03279 | 0.04708 |
-| A1 to X | positive_unate | 0.07253 | 0.06556 | 0.1223 | 0.1006 | 0.03816 | 0.04291 |
-| S to X | negative_unate | 0.1566 | 0.07011 | 0.2117 | 0.1095 | 0.129 | 0.04216 |
-| S to X | positive_unate | 0.1267 | 0.182 | 0.1848 | 0.2619 | 0.08939 | 0.1437 |
+| A0 to X | positive_unate | 0.06764 | 0.07092 | 0.1179 | 0.108 | 0.03294 | 0.04708 |
+| A1 to X | positive_unate | 0.07369 | 0.06584 | 0.1237 | 0.101 | 0.03841 | 0.04306 |
+| S to X | negative_unate | 0.1565 | 0.07011 | 0.2119 | 0.1096 | 0.129 | 0.04212 |
+| S to X | positive_unate | 0.1267 | 0.1822 | 0.1846 | 0.2623 | 0.08935 | 0.1437 |
 
 ### Output slew (ns)
 
 | arc | sense | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|---|
-| A0 to X | positive_unate | 0.2343 | 0.1385 | 0.2789 | 0.1356 | 0.2167 | 0.1399 |
-| A1 to X | positive_unate | 0.2354 | 0.137 | 0.2821 | 0.1337 | 0.2172 | 0.14 |
-| S to X | negative_unate | 0.1057 | 0.05605 | 0.1573 | 0.0674 | 0.08724 | 0.0489 |
-| S to X | positive_unate | 0.1048 | 0.05762 | 0.1606 | 0.09752 | 0.07896 | 0.0415 |
+| A0 to X | positive_unate | 0.2344 | 0.1394 | 0.28 | 0.1364 | 0.2166 | 0.1407 |
+| A1 to X | positive_unate | 0.2357 | 0.1376 | 0.2844 | 0.1343 | 0.2171 | 0.1407 |
+| S to X | negative_unate | 0.1057 | 0.05598 | 0.1581 | 0.06716 | 0.08731 | 0.04883 |
+| S to X | positive_unate | 0.1052 | 0.05789 | 0.1607 | 0.09843 | 0.07881 | 0.04155 |
 
 ### Energy per transition (internal_power, pJ)
 
 | arc | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|
-| A0 to X | 5.873e-06 | 5.873e-06 | 3.783e-06 | 3.743e-06 | 5.468e-06 | 5.468e-06 |
-| A1 to X | 3.631e-06 | 3.631e-06 | 3.463e-06 | 4.003e-06 | 4.862e-06 | 5.143e-06 |
-| S to X | 0.005188 | 0.005188 | 0.004173 | 0.004173 | 0.00613 | 0.00613 |
+| A0 to X | 7.11e-06 | 7.11e-06 | 2.488e-06 | 2.628e-06 | 7.911e-06 | 7.911e-06 |
+| A1 to X | 6.188e-06 | 5.611e-06 | 1.842e-06 | 2.448e-06 | 7.612e-06 | 7.612e-06 |
+| S to X | 0.005185 | 0.005185 | 0.004176 | 0.004176 | 0.006119 | 0.006119 |
 
 ## Leakage (nW)
 
@@ -90,6 +90,6 @@ Written by `python -m ulvane.datasheet` from cells/cells.toml and the Liberty fi
 
 | corner | Liberty file | sha256 |
 |---|---|---|
-| tt_025C_1v80 | build/lib/ulvane__tt_025C_1v80.lib | 18efef219dbe |
-| ss_100C_1v60 | build/lib/ulvane__ss_100C_1v60.lib | 90af973fd6d3 |
-| ff_n40C_1v95 | build/lib/ulvane__ff_n40C_1v95.lib | e09d74b57826 |
+| tt_025C_1v80 | build/lib/ulvane__tt_025C_1v80.lib | ae8bf6729009 |
+| ss_100C_1v60 | build/lib/ulvane__ss_100C_1v60.lib | 3c3cce55aca6 |
+| ff_n40C_1v95 | build/lib/ulvane__ff_n40C_1v95.lib | 20f6e79542ce |
