@@ -44,9 +44,9 @@ the design.
      - ``gmin=1e-15`` in every simulation, signoff's and the benches' alike (library reference, Simulation
        conditions).
      - [spice] options in signoff/ulvane.toml. tests/test_docs.py checks that every deck in benches/ sets it.
-       tests/test_leakage_crosscheck.py: every state of the four flops at gmin 1e-18 within 2 % of gmin 1e-15
-       at ss, 25 C, where gmin weighs most, and the flop's and dfbbp_1's states against a quiet transient's mean
-       current within 5 % at ff, 125 C.
+       tests/test_leakage_crosscheck.py: the state that sets ul_dfrsbq_1's figure at gmin 1e-18 within 2 % of
+       gmin 1e-15 at ss, 25 C, where gmin weighs most, and the one that sets it at ff, 125 C against a quiet
+       transient's mean current within 5 %.
    * - R3
      - Planted fault F4 (the master latch's feedback cut) with the clock stopped high and D equal to the stored
        bit: the floating node stays at D through the off transmission gate, no bit is lost and F4 escapes.

@@ -706,32 +706,45 @@ run out before 2 ps.
 The energy of an arc into Q is what its output edge adds to the related pin's own edge: the charge drawn from
 VPWR over the edge, less leakage, less the load's charge on a rise, less the pin's own energy at the same slew.
 
-Budget. ``.ci/run`` on a clean clone at commit c8ecc3b, under ``taskset -c 0,1`` with an empty HOME and nothing
-else running on the machine, ran the three sessions side by side on 2 cores:
+Budget. Each session prints the processor and wall seconds of every part: the load of each circuit and each
+plan's runs. ``.ci/run`` on a clean clone at commit 405d1c4, under ``taskset -c 0,1`` with an empty HOME and
+nothing else running on the machine, ran the three sessions side by side on 2 cores in 287 s (tt_025C_1v80), 492 s
+(ss_100C_1v60) and 475 s (ff_n40C_1v95) of wall time, for 2826, 2896 and 2803 copy-transients. A copy-transient is
+one cell in one transient, and each of the flop's runs and trials is one. Processor seconds of each part in that
+run:
 
-=============  ================  ================
-corner         copy-transients   session time (s)
-=============  ================  ================
-tt_025C_1v80   2497              870
-ss_100C_1v60   2602              1278
-ff_n40C_1v95   2509              1294
-=============  ================  ================
+============================  ============  ============  ============
+part                          tt_025C_1v80  ss_100C_1v60  ff_n40C_1v95
+============================  ============  ============  ============
+ul_fs_1                       71.1          74.5          78.2
+ul_axs3_1                     10.6          17.0          17.2
+ul_tgmux2_1                   10.8          11.9          12.1
+ul_dfrsbq_1                   158.8         184.9         172.6
+fa_1 + inv_1 for ul_fs_1      12.5          17.3          18.2
+fa_1 + inv_1 for ul_axs3_1    11.5          16.9          17.8
+mux2_1                        2.9           3.5           4.2
+six circuits' loads           4.3           5.2           5.4
+all                           282.5         331.2         325.7
+============================  ============  ============  ============
 
-A copy-transient is one copy of a cell in one transient, and each of the flop's runs and trials is one. ul_fs_1's
-twelve scenarios were all flagged by the scan at every corner, so it ran every scenario at every slew, 588
-copy-transients a corner. The flop alone, three sessions of ``python -m ulvane.characterise --corner CORNER
-ul_dfrsbq_1`` side by side under ``taskset -c 0,1`` at the same commit, took 141 s (tt_025C_1v80, 1086 runs),
-235 s (ss_100C_1v60, 1156) and 218 s (ff_n40C_1v95, 1063). The sessions end past the 20 minutes that ``make lib``
-may take for all ten cells, and signoff/pending holds the row. The machine shows 8 processors but is sized at 2
-cores: ``make lib`` at commit efc2e46 without ``taskset`` took 917 to 941 s a session, and an earlier
-``.ci/run`` at commit 8eff828, while other ngspice runs went on beside it, took 1404 s at ff_n40C_1v95.
+The same sessions, by ``make lib`` on the code of that commit without ``taskset``, each on a core of its own, took
+247 s, 262 s and 256 s of wall time, the flop 145 to 154 s of them. The four cells' 939 processor seconds in
+``.ci/run`` are 470 s on 2 cores, past the 6 minutes that ``make lib`` has for them, and ul_dfrsbq_1 takes more
+than half.
 
-Signoff's arcs check. On the tables of that run, ``signoff run signoff/ulvane.toml`` passes every item of
-ul_fs_1 and ul_tgmux2_1 at the three corners. Six items of ul_axs3_1 fail and stand in signoff/pending: its weak
-levels depend on their history, which no table holds. D's fall when BIN falls with X = Y = 1 starts in the
-table's transient from the weak 1 that BIN's rise left, and in signoff's from the full 1 that MP1 drove before X
-rose, so the two differ by up to 25 % at ss_100C_1v60. The energy of that arc, and BOUT's slow 0 at a 12 ns input,
-differ for the same reason.
+The projection for ten cells takes each cell to come from its nearest built cell in the same run: ul_fs_2 as
+ul_fs_1 with its fa_2 and inv_1 reference as fa_1 and inv_1; ul_axs1_1 and ul_axs2_1 as ul_axs3_1 a run, by their
+scenarios (12 and 6 against 6) and devices (10 and 8 against 6), each with a reference of fa_1 and inv_1;
+ul_dfrsbp_1 as ul_dfrsbq_1 by devices (32 against 30), ul_dfrsbq_2 as ul_dfrsbq_1, and ul_dfrq_1 as ul_dfrsbq_1
+by its searches (72 against 114) and devices (24 against 30). That gives 851, 1017 and 987 processor seconds at
+the three corners, 1428 s on 2 cores against the 15 minutes that ``make lib`` has for ten cells. signoff/pending
+row library:budget:make_lib holds the miss.
+
+Signoff's arcs check. ``signoff run signoff/ulvane.toml`` at commit 405d1c4, on the tables of ``make lib`` at
+that commit, passed all 587 arcs items of the four cells at the three corners, ul_axs3_1's among them. Before
+every GDI edge started at its rail, six items of ul_axs3_1 failed: D's fall when BIN falls with X = Y = 1 started
+in the table's transient from the weak 1 that BIN's rise left, and in signoff's from the full rail, 1270 ps
+against 1686 ps at ss_100C_1v60 and a 3.68 ns input.
 
 ul_dfrsbq_1 passes every item of the logic, liberty and arcs checks at the three corners in the signoff run of
 ``.ci/run`` at commit c8ecc3b: its delays and slews, its setup, hold, recovery, removal and pulse widths (the cell
@@ -774,19 +787,25 @@ GDI swing                         a separate one-copy deck (benches/swing_check.
                                   a fresh extraction, BOUT's highest 0 at tt
 GDI swing                         the same node and time in the datapath bench,          not built yet
                                   within 10 %
-cell leakage                      the same state at gmin 1e-18 within 2 %, at ss,        built
-                                  25 C, and a quiet transient's mean VPWR current,
-                                  each state written by the inputs, within 5 %, at ff,
-                                  125 C (benches/leak_quiet.sp)
+cell leakage                      the state that sets ul_dfrsbq_1's figure at gmin       built
+                                  1e-18 within 2 %, at ss, 25 C, and a quiet
+                                  transient's mean VPWR current, the state written by
+                                  the inputs, within 5 %, at ff, 125 C
+                                  (benches/leak_quiet.sp)
 ul_fs_1 BIN switching point       BIN ramped up and down over 20 us in a transient on    built, within 5 mV
                                   a fresh extraction (benches/bin_switch_check.sp),
-                                  X = Y = 0, D and BOUT, at tt
+                                  X = Y = 0, D, against reports/swing.md's lowest
+                                  point at tt
 Liberty delay and energy          a hand-written deck (benches/crosscheck.sp) on a       built, within 5 %
                                   fresh extraction, one arc of each cell at tt, slew
                                   and load index 3, every side state the arc allows
 flop's non-sequential setup and   a hand-written deck (benches/nonseq_check.sp) on a     built, works at the limit
 hold                              fresh extraction, at tt and the tables' centre: each   and not 5 ps sooner
                                   release order at the Liberty's limit and 5 ps sooner
+GDI edge from its rail            a hand-written deck (benches/gdi_rail_check.sp) on a   built, within 5 %
+                                  fresh extraction, ul_axs3_1's D started at 1.8 V by
+                                  an initial condition, BIN falling with X = Y = 1, at
+                                  tt, slew and load index 3
 ER, NMED, MRED of a cell          hand values                                            not built yet
 divider NMED                      Icarus against the Python model, exactly               not built yet
 block sleep leakage               the sum of per-cell leakages in the same states,       not built yet
@@ -795,27 +814,35 @@ critical path delay               OpenSTA's path against the datapath bench's, a
                                   and ss, within 10 %
 ================================  =====================================================  ==========================
 
-``python -m pytest -m slow tests/test_leakage_crosscheck.py`` at commit aedde85 found the largest deviations at
-1.55 % below (gmin 1e-18, ul_dfrsbq_1 storing 0 with CLK and D low) and 0.013 % above (the transient, dfbbp_1
-storing 0 with CLK and D low). That check runs in CI.
+``python -m pytest -m slow tests/test_leakage_crosscheck.py`` at commit 1195546 checks one state each, the one
+that sets ul_dfrsbq_1's figure at the check's corner. At ss, 25 C, storing 1 with CLK high and D low, gmin 1e-18
+gave 2.5918 pA against 2.6193 pA at 1e-15 (1.05 % below). At ff, 125 C, storing 1 with CLK and D low, the quiet
+transient gave 235.2182 pA against 235.2151 pA at the operating point (0.001 % above). That check runs in CI.
 
-``python -m pytest -m slow tests/test_liberty_crosscheck.py`` at commit 0d574cd, tt_025C_1v80, slew and load
+``python -m pytest -m slow tests/test_liberty_crosscheck.py`` at commit 405d1c4, tt_025C_1v80, slew and load
 index 3 of each cell, found:
 
 =============  ==============================  ==================  ==================  ==========
 cell           figure                          Liberty             bench               deviation
 =============  ==============================  ==================  ==================  ==========
-ul_fs_1        BIN to BOUT cell_rise           0.412653 ns         0.412602 ns         -0.01 %
-ul_fs_1        rise_power + fall_power         0.0313697 pJ        0.0314345 pJ        +0.21 %
-ul_tgmux2_1    S to X cell_rise                0.126665 ns         0.126648 ns         -0.01 %
-ul_tgmux2_1    rise_power + fall_power         0.0103761 pJ        0.0103834 pJ        +0.07 %
+ul_fs_1        BIN to BOUT cell_rise           0.412799 ns         0.412602 ns         -0.05 %
+ul_fs_1        rise_power + fall_power         0.0312557 pJ        0.0314345 pJ        +0.57 %
+ul_tgmux2_1    S to X cell_rise                0.126666 ns         0.126648 ns         -0.01 %
+ul_tgmux2_1    rise_power + fall_power         0.0103696 pJ        0.0103834 pJ        +0.13 %
 ul_axs3_1      Y to BOUT cell_rise             1.06713 ns          1.06713 ns          +0.00 %
-ul_axs3_1      rise_power + fall_power         0.00274688 pJ       0.00274226 pJ       -0.17 %
+ul_axs3_1      rise_power + fall_power         0.00296162 pJ       0.00306547 pJ       +3.51 %
 =============  ==============================  ==================  ==================  ==========
 
-ul_axs3_1's two side states for Y to BOUT, X = 0 and X = 1, give delays less than 2 ps apart but energies of
-0.85 and 1.80 fJ per cycle, so the Liberty's energy follows whichever delay happens to be the larger. The bench accepts
-any side state within 2 % of the slowest delay. That check runs in CI.
+The bench starts each of ul_axs3_1's edges from the rails by an initial condition in a run of its own, as the
+tables do. Its two side states for Y to BOUT, X = 0 and X = 1, lie within 2 % in delay on both edges but differ
+in energy, so the bench takes each way of breaking the tie on each edge, 2.01, 2.54 and 3.07 fJ for rise plus
+fall, and the Liberty's figure is held to the nearest. That check runs in CI.
+
+``python -m pytest -m slow tests/test_gdi_rail_crosscheck.py`` at commit 405d1c4 starts ul_axs3_1's D at 1.8 V by
+``.ic`` and lets BIN fall with X = Y = 1, at tt_025C_1v80, slew and load index 3 (0.34641 ns, 0.00280179 pF): D's
+fall took 0.410515 ns against the Liberty's 0.410583 ns, and its slew 0.0591945 ns against 0.06067 ns (2.5 %).
+Before the tables started every GDI edge at its rail, the Liberty gave 0.250678 and 0.152314 ns there. That check
+runs in CI.
 
 signoff's arcs check simulates every constraint of the flop but its non-sequential setup and hold.
 ``python -m pytest -m slow tests/test_nonseq_crosscheck.py`` at commit 8eff828 released SET_B and RESET_B, both at
@@ -824,8 +851,10 @@ was 0.867 V at 1.1 times the relaxed delay of 0.488 ns, and 5 ps sooner 1.141 V,
 following RESET_B by its non_seq_hold_rising of 0.0344 ns, Q stayed above 1.798 V, and 5 ps sooner it fell to 0. That
 check runs in CI.
 
-``python -m pytest -m slow tests/test_binpoint_crosscheck.py`` at commit 7317a20 found the ramps' crossings
-within 0.52 mV of the DC switching points (BOUT on the falling ramp, 0.52 mV below). It runs in CI.
+``python -m pytest -m slow tests/test_binpoint_crosscheck.py`` at commit 1195546 ramps BIN up and down with
+X = Y = 0 and compares D's crossings with the lowest switching point that reports/swing.md states at tt, 0.809 V:
+1.00 mV above it on the rising ramp and 0.10 mV above on the falling one. The report rounds to 1 mV. It runs in
+CI.
 
 Planted faults
 --------------
