@@ -802,7 +802,7 @@ Liberty delay and energy          a hand-written deck (benches/crosscheck.sp) on
 flop's non-sequential setup and   a hand-written deck (benches/nonseq_check.sp) on a     built, works at the limit
 hold                              fresh extraction, at tt and the tables' centre: each   and not 5 ps sooner
                                   release order at the Liberty's limit and 5 ps sooner
-GDI edge from its rail            a hand-written deck (benches/gdi_rail_check.sp) on a   built, within 5 %
+GDI edge from its rail            a deck of its own (benches/gdi_rail_check.sp) on a     built, within 5 %
                                   fresh extraction, ul_axs3_1's D started at 1.8 V by
                                   an initial condition, BIN falling with X = Y = 1, at
                                   tt, slew and load index 3
