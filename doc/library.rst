@@ -595,8 +595,8 @@ the first edge, and its window lets it reach the other rail before the second. A
 not, since its weak levels stay inside the rails, so each input edge of a GDI cell is a transient of its own. An
 initial condition puts every output of the cell on the rail of its value before the edge: a switch
 (``ulvane_hold``, 1 ohm closed, 1e15 ohm open) ties the output to a source at that rail from the operating point
-until the input edge starts, and then opens. Between the edges the output's other nodes settle with it, as they
-would behind a strong driver.
+until the input edge starts, and then opens. The cell's inner nodes take their operating point with the output
+held there.
 
 Windows. The transient at the greatest input slew and load has a fixed window: the ramp and 12 ns after each edge
 (25 ns for a pass output). Every other point is sized from points already run: the ramp, then 1.3 times the

@@ -291,11 +291,12 @@ def test_a_picked_scenario_without_its_measures_fails_the_corner(tmp_path):
     values = {name: 1e-10 for name in deck.measures}
     values.update({flag: 1.0 for flag in measures.picked})
     wanted = [name for names in measures.picked.values() for name in names]
+    assert ch.picked_names(measures, values, "case") == wanted
     with pytest.raises(spice.SpiceError, match="missing"):
-        ch.read_picked(printed(wanted[1:]), measures, values, "case")
+        spice.parse(printed(wanted[1:]), 0, ch.picked_names(measures, values, "case"), "case")
     values["need_p0s0"] = 0.5
     with pytest.raises(ch.CharacteriseError, match="neither 0 nor 1"):
-        ch.read_picked(printed(wanted), measures, values, "case")
+        ch.picked_names(measures, values, "case")
 
 
 def good_values(groups, deck, vdd=1.8):

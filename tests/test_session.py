@@ -24,8 +24,8 @@ class OneMeasure:
     def control(self, corner):
         return [[f"print {self.label}_x"]], [f"{self.label}_x"]
 
-    def later(self, output, values, where):
-        return {}
+    def later(self, values, where):
+        return []
 
     def results(self, corner, values):
         return {self.label: {"x": values[f"{self.label}_x"]}}, {}, 1
@@ -202,3 +202,21 @@ def test_the_section_file_is_named_by_absolute_path_from_a_relative_run_folder(t
     found = session.models(TT, Path("/opt/pdk"), Path("run"))
     assert found.is_absolute() and found == (tmp_path / "run" / "models_tt.spice")
     assert "parameters_fet_tt.spice" in found.read_text()
+
+
+class Later(OneMeasure):
+    def later(self, values, where):
+        return [f"{self.label}_y"]
+
+
+def test_measures_read_later_come_from_the_output_and_a_missing_one_fails(tmp_path):
+    path = tmp_path / "bin" / "ngspice"
+    path.parent.mkdir()
+    path.write_text("#!/bin/sh\n" + "".join(f'echo "{session.MARK} {mark}"\n' for mark in ("one", "end"))
+                    + 'echo "one_x = 1.0e-3"\necho "one_y = 4.0e-3"\n')
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+    found = session.run(TT, [Later("one")], tmp_path / "run", Path("/opt/pdk"), str(path))
+    assert found["cells"] == {"one": {"x": 1e-3}}
+    path.write_text(path.read_text().replace('echo "one_y = 4.0e-3"\n', ""))
+    with pytest.raises(spice.SpiceError, match="one_y is missing"):
+        session.run(TT, [Later("one")], tmp_path / "again", Path("/opt/pdk"), str(path))

@@ -507,3 +507,12 @@ def test_a_line_that_only_contains_a_mark_is_not_one(tmp_path):
     ngspice = fake_ngspice(tmp_path, body)
     result = spice.run(tmp_path / "run", spice.Deck(RC, MEASURES, "rc.sp"), 10, ngspice=ngspice)
     assert result.marks == ()
+
+
+def test_the_error_words_are_the_patterns_own_and_each_is_caught_in_a_long_output():
+    assert all(word and word.isascii() and "\\" not in word and word == word.lower() for word in spice.ERROR_WORDS)
+    filler = "p0s1r2k3de1_d = 1.0e-10\n" * 20000
+    for word in spice.ERROR_WORDS:
+        output = filler + f"Note: {word.upper()} here\n" + filler
+        assert spice.error_lines(output) == [f"Note: {word.upper()} here"], word
+    assert spice.error_lines(filler) == []

@@ -510,7 +510,7 @@ def control(plan: Plan, corner: Corner) -> tuple[list[str], Measures]:
     return lines, measures
 
 
-def read_picked(output: str, measures: Measures, values: dict[str, float], where: str) -> dict[str, float]:
+def picked_names(measures: Measures, values: dict[str, float], where: str) -> list[str]:
     """The measures of the picked scenarios; the flags themselves were among the measures that must be there."""
     wanted = []
     for flag, names in measures.picked.items():
@@ -518,9 +518,8 @@ def read_picked(output: str, measures: Measures, values: dict[str, float], where
             raise CharacteriseError(f"{where}: {flag} = {values[flag]}, neither 0 nor 1")
         if values[flag] == 1.0:
             wanted += names
-    if not wanted:
-        return {}
-    return spice.parse(output, 0, wanted, where)
+    return wanted
+
 
 
 def times(plan: Plan, values: dict[str, float], point: str) -> list[tuple[str, float, float, int]]:
@@ -760,11 +759,8 @@ class CellGroup:
             self.measures.append(measures)
         return parts, names
 
-    def later(self, output: str, values: dict[str, float], where: str) -> dict[str, float]:
-        found = {}
-        for measures in self.measures:
-            found.update(read_picked(output, measures, values, where))
-        return found
+    def later(self, values: dict[str, float], where: str) -> list[str]:
+        return [name for measures in self.measures for name in picked_names(measures, values, where)]
 
     def results(self, corner: Corner, values: dict[str, float]) -> tuple[dict, dict, int]:
         own, kit, count = {}, {}, 0

@@ -732,8 +732,8 @@ class FlopGroup:
         lines, names = control(self.flop, corner)
         return [lines], names
 
-    def later(self, output: str, values: dict[str, float], where: str) -> dict[str, float]:
-        return spice.parse(output, 0, trial_names(values), where)
+    def later(self, values: dict[str, float], where: str) -> list[str]:
+        return trial_names(values)
 
     def results(self, corner: session.Corner, values: dict[str, float]) -> tuple[dict, dict, int]:
         entry, runs = results(self.flop, corner, values)

@@ -81,8 +81,8 @@ class Group(Protocol):
     def control(self, corner: Corner) -> tuple[list[list[str]], list[str]]:
         """The control lines of each labelled part, and the measures that must be printed."""
 
-    def later(self, output: str, values: dict[str, float], where: str) -> dict[str, float]:
-        """Measures read once the printed ones are known (those of picked scenarios, a search's trials)."""
+    def later(self, values: dict[str, float], where: str) -> list[str]:
+        """Measures to read once the printed ones are known (those of picked scenarios, a search's trials)."""
 
     def results(self, corner: Corner, values: dict[str, float]) -> tuple[dict, dict, int]:
         """The group's cells and kit references as results.json entries, and its count of copy-transients."""
@@ -281,8 +281,10 @@ def run(corner: Corner, groups: list[Group], folder: Path, pdk_root: Path, ngspi
     result = spice.run(folder, text, SESSION_LIMIT_S, ngspice=ngspice, where=where)
     output = result.output.read_text(errors="replace")
     values = dict(result.values)
-    for group in groups:
-        values.update(group.later(output, values, where))
+    # one reading of the output for every group: a session prints megabytes
+    later = [name for group in groups for name in group.later(values, where)]
+    if later:
+        values.update(spice.parse(output, 0, later, where))
     found = {"corner": dataclasses.asdict(corner), "cells": {}, "kit": {}, "copy_transients": 0}
     for group in groups:
         own, kit, count = group.results(corner, values)

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import collections
 import concurrent.futures
 import dataclasses
 import math
@@ -20,6 +21,7 @@ FIELD = re.compile(r"@[A-Z][A-Z0-9_]*@")
 MEASURE_NAME = re.compile(r"[a-z_][a-z0-9_]*")
 ERRORS = re.compile(r"\berror\b|could not find a valid modelname|simulation interrupted|doanalyses|\baborted\b|"
                     r"\bfailed\b|timestep too small|singular matrix|no such vector|\bfatal\b|unknown subckt", re.I)
+ERROR_WORDS = tuple(part.replace(r"\b", "") for part in ERRORS.pattern.split("|"))
 # the deck's title line as ngspice echoes it: its words are the deck's, not ngspice's
 TITLE = re.compile(r"Circuit: .*")
 # one way to the operating point giving up (ngspice 45 then tries the next), and one that got there
@@ -77,7 +79,7 @@ def check_names(measures: Sequence[str], where: str) -> None:
     for name in measures:
         if not isinstance(name, str) or not MEASURE_NAME.fullmatch(name):
             raise SpiceError(f"{where}: measure name {name!r} is not a lower-case SPICE name")
-    doubled = sorted({name for name in measures if measures.count(name) > 1})
+    doubled = sorted(name for name, count in collections.Counter(measures).items() if count > 1)
     if doubled:
         raise SpiceError(f"{where}: measure {' '.join(doubled)} named twice")
 
@@ -262,6 +264,11 @@ def parse(output: str, returncode: int, measures: Sequence[str], where: str) -> 
 def error_lines(output: str) -> list[str]:
     """The lines that match ERRORS, but for the echoed title (the first "Circuit: " line) and a way to the operating
     point that gave up before a later one got there."""
+    # a session prints megabytes, where the regular expression takes seconds: each of its words is looked for
+    # first, and an output with none of them has no such line (no word spans a line)
+    lowered = output.lower()
+    if not any(word in lowered for word in ERROR_WORDS):
+        return []
     lines = output.splitlines()
     title = next((i for i, line in enumerate(lines) if TITLE.fullmatch(line)), None)
     converged = max((i for i, line in enumerate(lines) if CONVERGED.fullmatch(line.strip())), default=-1)
