@@ -23,10 +23,6 @@ SETTLE_FACTOR, SETTLE_MARGIN_NS = 1.3, 0.3
 # to 54 % and its constraints by up to 6 ps
 TRANSIENT_ABSTOL = "1.8e-09"
 TRTOL, FLOP_TRTOL = 1.0, 0.5
-
-
-def accuracy(trtol: float) -> str:
-    return f"klu method=gear reltol=1e-3 chgtol=1e-16 trtol={trtol:g} abstol={TRANSIENT_ABSTOL}"
 STEPS_PER_WINDOW = 20
 # leakage is read at the operating point, where currents of a few pA must converge
 LEAKAGE_ABSTOL = "1e-15"
@@ -86,6 +82,10 @@ class Group(Protocol):
 
     def results(self, corner: Corner, values: dict[str, float]) -> tuple[dict, dict, int]:
         """The group's cells and kit references as results.json entries, and its count of copy-transients."""
+
+
+def accuracy(trtol: float) -> str:
+    return f"klu method=gear reltol=1e-3 chgtol=1e-16 trtol={trtol:g} abstol={TRANSIENT_ABSTOL}"
 
 
 def number(value: float) -> str:
