@@ -165,9 +165,7 @@ def test_a_scenario_at_the_margin_within_the_scripts_rounding_may_go_either_way(
     corner, groups, deck, _, _ = tgmux_session(tmp_path)
     group = groups[0]
     values = good_values(groups, deck)
-    for name in list(values):
-        if name.startswith("p0s1r") and name.endswith("_d"):
-            values[name] = 1e-10 * (1 - ch.PICK_MARGIN) * (1 - 5e-6)
+    slower_scenario(values, "p0s1r", 1e-10 * (1 - ch.PICK_MARGIN) * (1 - 5e-6))
     for flag in (0.0, 1.0):
         values["need_p0s1"] = flag
         group.results(corner, values)
@@ -299,6 +297,13 @@ def test_a_picked_scenario_without_its_measures_fails_the_corner(tmp_path):
         ch.picked_names(measures, values, "case")
 
 
+def slower_scenario(values, prefix, delay_s):
+    """Every delay of the runs named PREFIX set to DELAY_S."""
+    for name in list(values):
+        if name.startswith(prefix) and name.endswith("_d"):
+            values[name] = delay_s
+
+
 def good_values(groups, deck, vdd=1.8):
     """Every measure of the deck with levels of edges that start and end at their rails."""
     values = {name: 1e-10 for name in deck.measures}
@@ -348,9 +353,7 @@ def test_a_scenario_the_scan_needs_but_ngspice_skipped_fails_the_corner(tmp_path
     group = groups[0]
     values = good_values(groups, deck)
     # A0 to X: scenario 1 slower than scenario 0 at every corner of the table, yet only 0 ran
-    for name in list(values):
-        if name.startswith("p0s1r") and name.endswith("_d"):
-            values[name] = 2e-10
+    slower_scenario(values, "p0s1r", 2e-10)
     values["need_p0s1"] = 0.0
     with pytest.raises(ch.CharacteriseError, match="scan needs"):
         group.results(corner, values)

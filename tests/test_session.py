@@ -131,11 +131,11 @@ CASES = Path(__file__).parent / "cases" / "session"
 
 
 def test_a_section_of_the_model_library_with_its_includes_made_absolute():
-    text = session.section(CASES / "models.lib.spice", "tt")
+    text = spice.model_section(CASES / "models.lib.spice", "tt")
     assert text.splitlines() == [".param corner_factor=1",
                                  f".include {(CASES / 'continuous' / 'parameters_fet_tt.spice').resolve()}",
                                  f".include {(CASES / 'corners' / 'tt.spice').resolve()}"]
-    assert "parameters_fet_ss" in session.section(CASES / "models.lib.spice", "ss")
+    assert "parameters_fet_ss" in spice.model_section(CASES / "models.lib.spice", "ss")
 
 
 @pytest.mark.parametrize("case, name, message", [
@@ -143,14 +143,14 @@ def test_a_section_of_the_model_library_with_its_includes_made_absolute():
     ("open.lib.spice", "tt", "no .endl"), ("empty.lib.spice", "tt", "no model file"),
     ("missing.lib.spice", "tt", "No such file")])
 def test_a_section_that_cannot_be_read_whole_fails(case, name, message):
-    with pytest.raises(session.CharacteriseError, match=message):
-        session.section(CASES / case, name)
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.model_section(CASES / case, name)
 
 
 def test_the_kits_sections_of_the_three_corners_read():
     library = Path("/opt/pdk") / session.MODELS
     for corner in session.corners():
-        text = session.section(library, corner.process)
+        text = spice.model_section(library, corner.process)
         assert f"parameters_fet_{corner.process}.spice" in text
         for line in text.splitlines():
             if line.startswith(".include"):

@@ -135,7 +135,8 @@ def plan(name: str, entry: dict, extracted: Path) -> FlopPlan:
     if not isinstance(nodes, dict) or sorted(set(nodes.values())) != ["!m", "!q", "m", "q"]:
         raise session.CharacteriseError(f"cells.toml: [{name}] needs state_nodes naming nets for m, !m, q and !q")
     top = float(entry.get("max_load_pf", session.LOAD_TOP_PF))
-    return FlopPlan("f", name, ports, dict(entry["function"]), session.geometric(session.SLEW_LOW_NS, session.SLEW_TOP_NS),
+    return FlopPlan("f", name, ports, dict(entry["function"]),
+                    session.geometric(session.SLEW_LOW_NS, session.SLEW_TOP_NS),
                     session.geometric(session.LOAD_LOW_PF, top), session.Thresholds(50.0, 20.0, 80.0),
                     str(extracted / f"{name}.spice"), dict(nodes))
 
@@ -184,10 +185,6 @@ def init_edges(init: str) -> dict[str, tuple[int, list[Edge]]]:
             "set_held": {"RESET_B": (1, []), "SET_B": (0, [])},
             "both": {"RESET_B": (0, []), "SET_B": (0, [])}}
     return dict(held[init])
-
-
-def ramp_ns(slew_ns: float) -> float:
-    return slew_ns * 100.0 / 60.0
 
 
 def search_label(kind: SearchKind, row: int, column: int | None) -> str:
@@ -281,7 +278,7 @@ def table_lines(flop: FlopPlan, corner: session.Corner, which: str, side: int, r
     """One point of a 7 x 7 table. clk: Q rises then falls on two CLK rises. async: SET_B then RESET_B pulses, with
     CLK held at SIDE."""
     vdd, n = corner.vdd, session.number
-    ramp = ramp_ns(flop.slews_ns[row])
+    ramp = flop.thresholds.ramp_ns(flop.slews_ns[row])
     r = f"{n(ramp)}e-9"
     name = table_name(which, side, row, column)
     settle = f"settle_{which}{side}{row}"
@@ -353,7 +350,7 @@ def table_names(which: str, side: int, row: int, column: int) -> list[str]:
 def pin_lines(flop: FlopPlan, corner: session.Corner, pin: str, row: int) -> list[str]:
     """PIN's own edges with Q still: the pin's energy and capacitance."""
     vdd, n = corner.vdd, session.number
-    r = f"{n(ramp_ns(flop.slews_ns[row]))}e-9"
+    r = f"{n(flop.thresholds.ramp_ns(flop.slews_ns[row]))}e-9"
     name = f"fp{pin[0].lower()}{row}"
     release = Edge(f"{INIT_NS}e-9", 1, f"{INIT_RAMP_NS}e-9")
     lines = [f"* {pin} alone, slew {flop.slews_ns[row]} ns", f"alter cfq = {n(flop.loads_pf[CONSTRAINT_COLUMN])}p",
@@ -395,7 +392,7 @@ def release_lines(flop: FlopPlan, corner: session.Corner, index: int) -> list[st
     """SET_B released while RESET_B stays low: Q falls, the reference of the non-sequential search."""
     vdd, n = corner.vdd, session.number
     row = CONSTRAINT_ROWS[index]
-    r = f"{n(ramp_ns(flop.slews_ns[row]))}e-9"
+    r = f"{n(flop.thresholds.ramp_ns(flop.slews_ns[row]))}e-9"
     name = f"fs{index}"
     lines = [f"* SET_B released under RESET_B, slew {flop.slews_ns[row]} ns",
              f"alter cfq = {n(flop.loads_pf[CONSTRAINT_COLUMN])}p", f"let ta = {FIRST_EVENT_NS}e-9",
@@ -489,8 +486,8 @@ def control(flop: FlopPlan, corner: session.Corner) -> tuple[list[str], list[str
         names.append(f"fs{index}d")
     for kind in KINDS:
         for i, j in points(kind):
-            related = ramp_ns(flop.slews_ns[CONSTRAINT_ROWS[i]])
-            constrained = related if j is None else ramp_ns(flop.slews_ns[CONSTRAINT_ROWS[j]])
+            related = flop.thresholds.ramp_ns(flop.slews_ns[CONSTRAINT_ROWS[i]])
+            constrained = related if j is None else flop.thresholds.ramp_ns(flop.slews_ns[CONSTRAINT_ROWS[j]])
             lines += search_lines(kind, i, j, guess(kind, i, j), related, constrained, corner.vdd)
             label = search_label(kind, i, j)
             names += [f"{label}_{field}" for field in "nsceh"]
@@ -678,7 +675,7 @@ def results(flop: FlopPlan, corner: session.Corner, values: dict[str, float]) ->
         found = {}
         for i, j in points(kind):
             label = search_label(kind, i, j)
-            floor = ramp_ns(slews[i]) + FLOOR_MARGIN_NS if kind.family == "pulse" else None
+            floor = flop.thresholds.ramp_ns(slews[i]) + FLOOR_MARGIN_NS if kind.family == "pulse" else None
             found[i, j], count = read_search(kind, label, values, vdd, floor)
             trials += count
         for pin, related, timing_type, key, transposed in kind.entries:

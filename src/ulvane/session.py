@@ -113,49 +113,11 @@ def corner_named(name: str) -> Corner:
     raise CharacteriseError(f"no corner {name} in {LIMITS.name}")
 
 
-def section(library: Path, name: str) -> str:
-    """The lines of section NAME of the kit's model library, each .include made absolute. ngspice reads a whole
-    library for each .lib, every section with it, and keeps what it read: in one session a circuit loaded with
-    .lib took 10 s, the next 33 s and the fourth 73 s, where the same section's files took 0.4 s each, with
-    delays and currents equal to the last printed digit (tt_025C_1v80, ul_fs_1)."""
-    try:
-        text = library.read_text()
-    except OSError as error:
-        raise CharacteriseError(f"{library}: {error.strerror}") from None
-    lines, inside, found = [], False, False
-    for number_, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        words = line.split()
-        if not inside:
-            if len(words) == 2 and words[0].lower() == ".lib" and words[1] == name:
-                inside = found = True
-            continue
-        if len(words) == 2 and words[0].lower() == ".endl" and words[1] == name:
-            inside = False
-            continue
-        if not line or line.startswith("*"):
-            continue
-        if words[0].lower() == ".param":
-            lines.append(line)
-        elif words[0].lower() == ".include" and len(words) == 2:
-            lines.append(f".include {(library.parent / words[1].strip(chr(34) + chr(39))).resolve()}")
-        else:
-            raise CharacteriseError(f"{library}, line {number_}: {words[0]} in section {name}; only .param and "
-                                    f".include are read")
-    if not found:
-        raise CharacteriseError(f"{library}: no section {name}")
-    if inside:
-        raise CharacteriseError(f"{library}: section {name} has no .endl")
-    if not any(line.startswith(".include") for line in lines):
-        raise CharacteriseError(f"{library}: section {name} includes no model file")
-    return "\n".join(lines) + "\n"
-
-
 def models(corner: Corner, pdk_root: Path, folder: Path) -> Path:
     """The corner's section of the kit's model library as a file in the run folder."""
     path = (folder / f"models_{corner.process}.spice").resolve()
     path.write_text(f"* section {corner.process} of {pdk_root / MODELS}, written by ulvane.session\n"
-                    + section(pdk_root / MODELS, corner.process))
+                    + spice.model_section(pdk_root / MODELS, corner.process))
     return path
 
 

@@ -99,6 +99,45 @@ def fill(template: str, fields: Mapping[str, str], where: str) -> str:
     return text
 
 
+def model_section(library: Path, name: str) -> str:
+    """The lines of section NAME of a model library, each .include made absolute, for a deck to include in place of
+    `.lib LIBRARY NAME`. ngspice reads a whole library for each .lib, every section with it, and keeps what it read:
+    in one session a circuit loaded with .lib took 10 s, the next 33 s and the fourth 73 s, where the same
+    section's files took 0.4 s each, with delays and currents equal to the last printed digit (tt_025C_1v80,
+    ul_fs_1)."""
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise SpiceError(f"{library}: {error.strerror}") from None
+    lines, inside, found = [], False, False
+    for number_, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        words = line.split()
+        if not inside:
+            if len(words) == 2 and words[0].lower() == ".lib" and words[1] == name:
+                inside = found = True
+            continue
+        if len(words) == 2 and words[0].lower() == ".endl" and words[1] == name:
+            inside = False
+            continue
+        if not line or line.startswith("*"):
+            continue
+        if words[0].lower() == ".param":
+            lines.append(line)
+        elif words[0].lower() == ".include" and len(words) == 2:
+            lines.append(f".include {(library.parent / words[1].strip(chr(34) + chr(39))).resolve()}")
+        else:
+            raise SpiceError(f"{library}, line {number_}: {words[0]} in section {name}; only .param and "
+                                    f".include are read")
+    if not found:
+        raise SpiceError(f"{library}: no section {name}")
+    if inside:
+        raise SpiceError(f"{library}: section {name} has no .endl")
+    if not any(line.startswith(".include") for line in lines):
+        raise SpiceError(f"{library}: section {name} includes no model file")
+    return "\n".join(lines) + "\n"
+
+
 def check_threads(text: str, where: str) -> None:
     """The first command of the deck's .control block is `set num_threads=1`, and no line sets another count."""
     statements = [line.strip() for line in text.splitlines() if line.strip() and not line.strip().startswith("*")]
