@@ -17,11 +17,13 @@ LIB_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 KIT_CELLS  := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__mux2_1
 # the flop and the kit flops it is compared with (benches/compare.sp)
 FLOP_CELLS := ul_dfrsbq_1 sky130_fd_sc_hd__dfbbp_1 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfstp_1
+# the restore mux, its receiving flop and the kit inverter that drives A0 and A1 (benches/mux_path.sp)
+MUX_PATH_CELLS := ul_tgmux2_1 ul_dfrsbq_1 sky130_fd_sc_hd__inv_1
 
 export PDK_ROOT PDK
 
 .PHONY: all venv views cdl mag lef gds lib characterise pins swing binpoint signoff leakage-report flop-compare \
-	compare-report test pending commit-views clean
+	compare-report mux-path mux-path-report test pending commit-views clean
 .DELETE_ON_ERROR:
 
 all: lib signoff
@@ -133,6 +135,21 @@ compare-report: venv
 	git diff --quiet HEAD -- || { echo "compare-report: commit first; the report names the commit that ran"; exit 1; }
 	$(PY) -m ulvane.compare build/lib $$(git rev-parse --short HEAD) --flops build/compare > reports/compare.md.new
 	mv reports/compare.md.new reports/compare.md
+
+# ul_tgmux2_1 between kit inverters and ul_dfrsbq_1, against the committed Liberty: the three corners side by side
+mux-path: venv
+	signoff extract signoff/ulvane.toml $(MUX_PATH_CELLS)
+	$(MAKE) -j3 $(foreach c,$(LIB_CORNERS),mux-path-at-$(c))
+
+# not the file as target: a corner whose Liberty is early exits 1 and keeps its paths.json for the report
+mux-path-at-%: FORCE
+	$(PY) -m ulvane.muxpath --corner $* --out build/muxpath
+
+# the figures of make mux-path; the report names the commit
+mux-path-report: venv
+	git diff --quiet HEAD -- || { echo "mux-path-report: commit first; the report names the commit that ran"; exit 1; }
+	$(PY) -m ulvane.muxpath --report build/muxpath $$(git rev-parse --short HEAD) > reports/mux_path.md.new
+	mv reports/mux_path.md.new reports/mux_path.md
 
 pending:
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
