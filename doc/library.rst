@@ -775,6 +775,48 @@ Negative limits are written as the Liberty gives them, at 1 ps. A pair that leav
 writer. Icarus keeps no timing checks and Verilator no specify block: tests/test_verilog_flop.py runs a testbench
 through the model in Icarus, with its path delays, and in Verilator, and holds the view to the Liberty.
 
+Restore mux paths
+-----------------
+
+ul_tgmux2_1's tables come from ideal sources on A0 and A1. X is A0 or A1 passed through a transmission gate, so
+on a path the resistance of the cell that drives A0 or A1 adds to the gate's, and the tables alone time the path
+early. ``make mux-path`` extracts ul_tgmux2_1, ul_dfrsbq_1 and sky130_fd_sc_hd__inv_1 with ``signoff extract`` and
+times three paths at each corner, the three corners side by side (``python -m ulvane.muxpath --corner CORNER --out
+build/muxpath``), against lib/ulvane__CORNER.lib as it stands. ``make mux-path-report`` writes the figures of
+build/muxpath/CORNER/paths.json into reports/mux_path.md.
+
+==========  ==================================  ================  ==============  =====
+path        moving input                        slew (ns)         held            X
+==========  ==================================  ================  ==============  =====
+select      S rises                             0.1225            A0 = 0, A1 = 1  rises
+data_rise   the input of A0's inverter falls    0.1               S = 0, A1 = 1   rises
+data_fall   the input of A0's inverter rises    0.1               S = 0, A1 = 1   falls
+==========  ==================================  ================  ==============  =====
+
+A0 and A1 are each driven by a sky130_fd_sc_hd__inv_1. X drives ul_dfrsbq_1's D with SET_B and RESET_B high, Q
+carries 0.01 pF and CLK has a 0.1225 ns slew. Slews are 20 % to 80 %, times 50 % to 50 %.
+
+Transistors. A path's figure is the least time from the moving input to CLK's tested edge at which the flop
+captures, by the Liberty's setup rule (Flop, Setup and hold): Q on its starting side at the edge, past 50 % 1.1
+times the relaxed CLK to Q later, and still there at the end of the window, 3 ns after the edge. CLK stores the
+starting Q at 0.3 ns, falls at 1.3 ns and rises again at 4.8 ns, so it has been low for 3.5 ns. The relaxed run
+moves the input 2.5 ns before the edge and must itself capture. The search is a bisection in Python over separate
+ngspice runs of benches/mux_path.sp, each in a folder of its own and stopped at 120 s: a trial at 2.048 ns must
+capture and one at 0 ns must not, and 10 halvings then leave 2 ps. The runs use gear integration, reltol 1e-4
+and steps of at most 5 ps.
+
+Liberty. The path as STA sums it from the shipped views. The kit inverter's delay and slew are simulated on its
+extracted netlist into a capacitor of A0's Liberty capacitance for the edge (benches/mux_driver.sp), so that the
+kit Liberty's own error does not count. ul_tgmux2_1's A0 to X table, or S to X positive_unate for select, is read
+at that slew and D's Liberty capacitance, and ul_dfrsbq_1's setup_rising at CLK's slew and X's. Each lookup
+follows OpenSTA: linear in each axis within a segment, the end segment extended beyond an index.
+
+The Liberty is early on a path when its sum lies below the transistors' figure by more than 5 % and by more than
+2 ps. ``python -m ulvane.muxpath`` exits 1 when a path is early and 2 when it states no figure, so ``make
+mux-path`` fails on either. ``python -m pytest -m slow tests/test_muxpath.py`` runs the whole bench at the three
+corners and fails on any early path; on the Liberty of commit 504f9eb every path is early, by 6.1 % to 20.1 %
+(reports/mux_path.md). It took 106 s on 2 cores (``taskset -c 4,5``).
+
 Cross-checks
 ------------
 
@@ -812,6 +854,10 @@ block sleep leakage               the sum of per-cell leakages in the same state
                                   kit-only build, within 10 %
 critical path delay               OpenSTA's path against the datapath bench's, at tt     not built yet
                                   and ss, within 10 %
+restore mux path, Liberty sum     OpenSTA's data arrival plus library setup for          built, within 1 ps
+                                  data_rise at tt on tests/cases/muxpath/data_rise.v,
+                                  A0 an input port with the simulated inverter's slew
+                                  and delay
 ================================  =====================================================  ==========================
 
 ``python -m pytest -m slow tests/test_leakage_crosscheck.py`` at commit 1195546 checks one state each, the one
@@ -855,6 +901,11 @@ check runs in CI.
 X = Y = 0 and compares D's crossings with the lowest switching point that reports/swing.md states at tt, 0.809 V:
 1.00 mV above it on the rising ramp and 0.10 mV above on the falling one. The report rounds to 1 mV. It runs in
 CI.
+
+``python -m pytest -m slow tests/test_muxpath.py`` at commit 504f9eb reads lib/ulvane__tt_025C_1v80.lib into
+OpenSTA with ul_tgmux2_1 and ul_dfrsbq_1 (S tied low, A1 high), A0 an input port with set_input_transition of the
+simulated inverter's slew and its delay as input delay. Data arrival plus library setup at D came to
+0.3949863 ns, against 0.3949862 ns from ``ulvane.muxpath``'s sum. That check runs in CI.
 
 Planted faults
 --------------

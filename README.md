@@ -51,7 +51,7 @@ stated swing of ul_axs3_1. Areas are signoff's `CELL.area_um2` figures (`signoff
                               datasheet.md and delay.svg (generated from the Liberty)
     benches/                  ngspice decks: swing.sp, swing_check.sp, bin_switch.sp, bin_switch_check.sp,
                               probe_idle_borrow.sp, leak.sp (written by leak_deck.py), retain.sp, compare.sp,
-                              crosscheck.sp, nonseq_check.sp, gdi_rail_check.sp
+                              crosscheck.sp, nonseq_check.sp, gdi_rail_check.sp, mux_path.sp, mux_driver.sp
     src/ulvane/               cells.py (the table), cdl.py (CDL clean-up), spice.py (filling decks, running
                               ngspice, reading measures), swing.py (the swing runner), binpoint.py (ul_fs_1's
                               BIN switching point), leakage.py (the leakage bench's post script),
@@ -59,20 +59,24 @@ stated swing of ul_axs3_1. Areas are signoff's `CELL.area_um2` figures (`signoff
                               sites), session.py (one ngspice session a corner: its circuits, timing and
                               windows), characterise.py (the combinational cells' runs), sequential.py (the
                               flop's runs and constraint searches), logic.py (cell functions), liberty.py, verilog.py, datasheet.py, compare.py (reports/compare.md),
-                              flopcompare.py (ul_dfrsbq_1 against the kit's flops, benches/compare.sp)
+                              flopcompare.py (ul_dfrsbq_1 against the kit's flops, benches/compare.sp),
+                              muxpath.py (ul_tgmux2_1's paths against the Liberty, benches/mux_path.sp)
     lib/                      the Liberty of each corner: ulvane__CORNER.lib (ul_dfrsbq_1, ul_fs_1, ul_tgmux2_1) and
                               ulvane_gdi__CORNER.lib (ul_axs3_1), written by make lib
     signoff/                  ulvane.toml, ulvane.limits.toml (locked copy), pending
     tests/                    pytest; tests/cases/ holds the inputs written here, tests/cases/faults/*.patch the
                               planted faults (applied to copies by signoff); tests/fixtures/ files from elsewhere
-    reports/                  short reports: swing.md, idle_borrow.md, leakage.md, compare.md
+    reports/                  short reports: swing.md, idle_borrow.md, leakage.md, compare.md, mux_path.md
 
 Views are rebuilt into build/views/ and compared with the committed ones by signoff's [[rebuilt]]. `make lib`
 extracts the characterised cells and their kit cells with `signoff extract`, runs one ngspice session a corner
 (the three side by side), and writes build/lib/*.lib, build/views/CELL.v and the datasheets; `make signoff` needs
 it first. `make flop-compare` extracts ul_dfrsbq_1 and the kit's dfbbp_1, dfrtp_1 and dfstp_1 and runs
 benches/compare.sp once a corner (the three side by side) into build/compare/. After `make lib` and
-`make flop-compare` on a clean work tree, `make compare-report` rewrites reports/compare.md, naming the commit. A layout
+`make flop-compare` on a clean work tree, `make compare-report` rewrites reports/compare.md, naming the commit.
+`make mux-path` extracts ul_tgmux2_1, ul_dfrsbq_1 and the kit's inv_1 and times three paths through ul_tgmux2_1
+against lib/ at each corner (the three side by side) into build/muxpath/; it fails when the Liberty is early on a
+path. After it, on a clean work tree, `make mux-path-report` rewrites reports/mux_path.md, naming the commit. A layout
 run stops on any error of Magic's own DRC, and on a signal pin that holds no contact on an hd track crossing.
 `make pins` lists each signal pin's contact sites in the committed LEFs.
 After a deliberate change of a schematic or a layout.tcl, `make commit-views` copies the rebuilt CDL, .mag
