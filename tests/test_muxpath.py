@@ -329,6 +329,8 @@ def test_liberty_in_other_units_fails(tmp_path, old, new, message):
     ("select", 'index_1 ("0.1, 0.3");\n    index_2 ("0.1, 0.3");', 'index_1 ("0.3, 0.1");\n    index_2 ("0.1, 0.3");',
      "does not rise"),
     ("select", "variable_2 : constrained_pin_transition;", "variable_2 : related_pin_transition;", "axes"),
+    ("select", "variable_2 : total_output_net_capacitance;", "variable_2 : input_transition_time;",
+     "no total_output_net_capacitance"),
 ])
 def test_missing_or_garbled_table_fails(tmp_path, path, old, new, message):
     drive = {"select": None, "data_rise": muxpath.Drive(0.05, 0.2, 0.003)}[path]

@@ -43,7 +43,7 @@ DATA_SLEW_NS = 0.1
 Q_LOAD_PF = 0.01
 DELAY_SHARE, SLEW_LOW_SHARE, SLEW_HIGH_SHARE = 0.5, 0.2, 0.8
 # CLK stores the starting Q at STORE, falls at RELEASE and rises at EDGE, the tested edge (ns); the window ends
-# WINDOW after EDGE, and its levels are read at END_SHARE of it, as ngspice refuses a find at its last time point
+# WINDOW after EDGE, and Q's last level is read 10 ps before that, as ngspice refuses a find at its last time point
 STORE_NS, RELEASE_NS, EDGE_NS, WINDOW_NS = 0.3, 1.3, 4.8, 3.0
 END_NS = EDGE_NS + WINDOW_NS - 0.01
 # D settled long before the edge, for the relaxed CLK to Q (ns before the edge)
@@ -57,7 +57,7 @@ RESOLUTION_NS = 0.002
 DRIVER_AT_NS, DRIVER_STOP_NS = 0.5, 2.0
 # the Liberty is early where it lies below the transistors by more than both limits
 LIMIT_SHARE, LIMIT_NS = 0.05, 0.002
-# a trial at ss on the shared 8-core machine took 2 s
+# a trial took 1.9 s at ss_100C_1v60 and 1.4 s at tt_025C_1v80 on one core (commit 504f9eb)
 RUN_LIMIT_S = 120
 JOBS = 3
 # the Liberty units and thresholds that the sum reads its figures in
@@ -391,9 +391,13 @@ def liberty_sum(library, path: str, drive: Drive | None, where: str) -> dict:
     arc = timing_of(x, related, f"{where} {MUX} X", "combinational", "positive_unate")
     axes = {name: slew_in for name in SLEW_AXES} | {LOAD_AXIS: load}
     at = f"{where} {MUX} {related} to X"
-    mux_delay = lookup_at(table_of(library, arc, f"cell_{edge}", at), axes)
+    tables = {kind: table_of(library, arc, kind, at) for kind in (f"cell_{edge}", f"{edge}_transition")}
+    for table in tables.values():
+        if LOAD_AXIS not in table.variables:
+            raise MuxPathError(f"{table.where}: axes {' and '.join(table.variables)}, no {LOAD_AXIS}")
+    mux_delay = lookup_at(tables[f"cell_{edge}"], axes)
     # OpenSTA clips a negative slew to zero
-    mux_slew = max(0.0, lookup_at(table_of(library, arc, f"{edge}_transition", at), axes))
+    mux_slew = max(0.0, lookup_at(tables[f"{edge}_transition"], axes))
     check = timing_of(d, "CLK", f"{where} {FLOP} D", "setup_rising")
     setup = lookup_at(table_of(library, check, f"{edge}_constraint", f"{where} {FLOP} CLK to D setup"),
                       dict(zip(CONSTRAINT_AXES, (CLOCK_SLEW_NS, mux_slew))))
