@@ -815,7 +815,7 @@ The Liberty is early on a path when its sum lies below the transistors' figure b
 2 ps. ``python -m ulvane.muxpath`` exits 1 when a path is early and 2 when it states no figure, so ``make
 mux-path`` fails on either. ``python -m pytest -m slow tests/test_muxpath.py`` runs the whole bench at the three
 corners and fails on any early path; on the Liberty of commit 504f9eb every path is early, by 6.1 % to 20.1 %
-(reports/mux_path.md). It took 106 s on 2 cores (``taskset -c 4,5``).
+(reports/mux_path.md). At commit f2a55c8 it took 105 s on 2 cores (``taskset -c 4,5``).
 
 Cross-checks
 ------------

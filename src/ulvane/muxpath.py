@@ -86,10 +86,6 @@ class Bracket:
     def resolution_ns(self) -> float:
         return (self.hi - self.lo) / 2 ** self.halvings
 
-    @property
-    def trials(self) -> int:
-        return 2 + self.halvings
-
     def check_order(self) -> None:
         if not (math.isfinite(self.lo) and math.isfinite(self.hi) and self.lo < self.hi):
             raise MuxPathError(f"bracket {self}: its foot {self.lo} ns is not below its top {self.hi} ns")
