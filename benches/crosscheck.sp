@@ -22,10 +22,13 @@ Xfs fs_x fs_y fs_bin 0 0 fs_vpwr fs_vpwr fs_bout fs_d ul_fs_1
 Cfs_bout fs_bout 0 {fs_load}
 Cfs_d fs_d 0 {fs_load}
 
-* ul_tgmux2_1, S switching
+* ul_tgmux2_1, S switching, A0 and A1 through the stated driver's output resistance as its Liberty has them
+.param tgmux_rise=@TGMUX_RISE_OHM@ tgmux_fall=@TGMUX_FALL_OHM@
 Vtgmux_pwr tgmux_vpwr 0 {vdd}
-Vtgmux_a0 tgmux_a0 0 {tgmux_a0}
-Vtgmux_a1 tgmux_a1 0 {tgmux_a1}
+Vtgmux_a0 tgmux_a0d 0 {tgmux_a0}
+Vtgmux_a1 tgmux_a1d 0 {tgmux_a1}
+Btgmux_a0 tgmux_a0d tgmux_a0 i=(v(tgmux_a0d) - v(tgmux_a0)) / (v(tgmux_a0d) > v(tgmux_a0) ? {tgmux_rise} : {tgmux_fall})
+Btgmux_a1 tgmux_a1d tgmux_a1 i=(v(tgmux_a1d) - v(tgmux_a1)) / (v(tgmux_a1d) > v(tgmux_a1) ? {tgmux_rise} : {tgmux_fall})
 Vtgmux_s tgmux_s 0 pwl(0 0 {ta} 0 {ta+tgmux_ramp} {vdd} {tb} {vdd} {tb+tgmux_ramp} 0)
 Xtgmux tgmux_a0 tgmux_a1 tgmux_s 0 0 tgmux_vpwr tgmux_vpwr tgmux_x ul_tgmux2_1
 Ctgmux_x tgmux_x 0 {tgmux_load}

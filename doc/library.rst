@@ -204,7 +204,8 @@ The "fa_1 + inv_1" reference is inv_1 on X driving fa_1's A, Y on B and BIN on C
 SUM is !D.
 
 ul_tgmux2_1's output is not buffered: X passes the level of the selected input through a transmission gate, so
-its delay from A0 or A1 depends on what drives that pin.
+its delay from A0, A1 and S depends on what drives A0 and A1. Its tables are made with a stated driver there
+(Characterisation, Driven pins).
 
 cells/cells.toml holds the same table in full, one TOML table a cell. Every use of it checks it first and stops,
 naming the cell and the key, on a garbled entry.
@@ -597,6 +598,20 @@ initial condition puts every output of the cell on the rail of its value before 
 (``ulvane_hold``, 1 ohm closed, 1e15 ohm open) ties the output to a source at that rail from the operating point
 until the input edge starts, and then opens. The cell's inner nodes take their operating point with the output
 held there.
+
+Driven pins. A pass cell's data pins are driven through the output resistance of a stated kit cell, the
+``driver`` of its ``driven`` pins in cells/cells.toml: ul_tgmux2_1's A0 and A1 by sky130_fd_sc_hd__inv_1. Before
+the session one run times the driver's ``signoff extract`` netlist into 0.003 and 0.01 pF with a 0.1 ns input,
+and its delay per load over ln 2 is its resistance for a rising and for a falling output. In the session each
+driven pin's source reaches the pin through a behavioural element that conducts with the rising resistance while
+the source lies above the pin and with the falling one below it, so its current has no step. The tables then
+hold the load that the driver charges through the gate, X's load among it, on the arcs from S as well as from
+A0 and A1. A delay from a driven pin is timed from its source, less the time that the pin would take to cross
+50 % after the source with only its own Liberty capacitance on that resistance, worked out for the ramp through
+a resistance and a capacitor. That crossing is where STA puts its arrival at the pin, since the driver's own
+tables time it into the pin's capacitance. The slew index is the source's. The Liberty names the driver and its
+resistances in a comment inside the cell, which the datasheet and the cross-checks read. The tables are late for
+a stronger driver than the stated one and early for a weaker one.
 
 Windows. The transient at the greatest input slew and load has a fixed window: the ramp and 12 ns after each edge
 (25 ns for a pass output). Every other point is sized from points already run: the ramp, then 1.3 times the

@@ -62,6 +62,27 @@ def test_garbled_entry_fails_with_a_clear_error(tmp_path, change, message):
     assert "ul_axs3_1" in str(caught.value)
 
 
+PASS = GOOD.replace("[ul_axs3_1]", "[ul_tgmux2_1]").replace('drive = 1', 'drive = 1\noutput_stage = "pass"') + \
+    'driver = "sky130_fd_sc_hd__inv_1"\ndriven = ["X", "Y"]\n'
+
+
+@pytest.mark.parametrize("change, message", [
+    (('driven = ["X", "Y"]\n', ""), "both driver and driven"),
+    (('driver = "sky130_fd_sc_hd__inv_1"\n', ""), "both driver and driven"),
+    (('"sky130_fd_sc_hd__inv_1"\n', '"sky130_fd_sc_hd__nokit_1"\n'), "driver is one of"),
+    (('driven = ["X", "Y"]', 'driven = ["X", "Q"]'), "lists inputs"),
+    (('driven = ["X", "Y"]', 'driven = ["X", "X"]'), "lists inputs"),
+    (('driven = ["X", "Y"]', 'driven = []'), "lists inputs"),
+    (('output_stage = "pass"', 'output_stage = "restoring"'), "only a pass cell"),
+])
+def test_a_stated_driver_is_checked(tmp_path, change, message):
+    assert load_text(tmp_path, PASS)["ul_tgmux2_1"]["driven"] == ["X", "Y"]
+    old, new = change
+    assert old in PASS
+    with pytest.raises(cells.CellTableError, match=re.escape(message)):
+        load_text(tmp_path, PASS.replace(old, new, 1))
+
+
 def test_unparsable_and_missing_tables_fail(tmp_path):
     with pytest.raises(cells.CellTableError, match="not TOML"):
         load_text(tmp_path, GOOD + "\n[ul_fs_1\n")

@@ -181,6 +181,7 @@ def tgmux_session(tmp_path):
     table = tomllib.loads(cells.TABLE.read_text())
     corner = session.corner_named("tt_025C_1v80")
     groups = ch.session_groups(corner, table, ["ul_tgmux2_1"], tmp_path)
+    groups[0].plans[0].driver_ohms = {"rise": 10000.0, "fall": 6000.0}
     deck, files, labels = session.deck(corner, groups, tmp_path / "models.spice")
     return corner, groups, deck, labels, files
 
@@ -317,6 +318,8 @@ def good_values(groups, deck, vdd=1.8):
                 for column in plan.columns:
                     point = ch.run_name(plan, index, row, column)
                     values[f"{point}_tb"], values[f"{point}_ts"] = 2e-9, 4e-9
+                    # 3 fF: the charge that the pin's source gives on its rise, and takes back on its fall
+                    values[f"{point}in1_q"], values[f"{point}in2_q"] = -3e-15 * vdd, 3e-15 * vdd
                     for output, sense in scenario.toggles:
                         for edge in (1, 2):
                             rises = ch.output_edge(sense, edge) == "rise"
@@ -366,3 +369,89 @@ def test_the_flop_keeps_its_finer_truncation_limit(tmp_path):
     texts = [group.circuit("case", corner, tmp_path / "models.spice") for group in groups]
     assert [" trtol=1 " in text for text in texts] == [True, True, False]
     assert [" trtol=0.5 " in text for text in texts] == [False, False, True]
+
+
+def test_the_mux_data_pins_are_driven_through_the_stated_resistances_and_timed_from_their_sources(tmp_path):
+    corner, groups, deck, _, _ = tgmux_session(tmp_path)
+    plan = groups[0].plans[0]
+    assert plan.driven == ("A0", "A1") and plan.driver == "sky130_fd_sc_hd__inv_1"
+    assert "vn0a0 n0a0d 0 pwl(0 0 1 0)" in deck.text and "vn0s n0s 0 pwl(0 0 1 0)" in deck.text
+    assert "bn0a0 n0a0d n0a0 i=(v(n0a0d) - v(n0a0)) / (v(n0a0d) > v(n0a0) ? 10000 : 6000)" in deck.text
+    assert "bn0s" not in deck.text and not groups[1].plans[0].driven
+    index = next(i for i, s in enumerate(plan.scenarios) if s.pin == "A0")
+    lines = "\n".join(ch.point_lines(plan, corner, index, plan.scenarios[index], 3, 3))
+    assert "trig v(n0a0d) val=0.9 rise=1" in lines and "integ i(vn0a0)" in lines
+
+
+def test_a_driver_not_measured_yet_stops_the_circuit(tmp_path):
+    table = tomllib.loads(cells.TABLE.read_text())
+    corner = session.corner_named("tt_025C_1v80")
+    groups = ch.session_groups(corner, table, ["ul_tgmux2_1"], tmp_path)
+    with pytest.raises(spice.SpiceError, match="not measured yet"):
+        groups[0].circuit("case", corner, tmp_path / "models.spice")
+
+
+@pytest.mark.parametrize("ramp_ns, tau_ns, lag_ns", [
+    # a step: the capacitor crosses one half at tau ln 2
+    (1e-6, 1.0, math.log(2)),
+    # a ramp much longer than tau: the capacitor follows it tau behind
+    (1000.0, 1.0, 1.0),
+    # ramp equal to tau: at its end the capacitor is at 1/e, and it reaches 1/2 ln(2 (1 - 1/e)) tau later,
+    # 1.2345 tau after the ramp began, half the ramp before that
+    (1.0, 1.0, 1.0 + math.log(2 * (1 - math.exp(-1))) - 0.5),
+])
+def test_the_driven_pins_lag_against_a_hand_calculation(ramp_ns, tau_ns, lag_ns):
+    assert ch.driver_lag_ns(ramp_ns, tau_ns) == pytest.approx(lag_ns, rel=1e-6)
+    assert ch.driver_lag_ns(2 * ramp_ns, 2 * tau_ns) == pytest.approx(2 * lag_ns, rel=1e-6)
+
+
+@pytest.mark.parametrize("ramp_ns, tau_ns", [(0.0, 1.0), (1.0, 0.0), (-1.0, 1.0), (math.nan, 1.0), (1.0, math.inf)])
+def test_a_lag_of_no_ramp_or_no_time_constant_is_refused(ramp_ns, tau_ns):
+    with pytest.raises(spice.SpiceError):
+        ch.driver_lag_ns(ramp_ns, tau_ns)
+
+
+def test_the_table_delay_of_a_driven_pin_is_timed_from_where_its_own_capacitance_alone_would_cross():
+    table = tomllib.loads(cells.TABLE.read_text())
+    corner = session.corner_named("tt_025C_1v80")
+    plan = ch.plans(corner, table, ["ul_tgmux2_1"], Path("/tmp"))[0]
+    plan.driver_ohms = {"rise": 10000.0, "fall": 5000.0}
+    capacitance = {"A0": {"rise_pf": 0.003, "fall_pf": 0.002}, "S": {"rise_pf": 0.003, "fall_pf": 0.003}}
+    rising, falling = ch.driver_lags(plan, "A0", 1, capacitance), ch.driver_lags(plan, "A0", 2, capacitance)
+    # 10 kohm and 3 fF: 30 ps; 5 kohm and 2 fF: 10 ps; the lags lie between tau ln 2 and tau
+    assert rising[6] == pytest.approx(0.030, rel=1e-3) and 0.030 * math.log(2) < rising[0] < 0.030
+    assert falling[6] == pytest.approx(0.010, rel=1e-3) and 0.010 * math.log(2) < falling[0] < 0.010
+    assert all(b > a - 1e-12 for a, b in zip(list(rising.values()), list(rising.values())[1:]))
+    assert set(ch.driver_lags(plan, "S", 1, capacitance).values()) == {0.0}
+
+
+def driver_values(rise_ns, fall_ns):
+    return {f"y{i}_{edge}": value * 1e-9 for edge, pair in (("rise", rise_ns), ("fall", fall_ns))
+            for i, value in enumerate(pair)}
+
+
+def test_the_drivers_resistance_is_its_delay_per_load_over_ln_2():
+    low, high = ch.DRIVER_LOADS_PF
+    # 49 ps more over 7 fF: 7 ps a fF, 10.1 kohm; 28 ps: 5.77 kohm
+    found = ch.driver_ohms(driver_values((0.05, 0.099), (0.03, 0.058)), "case")
+    assert (high - low) == pytest.approx(0.007)
+    assert found["rise"] == pytest.approx(0.049e-9 / 7e-15 / math.log(2))
+    assert found["fall"] == pytest.approx(0.028e-9 / 7e-15 / math.log(2))
+    assert 10000 < found["rise"] < 10200 and 5700 < found["fall"] < 5900
+    swapped = ch.driver_ohms(driver_values((0.03, 0.058), (0.05, 0.099)), "case")
+    assert swapped == {"rise": found["fall"], "fall": found["rise"]}
+
+
+@pytest.mark.parametrize("rise_ns", [(0.05, 0.05), (0.06, 0.05), (0.05, math.nan)])
+def test_a_driver_whose_delay_does_not_grow_with_its_load_is_refused(rise_ns):
+    with pytest.raises(spice.SpiceError, match="does not grow"):
+        ch.driver_ohms(driver_values(rise_ns, (0.03, 0.058)), "case")
+
+
+def test_the_drivers_deck_names_its_four_delays(tmp_path):
+    corner = session.corner_named("ss_100C_1v60")
+    deck = ch.driver_deck(corner, tmp_path / "models.spice", tmp_path / "inv.spice", "sky130_fd_sc_hd__inv_1")
+    spice.check_threads(deck.text, "case")
+    assert sorted(deck.measures) == ["y0_fall", "y0_rise", "y1_fall", "y1_rise"]
+    assert "x1 a 0 0 vp vp y1 sky130_fd_sc_hd__inv_1" in deck.text and "c1 y1 0 0.01p" in deck.text
+    assert "meas tran y0_fall trig v(a) val=0.8 rise=1 td=0 targ v(y0) val=0.8 fall=1 td=0" in deck.text

@@ -271,26 +271,56 @@ def test_the_command_fails_with_a_message(tmp_path, capsys):
     assert "no Liberty file" in capsys.readouterr().err
 
 
-def test_the_mux_page_says_its_data_pin_delay_depends_on_the_driver(tmp_path):
+def mux_case(tmp_path: Path, ohms: dict[str, str] | None = None) -> tuple[Path, dict]:
+    """The case library as ul_tgmux2_1 with A0 and A1, each corner's Liberty stating the driver of A0 and A1 with
+    OHMS (corner to its comment's figures), none where OHMS is None."""
     lib = copied(tmp_path)
     for path in lib.glob("*.lib"):
         text = path.read_text().replace("cell (ul_case_1)", "cell (ul_tgmux2_1)")
+        corner = path.stem.split("__")[1]
+        if ohms is not None and corner in ohms:
+            text = text.replace("  cell (ul_tgmux2_1) {\n", "  cell (ul_tgmux2_1) {\n    /* driven: A0 A1 by "
+                                f"sky130_fd_sc_hd__inv_1, {ohms[corner]} */\n")
         path.write_text(re.sub(r"\bB\b", "A1", re.sub(r"\bA\b", "A0", text)))
     entry = {key: value for key, value in CASE.items() if key != "swing"}
     entry["ports"] = ["A0", "A1"] + CASE["ports"][2:]
     entry["function"] = {"BOUT": "A0 | A1", "D": "!A0"}
+    return lib, entry
+
+
+DRIVEN = {"tt_025C_1v80": "10756 ohm rising, 6286 ohm falling", "ss_100C_1v60": "14985 ohm rising, 7579 ohm falling",
+          "ff_n40C_1v95": "9744 ohm rising, 5561 ohm falling"}
+
+
+def test_the_mux_page_names_the_driver_of_its_data_pins_and_its_resistances(tmp_path):
+    lib, entry = mux_case(tmp_path, DRIVEN)
     run(tmp_path / "out", lib=lib, entry=entry, name="ul_tgmux2_1")
     text = (tmp_path / "out" / "ul_tgmux2_1.datasheet.md").read_text()
     assert "A0 and A1 reach BOUT and D through a transmission gate" in text
-    assert "ideal ramp driver" in text
+    assert "each driven through the output resistance of sky130_fd_sc_hd__inv_1" in text
+    assert "| tt_025C_1v80 | 10756 | 6286 |" in text and "| ff_n40C_1v95 | 9744 | 5561 |" in text
     assert "## Output swing" not in text
     assert (tmp_path / "out" / "ul_tgmux2_1.delay.svg").is_file()
+    (tmp_path / "none").mkdir()
+    run(tmp_path / "plain", lib=mux_case(tmp_path / "none", None)[0], entry=entry, name="ul_tgmux2_1")
+    assert "## Data-pin delay" not in (tmp_path / "plain" / "ul_tgmux2_1.datasheet.md").read_text()
 
 
-def test_the_mux_page_without_its_data_pins_fails(tmp_path):
+@pytest.mark.parametrize("ohms, message", [
+    ({**DRIVEN, "ss_100C_1v60": None}, "state different drivers"),
+    ({**DRIVEN, "ff_n40C_1v95": "9744 ohm rising"}, "state different drivers"),
+])
+def test_a_driver_that_a_corner_leaves_out_fails(tmp_path, ohms, message):
+    lib, entry = mux_case(tmp_path, {k: v for k, v in ohms.items() if v is not None})
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        run(tmp_path / "out", lib=lib, entry=entry, name="ul_tgmux2_1")
+
+
+def test_the_mux_page_whose_driven_pins_are_not_its_inputs_fails(tmp_path):
     lib = copied(tmp_path)
     for path in lib.glob("*.lib"):
-        edit(path, "cell (ul_case_1)", "cell (ul_tgmux2_1)")
+        edit(path, "cell (ul_case_1) {\n", "cell (ul_tgmux2_1) {\n    /* driven: A0 A1 by sky130_fd_sc_hd__inv_1, "
+             "1 ohm rising, 1 ohm falling */\n")
     entry = {key: value for key, value in CASE.items() if key != "swing"}
     with pytest.raises(datasheet.DatasheetError, match="not among its inputs"):
         run(tmp_path / "out", lib=lib, entry=entry, name="ul_tgmux2_1")

@@ -191,6 +191,9 @@ def results_of(text: str) -> tuple[dict, list[str], str]:
                  "leakage": [{"when": liberty.text_of(s["when"]), "nw": float(s["value"])}
                              for s in cell.get_groups("leakage_power")],
                  "arcs": []}
+        driver = liberty.driven(text, name)
+        if driver is not None:
+            found["driver"] = driver
         for pin in outputs_of:
             output = liberty.text_of(pin.args[0])
             power = {liberty.text_of(g["related_pin"]): g for g in pin.get_groups("internal_power")}

@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from ulvane import spice
+from ulvane import liberty, spice
 from ulvane.liberty import text_of
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -129,6 +129,7 @@ class Stated:
     ramp_ns: float
     delay_ns: float
     energy_pj: float
+    ohms: dict[str, float] | None = None     # the stated driver of the data pins, where the cell has one
 
 
 def threshold(library, name: str, where: str) -> float:
@@ -152,6 +153,10 @@ def stated(check: Check, folder: Path = LIB) -> Stated:
     if not (delay_pct == output_pct == 50 and 0 <= lower < 50 < upper <= 100):
         raise CrossCheckError(f"{path.name}: thresholds {delay_pct} % and {output_pct} %, slew {lower} to {upper} %")
     pin = child(child(library, "cell", where, check.cell), "pin", where, check.output)
+    try:
+        driver = liberty.driven(path.read_text(), check.cell)
+    except liberty.LibertyError as error:
+        raise CrossCheckError(f"{path.name}: {error}") from None
     timing = child(pin, "timing", where, related_pin=check.pin, timing_sense=check.sense)
     slew, load, delay = table_point(child(timing, "cell_rise", where), f"{where} cell_rise")
     power = child(pin, "internal_power", where, related_pin=check.pin)
@@ -165,7 +170,7 @@ def stated(check: Check, folder: Path = LIB) -> Stated:
                     if text_of(t["related_pin"]) == check.pin)
     if senses != sorted(check.arcs):
         raise CrossCheckError(f"{where}: arcs {senses} from {check.pin}, the bench runs {sorted(check.arcs)}")
-    return Stated(slew, load, slew * 100 / (upper - lower), delay, energy)
+    return Stated(slew, load, slew * 100 / (upper - lower), delay, energy, driver and driver["ohms"])
 
 
 def filled(netlists: dict[str, Path], points: dict[str, Stated]) -> spice.Deck:
@@ -174,6 +179,11 @@ def filled(netlists: dict[str, Path], points: dict[str, Stated]) -> spice.Deck:
         fields[f"NETLIST_{check.field}"] = str(netlists[check.cell])
         fields[f"{check.field}_RAMP_NS"] = f"{points[check.cell].ramp_ns:.6g}"
         fields[f"{check.field}_LOAD_PF"] = f"{points[check.cell].load_pf:.6g}"
+        if f"@{check.field}_RISE_OHM@" in DECK.read_text():
+            ohms = points[check.cell].ohms
+            if not ohms:
+                raise CrossCheckError(f"{check.cell}: the bench drives its data pins, the Liberty states no driver")
+            fields.update({f"{check.field}_{edge.upper()}_OHM": f"{ohms[edge]:g}" for edge in ("rise", "fall")})
     names = [name for check in CHECKS for name in measures(check)]
     return spice.Deck(spice.fill(DECK.read_text(), fields, DECK.name), names, "crosscheck.sp")
 
@@ -294,7 +304,7 @@ CASE = Check("ul_case_1", "ulvane_case", "CASE", "A", "Z", "positive_unate",
 
 
 def test_deck_is_one_copy_of_each_cell_with_one_thread_and_the_stated_options():
-    points = {check.cell: Stated(0.1, 0.005, 0.2, 0.0, 0.0) for check in CHECKS}
+    points = {check.cell: Stated(0.1, 0.005, 0.2, 0.0, 0.0, {"rise": 1e4, "fall": 6e3}) for check in CHECKS}
     deck = filled({check.cell: Path(f"{check.cell}.spice") for check in CHECKS}, points)
     spice.check_threads(deck.text, DECK.name)
     assert not deck.text.startswith(("*", "."))

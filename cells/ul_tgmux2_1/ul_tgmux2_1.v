@@ -28,9 +28,9 @@ module ul_tgmux2_1 (
     assign X = (~S&A0) | (S&A1);
 
     specify
-        (A0 => X) = (0.068, 0.071);
-        (A1 => X) = (0.074, 0.066);
-        (S => X) = (0.157, 0.182);
+        (A0 => X) = (0.072, 0.082);
+        (A1 => X) = (0.078, 0.079);
+        (S => X) = (0.211, 0.209);
     endspecify
 endmodule
 `endcelldefine

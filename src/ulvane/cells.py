@@ -15,6 +15,8 @@ REQUIRED = {"ports": list, "function": dict, "style": str, "kit": list, "drive":
 # a pass output repeats its input's edge; a restoring one drives from the rails
 STAGES = ("restoring", "pass")
 LIBRARIES = ("ulvane", "ulvane_gdi")
+# a pass cell's data pins are characterised driven by one of these (library reference, Characterisation)
+DRIVERS = ("sky130_fd_sc_hd__inv_1",)
 BUILT_REQUIRED = {"sites": int, "devices": list}
 
 
@@ -99,6 +101,17 @@ def check_cell(name: str, entry: object) -> dict:
         if not isinstance(nodes, dict) or sorted(nodes.values()) != ["!m", "!q", "m", "q"] or \
                 not all(re.fullmatch(r"[a-z][a-z0-9_]*", net) for net in nodes):
             raise CellTableError(f"cells.toml: [{name}].state_nodes maps four lower-case nets to m, !m, q and !q")
+    if ("driver" in entry) != ("driven" in entry):
+        raise CellTableError(f"cells.toml: [{name}] needs both driver and driven, or neither")
+    if "driver" in entry:
+        if entry.get("output_stage") != "pass":
+            raise CellTableError(f"cells.toml: [{name}].driver: only a pass cell's data pins are driven")
+        if entry["driver"] not in DRIVERS:
+            raise CellTableError(f"cells.toml: [{name}].driver is one of {', '.join(DRIVERS)}")
+        driven = entry["driven"]
+        if not isinstance(driven, list) or not driven or len(set(driven)) != len(driven) or \
+                not set(driven) <= set(inputs):
+            raise CellTableError(f"cells.toml: [{name}].driven lists inputs of the cell, each once")
     if "max_load_pf" in entry and not (isinstance(entry["max_load_pf"], float) and entry["max_load_pf"] > 0):
         raise CellTableError(f"cells.toml: [{name}].max_load_pf must be a positive number of pF")
     return entry

@@ -30,6 +30,11 @@ PRINTED_SHARE = 2e-5
 LIBRARIES = {"ulvane": "ulvane", "ulvane_gdi": "ulvane_gdi"}
 # holds a GDI output at a rail from the operating point until its input edge starts; open, it leaks 1 fA a volt
 HOLD_MODEL = ".model ulvane_hold sw vt=0.5 vh=0.1 ron=1 roff=1e15"
+# a pass cell's data pins are driven through the stated driver's output resistance: its delay per load between
+# these two loads at this input slew, over ln 2, for a rising and a falling output
+DRIVER_LOADS_PF = (0.003, 0.010)
+DRIVER_SLEW_NS = 0.1
+DRIVER_LIMIT_S = 300
 RAMP_PIECE_NS, RAMP_PIECES = 0.01, 20
 
 
@@ -68,6 +73,10 @@ class Plan:
     # each input edge in a transient of its own, every output held at a rail until the edge starts
     hold: bool = False
     node: str = ""            # the instance's node prefix in its group's circuit
+    # data pins driven through the stated driver's output resistance, in ohm for a rising and a falling pin
+    driven: tuple[str, ...] = ()
+    driver: str = ""
+    driver_ohms: dict[str, float] = dataclasses.field(default_factory=dict)
 
     @property
     def scenarios(self) -> list[Scenario]:
@@ -178,7 +187,10 @@ def plans(corner: Corner, table: dict, names: list[str], extracted: Path) -> lis
         own = Plan(tag, name, name, ports, inputs, outputs, dict(entry["function"]), stage, library,
                    session.geometric(session.SLEW_LOW_NS, top_slew), session.geometric(session.LOAD_LOW_PF, top_load),
                    thresholds, tuple(range(POINTS)), tuple(range(POINTS)), True, [str(extracted / f"{name}.spice")],
-                   top_load, hold=library == "ulvane_gdi")
+                   top_load, hold=library == "ulvane_gdi", driven=tuple(entry.get("driven", ())),
+                   driver=entry.get("driver", ""))
+        if bool(own.driven) != bool(own.driver):
+            raise CharacteriseError(f"cells.toml: [{name}] needs both driver and driven, or neither")
         found.append(own)
         for reference in kit_references(own, entry):
             reference.tag = f"p{len(found)}"
@@ -326,13 +338,99 @@ def waveform(plan: Plan, corner: Corner, scenario: Scenario, start: int, ramp_ns
     return lines
 
 
+def source_node(plan: Plan, pin: str) -> str:
+    """The node of PIN's source: the pin itself, or for a driven pin the driver's side of its resistance."""
+    return f"{plan.node}{pin.lower()}" + ("d" if pin in plan.driven else "")
+
+
+def driver_line(plan: Plan, pin: str) -> str:
+    """The stated driver's output resistance between PIN's source and the pin: the rising one while the source lies
+    above the pin, else the falling one. The current is zero where the two meet, so it has no step."""
+    source, node = f"v({source_node(plan, pin)})", f"v({plan.node}{pin.lower()})"
+    if sorted(plan.driver_ohms) != ["fall", "rise"]:
+        raise CharacteriseError(f"{plan.cell}: {plan.driver}'s output resistance is not measured yet")
+    rise, fall = (number(plan.driver_ohms[edge]) for edge in ("rise", "fall"))
+    return (f"b{plan.node}{pin.lower()} {source_node(plan, pin)} {plan.node}{pin.lower()} "
+            f"i=({source} - {node}) / ({source} > {node} ? {rise} : {fall})")
+
+
+def driver_lag_ns(ramp_ns: float, tau_ns: float) -> float:
+    """How long after a straight ramp from 0 to 1 over RAMP_NS crosses one half a capacitor charged from it through a
+    resistance does, TAU_NS their product."""
+    if not (ramp_ns > 0 and tau_ns > 0 and math.isfinite(ramp_ns) and math.isfinite(tau_ns)):
+        raise CharacteriseError(f"a ramp of {ramp_ns} ns through a time constant of {tau_ns} ns")
+
+    def level(t: float) -> float:
+        if t <= ramp_ns:
+            return (t - tau_ns * -math.expm1(-t / tau_ns)) / ramp_ns
+        return 1 - tau_ns / ramp_ns * -math.expm1(-ramp_ns / tau_ns) * math.exp(-(t - ramp_ns) / tau_ns)
+
+    low, high = 0.0, ramp_ns + 50 * tau_ns
+    for _ in range(200):
+        middle = (low + high) / 2
+        if level(middle) < 0.5:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2 - ramp_ns / 2
+
+
+def driver_deck(corner: Corner, models_file: Path, netlist: Path, driver: str) -> spice.Deck:
+    """The stated driver at the two loads, its input rising and then falling."""
+    ramp = Thresholds(50.0, 20.0, 80.0).ramp_ns(DRIVER_SLEW_NS)
+    vdd = number(corner.vdd)
+    lines = session.header(f"ulvane stated driver {driver} at {corner.name}", corner, models_file, [str(netlist)])
+    lines += ["vp vp 0 {vdd}", f"va a 0 pwl(0 0 0.1n 0 {number(0.1 + ramp)}n {vdd} 2.1n {vdd} "
+              f"{number(2.1 + ramp)}n 0)"]
+    names = []
+    for index, load in enumerate(DRIVER_LOADS_PF):
+        lines += [f"x{index} a 0 0 vp vp y{index} {driver}", f"c{index} y{index} 0 {number(load)}p"]
+    lines += [".control", "set num_threads=1", "tran 1p 4.1n 0 2p"]
+    half = number(corner.vdd / 2)
+    for index in range(len(DRIVER_LOADS_PF)):
+        for way_in, way_out, start in (("rise", "fall", "0"), ("fall", "rise", "2n")):
+            name = f"y{index}_{way_out}"
+            lines.append(f"meas tran {name} trig v(a) val={half} {way_in}=1 td={start} "
+                         f"targ v(y{index}) val={half} {way_out}=1 td={start}")
+            names.append(name)
+    lines += [".endc", ".end", ""]
+    return spice.Deck("\n".join(lines), names, "driver.sp")
+
+
+def driver_ohms(values: dict[str, float], where: str) -> dict[str, float]:
+    """The output resistance for a rising and a falling output from the delays at the two loads."""
+    low, high = DRIVER_LOADS_PF
+    found = {}
+    for edge in ("rise", "fall"):
+        slope = (values[f"y1_{edge}"] - values[f"y0_{edge}"]) / ((high - low) * 1e-12)
+        if not (math.isfinite(slope) and slope > 0):
+            raise CharacteriseError(f"{where}: the stated driver's {edge} delay does not grow with its load")
+        found[edge] = slope / math.log(2)
+    return found
+
+
+def measure_driver(corner: Corner, plan: Plan, extracted: Path, pdk_root: Path, folder: Path,
+                   ngspice: str | None = None) -> dict[str, float]:
+    """The stated driver's output resistances at CORNER, from one run of its extracted netlist."""
+    netlist = extracted / f"{plan.driver}.spice"
+    if not netlist.is_file():
+        raise CharacteriseError(f"{netlist} is missing: run signoff extract signoff/ulvane.toml {plan.driver}")
+    folder.mkdir(parents=True, exist_ok=True)
+    models_file = session.models(corner, pdk_root, folder)
+    where = f"{plan.cell}'s driver {plan.driver} at {corner.name}"
+    result = spice.run(folder, driver_deck(corner, models_file, netlist, plan.driver), DRIVER_LIMIT_S,
+                       ngspice=ngspice, where=where)
+    return driver_ohms(result.values, where)
+
+
 def edge_measures(plan: Plan, corner: Corner, point: str, scenario: Scenario, edge: int, start: str, end: str
                   ) -> list[str]:
-    """Delay, slew, and the output's levels where the edge starts and where its window ends."""
+    """Delay, slew, and the output's levels where the edge starts and where its window ends. A driven pin's delay
+    is timed from its source."""
     vdd = corner.vdd
     mid = vdd * plan.thresholds.delay_pct / 100
     low, high = vdd * plan.thresholds.lower_pct / 100, vdd * plan.thresholds.upper_pct / 100
-    source = f"v({plan.node}{scenario.pin.lower()})"
+    source = f"v({source_node(plan, scenario.pin)})"
     way_in = "rise" if edge == 1 else "fall"
     lines = []
     for output, sense in scenario.toggles:
@@ -589,36 +687,6 @@ def tables(plan: Plan, corner: Corner, values: dict[str, float], needed: set[int
     leak_w = {}
     for number_, levels in enumerate(logic.states(plan.inputs)):
         leak_w[tuple(levels.values())] = values[f"{plan.tag}lk{number_}"]
-    arcs = []
-    for (pin, output, sense), members in groups(plan_scenarios).items():
-        members = [m for m in members if m in needed]
-        if not members:
-            raise CharacteriseError(f"{plan.cell}: {pin} to {output} ({sense}): no scenario was run")
-        arc = {"pin": pin, "output": output, "sense": sense, "scenarios": members,
-               "states": [logic.when(dict(plan_scenarios[m].side)) for m in members]}
-        for edge_name in ("rise", "fall"):
-            edge = input_edge(sense, edge_name)
-
-            def point(row: int, column: int) -> session.Point:
-                best = None
-                for member in members:
-                    name = run_name(plan, member, row, column)
-                    base = f"{name}{output.lower()}e{edge}"
-                    d = values[f"{base}_d"]
-                    if not math.isfinite(d):
-                        raise CharacteriseError(f"{plan.cell}: {base}_d = {d}")
-                    if best is None or d > best.delay_ns * 1e-9:
-                        widest = run_name(plan, member, row, plan.columns[-1])
-                        e = edge_energy(plan, corner, plan_scenarios[member], leak_w, values, name, widest, column)
-                        best = session.Point(d * 1e9, values[f"{base}_t"] * 1e9, e * 1e12, member)
-                return best
-
-            delay, slew, energy, chosen = session.slowest_tables(plan.rows, plan.columns, point)
-            arc[f"cell_{edge_name}"] = delay
-            arc[f"{edge_name}_transition"] = slew
-            arc[f"{edge_name}_energy"] = energy
-            arc[f"{edge_name}_scenario"] = chosen
-        arcs.append(arc)
     capacitance = {}
     first_row, first_column = plan.rows[0], plan.columns[0]
     for pin in plan.inputs:
@@ -632,9 +700,51 @@ def tables(plan: Plan, corner: Corner, values: dict[str, float], needed: set[int
         if not rise:
             raise CharacteriseError(f"{plan.cell}: input {pin} moves no output, so it has no measured capacitance")
         capacitance[pin] = {"rise_pf": max(rise), "fall_pf": max(fall)}
+    arcs = []
+    for (pin, output, sense), members in groups(plan_scenarios).items():
+        members = [m for m in members if m in needed]
+        if not members:
+            raise CharacteriseError(f"{plan.cell}: {pin} to {output} ({sense}): no scenario was run")
+        arc = {"pin": pin, "output": output, "sense": sense, "scenarios": members,
+               "states": [logic.when(dict(plan_scenarios[m].side)) for m in members]}
+        for edge_name in ("rise", "fall"):
+            edge = input_edge(sense, edge_name)
+            lags = driver_lags(plan, pin, edge, capacitance)
+
+            def point(row: int, column: int) -> session.Point:
+                best = None
+                for member in members:
+                    name = run_name(plan, member, row, column)
+                    base = f"{name}{output.lower()}e{edge}"
+                    d = values[f"{base}_d"]
+                    if not math.isfinite(d):
+                        raise CharacteriseError(f"{plan.cell}: {base}_d = {d}")
+                    if best is None or d > best.delay_ns * 1e-9:
+                        widest = run_name(plan, member, row, plan.columns[-1])
+                        e = edge_energy(plan, corner, plan_scenarios[member], leak_w, values, name, widest, column)
+                        best = session.Point(d * 1e9 - lags[row], values[f"{base}_t"] * 1e9, e * 1e12, member)
+                return best
+
+            delay, slew, energy, chosen = session.slowest_tables(plan.rows, plan.columns, point)
+            arc[f"cell_{edge_name}"] = delay
+            arc[f"{edge_name}_transition"] = slew
+            arc[f"{edge_name}_energy"] = energy
+            arc[f"{edge_name}_scenario"] = chosen
+        arcs.append(arc)
     leakage = [{"when": logic.when(levels), "nw": leak_w[tuple(levels.values())] * 1e9}
                for levels in logic.states(plan.inputs)]
     return {"arcs": arcs, "capacitance": capacitance, "leakage": leakage}
+
+
+def driver_lags(plan: Plan, pin: str, edge: int, capacitance: dict) -> dict[int, float]:
+    """For each slew row, in ns: how long after its source a driven pin would cross half its swing with only its
+    own capacitance on the driver, which is where STA's arrival at the pin stands. A table's delay is timed from
+    there, so that it holds what the driver charges through the gate. Zero for a pin driven from an ideal source."""
+    if pin not in plan.driven:
+        return {row: 0.0 for row in plan.rows}
+    way = "rise" if edge == 1 else "fall"
+    tau_ns = plan.driver_ohms[way] * capacitance[pin][f"{way}_pf"] * 1e-3
+    return {row: driver_lag_ns(plan.thresholds.ramp_ns(plan.slews_ns[row]), tau_ns) for row in plan.rows}
 
 
 def scanned(plan: Plan, values: dict[str, float]) -> set[int]:
@@ -681,6 +791,9 @@ def plan_results(plan: Plan, corner: Corner, values: dict[str, float]) -> tuple[
                   "inputs": plan.inputs, "outputs": plan.outputs, "stage": plan.stage,
                   "library": plan.library, "scenarios_run": sorted(needed),
                   "scenarios": [{"pin": s.pin, "side": dict(s.side)} for s in plan_scenarios]})
+    if plan.driven:
+        found["driver"] = {"cell": plan.driver, "pins": list(plan.driven), "ohms": dict(plan.driver_ohms),
+                           "loads_pf": list(DRIVER_LOADS_PF), "slew_ns": DRIVER_SLEW_NS}
     if plan.library == "kit":
         found["compared_with"] = plan.compared_with
         return found, count
@@ -735,7 +848,9 @@ class CellGroup:
             wires = {"VGND": "0", "VNB": "0", "VPB": f"vp{n}", "VPWR": f"vp{n}"}
             # placeholders: every run sets each input's whole waveform with alter
             for pin in plan.inputs:
-                lines.append(f"v{n}{pin.lower()} {n}{pin.lower()} 0 pwl(0 0 1 0)")
+                lines.append(f"v{n}{pin.lower()} {source_node(plan, pin)} 0 pwl(0 0 1 0)")
+                if pin in plan.driven:
+                    lines.append(driver_line(plan, pin))
                 wires[pin] = f"{n}{pin.lower()}"
             wires.update({out: f"{n}{out.lower()}" for out in plan.outputs})
             lines.append(f"x{n} " + " ".join(wires[port] for port in plan.ports) + f" {plan.subckt}")
@@ -795,6 +910,11 @@ def characterise(corner: Corner, names: list[str], folder: Path, extracted: Path
         for path in group_netlists(group, extracted):
             if not path.is_file():
                 raise CharacteriseError(f"{path} is missing: run signoff extract signoff/ulvane.toml first")
+    for group in found_groups:
+        for plan in getattr(group, "plans", []):
+            if plan.driven:
+                plan.driver_ohms = measure_driver(corner, plan, extracted, pdk_root, folder / f"driver_{plan.tag}",
+                                                  ngspice)
     return session.run(corner, found_groups, folder, pdk_root, ngspice)
 
 

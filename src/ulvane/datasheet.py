@@ -12,7 +12,7 @@ from xml.sax.saxutils import escape
 from liberty.parser import parse_liberty
 
 from ulvane import cells
-from ulvane.liberty import text_of
+from ulvane.liberty import LibertyError, driven, text_of
 
 ROOT = Path(__file__).resolve().parents[2]
 SWING_REPORT = ROOT / "reports" / "swing.md"
@@ -26,8 +26,6 @@ SWING_LEVELS = {"D highest 0": "d_hi0_v", "D lowest 1": "d_lo1_v", "BOUT highest
                 "BOUT lowest 1": "bout_lo1_v"}
 HVT = "pfet_01v8_hvt"
 DESIGN_MP3 = "pfet_01v8"
-# data pins that reach an output through a transmission gate
-PASS_DATA_PINS = {"ul_tgmux2_1": ("A0", "A1")}
 COLOURS = ("#1f5fa8", "#c0392b", "#2e8b57", "#8e44ad", "#d35400", "#16a085", "#7f6000", "#c2185b", "#455a64")
 
 
@@ -415,6 +413,36 @@ def report_name(path: Path) -> str:
         return path.as_posix()
 
 
+def driver_lines(name: str, inputs: list[str], outputs: list[str], views: dict[str, View]) -> list[str]:
+    """The stated driver of a pass cell's data pins, as each corner's Liberty gives it."""
+    found = {}
+    for corner in CORNERS:
+        try:
+            found[corner] = driven(views[corner].path.read_text(), name)
+        except (OSError, LibertyError) as error:
+            raise DatasheetError(f"{views[corner].path.as_posix()}: {error}") from None
+    if not any(found.values()):
+        return []
+    kinds = {(tuple(d["pins"]), d["cell"]) if d else None for d in found.values()}
+    if len(kinds) != 1 or None in kinds:
+        raise DatasheetError(f"{name}: the corners' Liberty files state different drivers: {sorted(map(str, kinds))}")
+    pins, cell = kinds.pop()
+    if not set(pins) <= set(inputs):
+        raise DatasheetError(f"{name}: driven pins {list(pins)} are not among its inputs {inputs}")
+    named = " and ".join(pins)
+    lines = ["## Data-pin delay and its driver", "",
+             f"{named} reach {' and '.join(outputs)} through a transmission gate, so their delay depends on the cell "
+             f"that drives them. The tables were made with {named} each driven through the output resistance of "
+             f"{cell} below, and a delay from {named} is timed from where the pin would cross 50 % with only its own "
+             f"capacitance on that driver, which is where STA puts its arrival. The tables so hold the load that "
+             f"the driver charges through the gate. For a stronger driver they are late. For a weaker driver, one "
+             f"whose delay grows by more per fF of load, they are early.", ""]
+    lines += markdown_table(["corner", "rising output (ohm)", "falling output (ohm)"],
+                            [[c, f"{found[c]['ohms']['rise']:.0f}", f"{found[c]['ohms']['fall']:.0f}"]
+                             for c in CORNERS])
+    return lines
+
+
 def page(name: str, entry: dict, views: dict[str, View], plot: str, report: Path = SWING_REPORT) -> str:
     ports = entry["ports"]
     first = ports.index("VGND")
@@ -438,14 +466,7 @@ def page(name: str, entry: dict, views: dict[str, View], plot: str, report: Path
     # special cases
     if "swing" in entry:
         lines += swing_lines(name, entry, views, report)
-    if name in PASS_DATA_PINS:
-        if not set(PASS_DATA_PINS[name]) <= set(inputs):
-            raise DatasheetError(f"{name}: data pins {PASS_DATA_PINS[name]} are not among its inputs {inputs}")
-        pins = " and ".join(PASS_DATA_PINS[name])
-        lines += ["## Data-pin delay and its driver", "",
-                  f"{pins} reach {' and '.join(outputs)} through a transmission gate, so their delay depends on the "
-                  f"cell that drives {pins}. The Liberty cannot model that: its tables were made with an ideal ramp "
-                  f"driver.", ""]
+    lines += driver_lines(name, inputs, outputs, views)
 
     # plot and inputs
     slews = ", ".join(f"{figure(views[c].slews[views[c].point[0]])} ns at {c}" for c in PLOTTED)

@@ -83,6 +83,41 @@ def table_lines(kind: str, template: str, slews: list[float], loads: list[float]
     return lines
 
 
+def driver_lines(name: str, found: dict) -> list[str]:
+    """The stated driver of a pass cell's data pins, as a comment that the datasheet and the cross-checks read."""
+    driver = found.get("driver")
+    if driver is None:
+        return []
+    ohms = driver.get("ohms", {})
+    for edge in EDGES:
+        if not (isinstance(ohms.get(edge), (int, float)) and math.isfinite(ohms[edge]) and ohms[edge] > 0):
+            raise LibertyError(f"{name}: the stated driver's {edge} resistance is {ohms.get(edge)!r}")
+    pins = driver.get("pins") or []
+    if not pins or not set(pins) <= set(found["inputs"]):
+        raise LibertyError(f"{name}: the stated driver drives {pins}, not inputs of the cell")
+    return [f"    /* driven: {' '.join(pins)} by {driver['cell']}, {ohms['rise']:.0f} ohm rising, "
+            f"{ohms['fall']:.0f} ohm falling */"]
+
+
+DRIVEN = re.compile(r"^ {4}/\* driven: ([A-Z0-9_ ]+) by (\S+), (\d+) ohm rising, (\d+) ohm falling \*/$", re.M)
+
+
+def driven(text: str, name: str) -> dict | None:
+    """The stated driver that the Liberty TEXT gives for cell NAME: its pins, cell and resistances; None where the
+    cell has none."""
+    start = text.find(f"  cell ({name}) {{")
+    if start < 0:
+        raise LibertyError(f"no cell {name}")
+    end = text.find("\n  cell (", start + 1)
+    found = DRIVEN.findall(text[start:end if end > 0 else len(text)])
+    if len(found) > 1:
+        raise LibertyError(f"{name}: {len(found)} stated drivers")
+    if not found:
+        return None
+    pins, cell, rise, fall = found[0]
+    return {"pins": pins.split(), "cell": cell, "ohms": {"rise": float(rise), "fall": float(fall)}}
+
+
 def head_lines(name: str, found: dict, area: float) -> list[str]:
     """The cell's opening, its area and leakage."""
     leakage = found["leakage"]
@@ -135,7 +170,7 @@ def cell_lines(name: str, found: dict, area: float, corner: dict) -> list[str]:
     check_index(slews, f"{name} slew index")
     check_index(loads, f"{name} load index")
     template = f"{name}_7x7"
-    lines = head_lines(name, found, area) + supply_lines()
+    lines = head_lines(name, found, area) + driver_lines(name, found) + supply_lines()
     arcs = found["arcs"]
     for pin in found["inputs"]:
         rise, fall = capacitance_of(name, found, pin)

@@ -101,6 +101,6 @@ Written by `python -m ulvane.datasheet` from cells/cells.toml and the Liberty fi
 
 | corner | Liberty file | sha256 |
 |---|---|---|
-| tt_025C_1v80 | build/lib/ulvane__tt_025C_1v80.lib | ae8bf6729009 |
-| ss_100C_1v60 | build/lib/ulvane__ss_100C_1v60.lib | 3c3cce55aca6 |
-| ff_n40C_1v95 | build/lib/ulvane__ff_n40C_1v95.lib | 20f6e79542ce |
+| tt_025C_1v80 | build/lib/ulvane__tt_025C_1v80.lib | 1f3558712283 |
+| ss_100C_1v60 | build/lib/ulvane__ss_100C_1v60.lib | 18d364884070 |
+| ff_n40C_1v95 | build/lib/ulvane__ff_n40C_1v95.lib | 712ab65d57e3 |

@@ -18,9 +18,9 @@
 
 | pin | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|
-| A0 | 0.003243 | 0.003229 | 0.003362 | 0.003341 | 0.00312 | 0.003107 |
-| A1 | 0.003104 | 0.003049 | 0.003196 | 0.003184 | 0.003002 | 0.002984 |
-| S | 0.003528 | 0.003464 | 0.003436 | 0.003373 | 0.003601 | 0.003583 |
+| A0 | 0.003231 | 0.003247 | 0.003345 | 0.003361 | 0.003108 | 0.003123 |
+| A1 | 0.003097 | 0.003109 | 0.003191 | 0.003203 | 0.002992 | 0.003005 |
+| S | 0.003525 | 0.003466 | 0.003434 | 0.003424 | 0.003601 | 0.003462 |
 
 ## Delay, slew and energy at the table's centre
 
@@ -36,27 +36,27 @@ Every figure below is read at this point of the corner's tables (index counted f
 
 | arc | sense | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|---|
-| A0 to X | positive_unate | 0.06764 | 0.07092 | 0.1179 | 0.108 | 0.03294 | 0.04708 |
-| A1 to X | positive_unate | 0.07369 | 0.06584 | 0.1237 | 0.101 | 0.03841 | 0.04306 |
-| S to X | negative_unate | 0.1565 | 0.07011 | 0.2119 | 0.1096 | 0.129 | 0.04212 |
-| S to X | positive_unate | 0.1267 | 0.1822 | 0.1846 | 0.2623 | 0.08935 | 0.1437 |
+| A0 to X | positive_unate | 0.07249 | 0.08242 | 0.1196 | 0.119 | 0.04523 | 0.05948 |
+| A1 to X | positive_unate | 0.07796 | 0.07855 | 0.1269 | 0.1135 | 0.0493 | 0.0566 |
+| S to X | negative_unate | 0.2111 | 0.108 | 0.3118 | 0.151 | 0.1685 | 0.07858 |
+| S to X | positive_unate | 0.159 | 0.2085 | 0.2424 | 0.2984 | 0.1217 | 0.1661 |
 
 ### Output slew (ns)
 
 | arc | sense | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|---|
-| A0 to X | positive_unate | 0.2344 | 0.1394 | 0.28 | 0.1364 | 0.2166 | 0.1407 |
-| A1 to X | positive_unate | 0.2357 | 0.1376 | 0.2844 | 0.1343 | 0.2171 | 0.1407 |
-| S to X | negative_unate | 0.1057 | 0.05598 | 0.1581 | 0.06716 | 0.08731 | 0.04883 |
-| S to X | positive_unate | 0.1052 | 0.05789 | 0.1607 | 0.09843 | 0.07881 | 0.04155 |
+| A0 to X | positive_unate | 0.2641 | 0.1653 | 0.3598 | 0.1831 | 0.2304 | 0.1593 |
+| A1 to X | positive_unate | 0.2659 | 0.1632 | 0.3638 | 0.1792 | 0.2309 | 0.1584 |
+| S to X | negative_unate | 0.1901 | 0.09529 | 0.3084 | 0.1181 | 0.1481 | 0.08495 |
+| S to X | positive_unate | 0.1884 | 0.104 | 0.3014 | 0.1619 | 0.15 | 0.07732 |
 
 ### Energy per transition (internal_power, pJ)
 
 | arc | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|
-| A0 to X | 7.11e-06 | 7.11e-06 | 2.488e-06 | 2.628e-06 | 7.911e-06 | 7.911e-06 |
-| A1 to X | 6.188e-06 | 5.611e-06 | 1.842e-06 | 2.448e-06 | 7.612e-06 | 7.612e-06 |
-| S to X | 0.005185 | 0.005185 | 0.004176 | 0.004176 | 0.006119 | 0.006119 |
+| A0 to X | 1.256e-05 | 1.256e-05 | 8.76e-06 | 8.76e-06 | 1.626e-05 | 1.626e-05 |
+| A1 to X | 6.278e-06 | 6.278e-06 | 6.359e-06 | 6.359e-06 | 9.848e-06 | 9.848e-06 |
+| S to X | 0.005164 | 0.005164 | 0.004162 | 0.004162 | 0.006105 | 0.006105 |
 
 ## Leakage (nW)
 
@@ -76,7 +76,13 @@ cells.toml max_load_pf: 0.0157 pF.
 
 ## Data-pin delay and its driver
 
-A0 and A1 reach X through a transmission gate, so their delay depends on the cell that drives A0 and A1. The Liberty cannot model that: its tables were made with an ideal ramp driver.
+A0 and A1 reach X through a transmission gate, so their delay depends on the cell that drives them. The tables were made with A0 and A1 each driven through the output resistance of sky130_fd_sc_hd__inv_1 below, and a delay from A0 and A1 is timed from where the pin would cross 50 % with only its own capacitance on that driver, which is where STA puts its arrival. The tables so hold the load that the driver charges through the gate. For a stronger driver they are late. For a weaker driver, one whose delay grows by more per fF of load, they are early.
+
+| corner | rising output (ohm) | falling output (ohm) |
+|---|---|---|
+| tt_025C_1v80 | 10756 | 6286 |
+| ss_100C_1v60 | 14985 | 7579 |
+| ff_n40C_1v95 | 9744 | 5561 |
 
 ## Delay against load
 
@@ -90,6 +96,6 @@ Written by `python -m ulvane.datasheet` from cells/cells.toml and the Liberty fi
 
 | corner | Liberty file | sha256 |
 |---|---|---|
-| tt_025C_1v80 | build/lib/ulvane__tt_025C_1v80.lib | ae8bf6729009 |
-| ss_100C_1v60 | build/lib/ulvane__ss_100C_1v60.lib | 3c3cce55aca6 |
-| ff_n40C_1v95 | build/lib/ulvane__ff_n40C_1v95.lib | 20f6e79542ce |
+| tt_025C_1v80 | build/lib/ulvane__tt_025C_1v80.lib | 1f3558712283 |
+| ss_100C_1v60 | build/lib/ulvane__ss_100C_1v60.lib | 18d364884070 |
+| ff_n40C_1v95 | build/lib/ulvane__ff_n40C_1v95.lib | 712ab65d57e3 |
