@@ -284,3 +284,10 @@ the design.
        pending rows are gone. tests/test_gdi_rail_crosscheck.py: a deck of its own (benches/gdi_rail_check.sp)
        starting D from 1.8 V with ``.ic``, at tt_025C_1v80 and the tables' centre, against the Liberty's D fall
        from BIN within 5 %. tests/test_characterise.py: the held levels and the release at the edge.
+   * - N4
+     - ul_tgmux2_1's tables, made with ideal sources on A0 and A1, timed restore paths driven by inv_1 up to 20 %
+       early.
+     - high
+     - A0 and A1 characterised through inv_1's output resistance (library reference, Characterisation, Driven
+       pins).
+     - tests/test_muxpath.py, tests/test_driven_crosscheck.py.

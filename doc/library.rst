@@ -793,9 +793,10 @@ through the model in Icarus, with its path delays, and in Verilator, and holds t
 Restore mux paths
 -----------------
 
-ul_tgmux2_1's tables come from ideal sources on A0 and A1. X is A0 or A1 passed through a transmission gate, so
-on a path the resistance of the cell that drives A0 or A1 adds to the gate's, and the tables alone time the path
-early. ``make mux-path`` extracts ul_tgmux2_1, ul_dfrsbq_1 and sky130_fd_sc_hd__inv_1 with ``signoff extract`` and
+X is A0 or A1 passed through a transmission gate, so on a path the resistance of the cell that drives A0 or A1
+adds to the gate's, and it charges X's load through the gate. ul_tgmux2_1's tables hold that for the stated
+driver (Characterisation, Driven pins), and these paths check them with that driver as a cell. ``make mux-path``
+extracts ul_tgmux2_1, ul_dfrsbq_1 and sky130_fd_sc_hd__inv_1 with ``signoff extract`` and
 times three paths at each corner, the three corners side by side (``python -m ulvane.muxpath --corner CORNER --out
 build/muxpath``), against lib/ulvane__CORNER.lib as it stands. ``make mux-path-report`` writes the figures of
 build/muxpath/CORNER/paths.json into reports/mux_path.md.
@@ -829,8 +830,9 @@ follows OpenSTA: linear in each axis within a segment, the end segment extended 
 The Liberty is early on a path when its sum lies below the transistors' figure by more than 5 % and by more than
 2 ps. ``python -m ulvane.muxpath`` exits 1 when a path is early and 2 when it states no figure, so ``make
 mux-path`` fails on either. ``python -m pytest -m slow tests/test_muxpath.py`` runs the whole bench at the three
-corners and fails on any early path; on the Liberty of commit 504f9eb every path is early, by 6.1 % to 20.1 %
-(reports/mux_path.md). At commit f2a55c8 it took 105 s on 2 cores (``taskset -c 4,5``).
+corners and fails on any early path. No path is early, and the Liberty is late on each by the margin that
+reports/mux_path.md gives, with the run and its commit. At commit f2a55c8 the test took 105 s on 2 cores
+(``taskset -c 4,5``).
 
 Cross-checks
 ------------
@@ -869,6 +871,10 @@ block sleep leakage               the sum of per-cell leakages in the same state
                                   kit-only build, within 10 %
 critical path delay               OpenSTA's path against the datapath bench's, at tt     not built yet
                                   and ss, within 10 %
+ul_tgmux2_1 tables with the       a deck of its own (benches/driven_check.sp) on a       built, within 5 % or 2 ps
+stated driver                     fresh extraction: every arc at three table points
+                                  and the three corners, A0 and A1 through the stated
+                                  resistances, a data pin timed from a reference node
 restore mux path, Liberty sum     OpenSTA's data arrival plus library setup for          built, within 1 ps
                                   data_rise at tt on tests/cases/muxpath/data_rise.v,
                                   A0 an input port with the simulated inverter's slew
@@ -880,16 +886,16 @@ that sets ul_dfrsbq_1's figure at the check's corner. At ss, 25 C, storing 1 wit
 gave 2.5918 pA against 2.6193 pA at 1e-15 (1.05 % below). At ff, 125 C, storing 1 with CLK and D low, the quiet
 transient gave 235.2182 pA against 235.2151 pA at the operating point (0.001 % above). That check runs in CI.
 
-``python -m pytest -m slow tests/test_liberty_crosscheck.py`` at commit 405d1c4, tt_025C_1v80, slew and load
-index 3 of each cell, found:
+``python -m pytest -m slow tests/test_liberty_crosscheck.py`` at commit b3fb30c, tt_025C_1v80, slew and load
+index 3 of each cell, A0 and A1 of ul_tgmux2_1 through the resistances that its Liberty states, found:
 
 =============  ==============================  ==================  ==================  ==========
 cell           figure                          Liberty             bench               deviation
 =============  ==============================  ==================  ==================  ==========
 ul_fs_1        BIN to BOUT cell_rise           0.412799 ns         0.412602 ns         -0.05 %
-ul_fs_1        rise_power + fall_power         0.0312557 pJ        0.0314345 pJ        +0.57 %
-ul_tgmux2_1    S to X cell_rise                0.126666 ns         0.126648 ns         -0.01 %
-ul_tgmux2_1    rise_power + fall_power         0.0103696 pJ        0.0103834 pJ        +0.13 %
+ul_fs_1        rise_power + fall_power         0.0312557 pJ        0.0314344 pJ        +0.57 %
+ul_tgmux2_1    S to X cell_rise                0.159041 ns         0.159047 ns         +0.00 %
+ul_tgmux2_1    rise_power + fall_power         0.0103279 pJ        0.0103378 pJ        +0.10 %
 ul_axs3_1      Y to BOUT cell_rise             1.06713 ns          1.06713 ns          +0.00 %
 ul_axs3_1      rise_power + fall_power         0.00296162 pJ       0.00306547 pJ       +3.51 %
 =============  ==============================  ==================  ==================  ==========
@@ -917,10 +923,19 @@ X = Y = 0 and compares D's crossings with the lowest switching point that report
 1.00 mV above it on the rising ramp and 0.10 mV above on the falling one. The report rounds to 1 mV. It runs in
 CI.
 
-``python -m pytest -m slow tests/test_muxpath.py`` at commit 504f9eb reads lib/ulvane__tt_025C_1v80.lib into
+``python -m pytest -m slow tests/test_muxpath.py`` at commit b3fb30c reads lib/ulvane__tt_025C_1v80.lib into
 OpenSTA with ul_tgmux2_1 and ul_dfrsbq_1 (S tied low, A1 high), A0 an input port with set_input_transition of the
 simulated inverter's slew and its delay as input delay. Data arrival plus library setup at D came to
-0.3949863 ns, against 0.3949862 ns from ``ulvane.muxpath``'s sum. That check runs in CI.
+0.4790349 ns, equal to ``ulvane.muxpath``'s sum to the printed digit. That check runs in CI.
+
+``python -m pytest -m slow tests/test_driven_crosscheck.py`` at commit b3fb30c re-simulates every arc of
+ul_tgmux2_1 with A0 and A1 driven through the resistances that its Liberty states, at slew and load index (3, 3),
+(0, 6) and (6, 0) and at the three corners, each side state the arc allows, with steps of at most 5 ps and trtol
+0.15 (benches/driven_check.sp). A data pin's delay is timed there from a second node that the same driver charges
+with only the pin's Liberty capacitance, where the characteriser works its lag out by formula. Each delay and
+slew lies within 5 % or 2 ps of the table's, as signoff's arcs check would hold it. At tt_025C_1v80 the largest
+difference was 3.6 ps on a 305 ps slew. That check runs in CI and stands in for the arcs items of ul_tgmux2_1
+that signoff/pending holds.
 
 Planted faults
 --------------
