@@ -512,21 +512,24 @@ def test_report_command_on_no_figures_exits_2(tmp_path, capsys):
 
 # the whole bench, and OpenSTA's sum of one path
 
-def run_corners(extracted_folder: Path, out: Path) -> dict[str, dict]:
+def check_corners(extracted_folder: Path, out: Path) -> dict[str, dict]:
     def one(name: str) -> dict:
         corner = session.corner_named(name)
-        return muxpath.run_corner(corner, out / name, extracted_folder, ROOT / "lib", PDK_ROOT, "test")
+        return muxpath.check_corner(corner, out / name, extracted_folder, ROOT / "lib", PDK_ROOT)
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(muxpath.CORNERS)) as pool:
         return dict(zip(muxpath.CORNERS, pool.map(one, muxpath.CORNERS)))
 
 
 # fails on a Liberty whose mux tables were made with ideal sources on A0 and A1, as lib/ had them when this bench
-# was written; it passes once the Liberty times these paths within the limits
+# was written; it passes once the Liberty times these paths within the limits. One trial a path at the edge of
+# the limits decides it; make mux-path searches each path's figure
 @pytest.mark.slow
 def test_no_path_is_early_at_any_corner(tmp_path, extracted):
     start = time.monotonic()
-    found = run_corners(extracted(*CELLS), tmp_path)
-    lines = [muxpath.path_line(name, path, found[name]["paths"][path])
+    found = check_corners(extracted(*CELLS), tmp_path)
+    lines = [f"{name} {path}: Liberty {found[name][path]['liberty_ns']:.4f} ns, the flop "
+             f"{'captures' if found[name][path]['captures'] else 'does not capture'} at "
+             f"{found[name][path]['decisive_ns']:.4f} ns, {'early' if found[name][path]['early'] else 'not early'}"
              for name in muxpath.CORNERS for path in muxpath.PATHS]
     print("\n".join(lines) + f"\nbench {time.monotonic() - start:.0f} s")
     early = [line for line in lines if line.endswith(", early")]
@@ -581,3 +584,23 @@ def test_opensta_sums_data_rise_at_tt_as_the_module_does(tmp_path, extracted):
     theirs = opensta_sum(tmp_path, library_path, drive)
     print(f"data_rise at tt_025C_1v80: module {mine:.7f} ns, OpenSTA {theirs:.7f} ns, {(theirs - mine) * 1e3:+.4f} ps")
     assert theirs == pytest.approx(mine, abs=0.001)
+
+
+@pytest.mark.parametrize("liberty_ns, decisive", [
+    # 5 % is the wider limit above 40 ps: 0.1 ns is early past 0.1 / 0.95
+    (0.1, 0.1 / 0.95),
+    # 2 ps is the wider below it
+    (0.02, 0.022),
+    (0.038, 0.04), (0.039, 0.039 / 0.95),
+])
+def test_the_decisive_trial_lies_where_the_judgement_turns_early(liberty_ns, decisive):
+    at = muxpath.decisive_ns(liberty_ns)
+    assert at == pytest.approx(decisive, rel=1e-9)
+    assert not muxpath.judgement(at * (1 - 1e-9), liberty_ns)["early"]
+    assert muxpath.judgement(at * (1 + 1e-6), liberty_ns)["early"]
+
+
+@pytest.mark.parametrize("liberty_ns", [0.0, -0.1, math.nan, math.inf, None])
+def test_no_decisive_trial_for_a_figure_that_is_not_above_zero(liberty_ns):
+    with pytest.raises(muxpath.MuxPathError):
+        muxpath.decisive_ns(liberty_ns)

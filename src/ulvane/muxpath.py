@@ -540,14 +540,11 @@ def digest(text: str) -> str:
     return hashlib.sha256(text.encode()).hexdigest()[:12]
 
 
-def run_corner(corner: session.Corner, folder: Path, extracted: Path, lib_dir: Path, pdk_root: Path, command: str,
-               jobs: int = JOBS, bracket: Bracket = BRACKET, ngspice: str | None = None) -> dict:
-    """Every path of CORNER, the runs in FOLDER (made afresh), the Liberty from LIB_DIR; the figures and their
-    sources."""
-    start = time.monotonic()
-    bracket.check()
-    if jobs < 1:
-        raise MuxPathError("--jobs must be at least 1")
+def prepare(corner: session.Corner, folder: Path, extracted: Path, lib_dir: Path, pdk_root: Path,
+            ngspice: str | None) -> tuple:
+    """The run folder (made afresh) with the netlists and the models, the corner's Liberty read and every table
+    that the sum reads tried once, so that a Liberty the sum can't read fails before any run; and A0's load for
+    each data path."""
     lib_path = Path(lib_dir) / f"ulvane__{corner.name}.lib"
     library = read_liberty(lib_path)
     texts = {cell: netlist_of(extracted, cell) for cell in PORTS}
@@ -567,6 +564,56 @@ def run_corner(corner: session.Corner, folder: Path, extracted: Path, lib_dir: P
     # every table read once before the runs, so that a Liberty the sum can't read fails at once
     for path in PATHS:
         liberty_sum(library, path, Drive(0.0, DATA_SLEW_NS, loads[path]) if path in loads else None, str(lib_path))
+    return setting, library, lib_path, loads, texts
+
+
+def decisive_ns(liberty_ns: float) -> float:
+    """The latest capture time (ns) at which the Liberty's figure is not yet early: the greater of 5 % and 2 ps
+    above it, as judgement() reads the limits."""
+    if not (isinstance(liberty_ns, (int, float)) and math.isfinite(liberty_ns) and liberty_ns > 0):
+        raise MuxPathError(f"the Liberty's figure {liberty_ns!r} ns is not above zero")
+    return max(liberty_ns / (1 - LIMIT_SHARE), liberty_ns + LIMIT_NS)
+
+
+def check_path(setting: Setting, path: str, liberty_ns: float, folder: Path) -> dict:
+    """The relaxed run and one trial at decisive_ns(LIBERTY_NS). Capture there puts the least capturing time at or
+    below it, so the Liberty is not early; no capture puts it above, so the Liberty is early. Both read capture
+    as growing with the time before the edge, as the bisection does."""
+    at = decisive_ns(liberty_ns)
+    if not BRACKET.lo < at < BRACKET.hi:
+        raise MuxPathError(f"{path} at {setting.corner.name}: a trial at {at:g} ns lies outside the bench's "
+                           f"{BRACKET.lo:g} to {BRACKET.hi:g} ns")
+    clk_to_q = relaxed(setting, path, folder / "relaxed")
+    found = trial(setting, path, at, EDGE_NS + MARGIN * clk_to_q, folder / "decisive")
+    return {"liberty_ns": liberty_ns, "decisive_ns": at, "captures": found.passed, "early": not found.passed,
+            "relaxed_clk_to_q_ns": clk_to_q, "trial": dataclasses.astuple(found)}
+
+
+def check_corner(corner: session.Corner, folder: Path, extracted: Path, lib_dir: Path, pdk_root: Path,
+                 jobs: int = JOBS, ngspice: str | None = None) -> dict:
+    """Whether the Liberty is early on each path of CORNER, by one trial a path at the edge of the limits: two
+    ngspice runs a path against the search's thirteen."""
+    if jobs < 1:
+        raise MuxPathError("--jobs must be at least 1")
+    setting, library, lib_path, loads, _ = prepare(corner, folder, extracted, lib_dir, pdk_root, ngspice)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        drives = {path: pool.submit(drive, setting, load, not RISES[path], folder / "drivers" / path)
+                  for path, load in loads.items()}
+        sums = {path: liberty_sum(library, path, drives[path].result() if path in drives else None,
+                                  str(lib_path))["ns"] for path in PATHS}
+        checks = {path: pool.submit(check_path, setting, path, sums[path], folder / path) for path in PATHS}
+        return {path: future.result() for path, future in checks.items()}
+
+
+def run_corner(corner: session.Corner, folder: Path, extracted: Path, lib_dir: Path, pdk_root: Path, command: str,
+               jobs: int = JOBS, bracket: Bracket = BRACKET, ngspice: str | None = None) -> dict:
+    """Every path of CORNER, the runs in FOLDER (made afresh), the Liberty from LIB_DIR; the figures and their
+    sources."""
+    start = time.monotonic()
+    bracket.check()
+    if jobs < 1:
+        raise MuxPathError("--jobs must be at least 1")
+    setting, library, lib_path, loads, texts = prepare(corner, folder, extracted, lib_dir, pdk_root, ngspice)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         # the inverter's input edge is the opposite of A0's
         drives = {path: pool.submit(drive, setting, load, not RISES[path], folder / "drivers" / path)
