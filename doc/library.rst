@@ -829,10 +829,16 @@ follows OpenSTA: linear in each axis within a segment, the end segment extended 
 
 The Liberty is early on a path when its sum lies below the transistors' figure by more than 5 % and by more than
 2 ps. ``python -m ulvane.muxpath`` exits 1 when a path is early and 2 when it states no figure, so ``make
-mux-path`` fails on either. ``python -m pytest -m slow tests/test_muxpath.py`` runs the whole bench at the three
-corners and fails on any early path. No path is early, and the Liberty is late on each by the margin that
-reports/mux_path.md gives, with the run and its commit. At commit f2a55c8 the test took 105 s on 2 cores
-(``taskset -c 4,5``).
+mux-path`` fails on either. No path is early, and the Liberty is late on each by the margin that
+reports/mux_path.md gives, with the run and its commit.
+
+``python -m pytest -m slow tests/test_muxpath.py`` decides each path at the three corners with two runs instead
+of the search: the relaxed run, and one trial at the latest capture time at which the Liberty is not yet early,
+the greater of its figure over 0.95 and its figure plus 2 ps. Capture there puts the path's figure at or below
+that time, and no capture puts it above, since capture grows with the time before the edge, as the search also
+takes it. The test fails on any early path. At commit 68ef382 it found none, in 22 s on 2 cores (``taskset -c
+2,3``). On the Liberty of commit 0455222, whose tables came from ideal sources on A0 and A1, the same check found
+all nine paths early.
 
 Cross-checks
 ------------
