@@ -7,7 +7,6 @@ import math
 import os
 import shutil
 import sys
-import tomllib
 from pathlib import Path
 
 from ulvane import cells, logic, sequential, session, spice
@@ -189,8 +188,6 @@ def plans(corner: Corner, table: dict, names: list[str], extracted: Path) -> lis
                    thresholds, tuple(range(POINTS)), tuple(range(POINTS)), True, [str(extracted / f"{name}.spice")],
                    top_load, hold=library == "ulvane_gdi", driven=tuple(entry.get("driven", ())),
                    driver=entry.get("driver", ""))
-        if bool(own.driven) != bool(own.driver):
-            raise CharacteriseError(f"cells.toml: [{name}] needs both driver and driven, or neither")
         found.append(own)
         for reference in kit_references(own, entry):
             reference.tag = f"p{len(found)}"
@@ -904,7 +901,7 @@ def session_groups(corner: Corner, table: dict, names: list[str], extracted: Pat
 
 def characterise(corner: Corner, names: list[str], folder: Path, extracted: Path, pdk_root: Path,
                  ngspice: str | None = None) -> dict:
-    table = tomllib.loads(cells.TABLE.read_text())
+    table = cells.load()
     found_groups = session_groups(corner, table, names, extracted)
     for group in found_groups:
         for path in group_netlists(group, extracted):
@@ -937,13 +934,13 @@ def main(argv: list[str] | None = None) -> int:
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     try:
         corner = session.corner_named(args.corner)
-        table = tomllib.loads(cells.TABLE.read_text())
+        table = cells.load()
         names = args.cells or [n for n, e in table.items() if e.get("built") and "library" in e]
         folder = args.out / args.corner
         if folder.exists():
             shutil.rmtree(folder)
         found = characterise(corner, names, folder / "run", args.extracted.resolve(), pdk_root)
-    except (spice.SpiceError, OSError, KeyError, logic.LogicError) as error:
+    except (spice.SpiceError, OSError, KeyError, logic.LogicError, cells.CellTableError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     (folder / "results.json").write_text(json.dumps(found, indent=1) + "\n")

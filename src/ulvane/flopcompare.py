@@ -157,11 +157,15 @@ def flag(values: dict[str, float], name: str) -> bool:
     return value == 1.0
 
 
-def passes(trial: Trial, q_rises: bool, vdd: float) -> bool:
+def captures(edge_v: float, check_v: float, final_v: float, q_rises: bool, vdd: float) -> bool:
     """Q on its starting side at the tested edge, past 50 % towards the right value at the check time, still there
     at the end of the window."""
     half, sign = vdd / 2, 1 if q_rises else -1
-    return sign * (trial.edge_v - half) < 0 and sign * (trial.check_v - half) > 0 and sign * (trial.final_v - half) > 0
+    return sign * (edge_v - half) < 0 and sign * (check_v - half) > 0 and sign * (final_v - half) > 0
+
+
+def passes(trial: Trial, q_rises: bool, vdd: float) -> bool:
+    return captures(trial.edge_v, trial.check_v, trial.final_v, q_rises, vdd)
 
 
 def trials_of(values: dict[str, float], name: str, bracket: Bracket) -> list[Trial]:

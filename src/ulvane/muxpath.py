@@ -17,7 +17,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from ulvane import cells, session, spice, swing
+from ulvane import cells, flopcompare, session, spice, swing
 from ulvane.liberty import text_of
 
 DESCRIPTION = ("ul_tgmux2_1 with sky130_fd_sc_hd__inv_1 on A0 and A1 and ul_dfrsbq_1 on X, at one corner: the least "
@@ -48,8 +48,8 @@ STORE_NS, RELEASE_NS, EDGE_NS, WINDOW_NS = 0.3, 1.3, 4.8, 3.0
 END_NS = EDGE_NS + WINDOW_NS - 0.01
 # D settled long before the edge, for the relaxed CLK to Q (ns before the edge)
 RELAXED_NS = 2.5
-# a trial passes when Q is past 50 % at the edge plus MARGIN times the relaxed CLK to Q
-MARGIN = 1.1
+# a trial passes when Q is past 50 % at the edge plus MARGIN times the relaxed CLK to Q, as for the flop's own
+MARGIN = flopcompare.MARGIN
 # a moving input's edge starts at least this long after CLK falls from the storing edge (ns)
 CLEAR_NS = 0.5
 RESOLUTION_NS = 0.002
@@ -143,13 +143,11 @@ class Table:
 
 
 def passes(edge_v: float, check_v: float, end_v: float, rises: bool, vdd: float) -> bool:
-    """Q on its starting side at the tested edge, past 50 % towards the new value at the check time, and still
-    there at the window's end."""
+    """The flop comparison's capture rule, on levels that must all be numbers."""
     levels = (edge_v, check_v, end_v)
     if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in levels):
         raise MuxPathError(f"Q levels {levels}: not all numbers")
-    half, sign = vdd * DELAY_SHARE, 1 if rises else -1
-    return sign * (edge_v - half) < 0 and sign * (check_v - half) > 0 and sign * (end_v - half) > 0
+    return flopcompare.captures(edge_v, check_v, end_v, rises, vdd)
 
 
 def bisect(judge: Callable[[float], Trial], bracket: Bracket, where: str) -> Search:
@@ -589,6 +587,12 @@ def check_path(setting: Setting, path: str, liberty_ns: float, folder: Path) -> 
             "relaxed_clk_to_q_ns": clk_to_q, "trial": dataclasses.astuple(found)}
 
 
+def submit_drives(pool, setting: Setting, loads: dict[str, float], folder: Path) -> dict:
+    """The inverter's run for each data path, into A0's load; its input edge is the opposite of A0's."""
+    return {path: pool.submit(drive, setting, load, not RISES[path], folder / "drivers" / path)
+            for path, load in loads.items()}
+
+
 def check_corner(corner: session.Corner, folder: Path, extracted: Path, lib_dir: Path, pdk_root: Path,
                  jobs: int = JOBS, ngspice: str | None = None) -> dict:
     """Whether the Liberty is early on each path of CORNER, by one trial a path at the edge of the limits: two
@@ -597,8 +601,7 @@ def check_corner(corner: session.Corner, folder: Path, extracted: Path, lib_dir:
         raise MuxPathError("--jobs must be at least 1")
     setting, library, lib_path, loads, _ = prepare(corner, folder, extracted, lib_dir, pdk_root, ngspice)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        drives = {path: pool.submit(drive, setting, load, not RISES[path], folder / "drivers" / path)
-                  for path, load in loads.items()}
+        drives = submit_drives(pool, setting, loads, folder)
         sums = {path: liberty_sum(library, path, drives[path].result() if path in drives else None,
                                   str(lib_path))["ns"] for path in PATHS}
         checks = {path: pool.submit(check_path, setting, path, sums[path], folder / path) for path in PATHS}
@@ -615,9 +618,7 @@ def run_corner(corner: session.Corner, folder: Path, extracted: Path, lib_dir: P
         raise MuxPathError("--jobs must be at least 1")
     setting, library, lib_path, loads, texts = prepare(corner, folder, extracted, lib_dir, pdk_root, ngspice)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        # the inverter's input edge is the opposite of A0's
-        drives = {path: pool.submit(drive, setting, load, not RISES[path], folder / "drivers" / path)
-                  for path, load in loads.items()}
+        drives = submit_drives(pool, setting, loads, folder)
         searches = {path: pool.submit(search, setting, path, folder / path, bracket) for path in PATHS}
         found_drives = {path: future.result() for path, future in drives.items()}
         found_searches = {path: future.result() for path, future in searches.items()}
