@@ -291,3 +291,8 @@ the design.
      - A0 and A1 characterised through inv_1's output resistance (library reference, Characterisation, Driven
        pins).
      - tests/test_muxpath.py, tests/test_driven_crosscheck.py.
+   * - N5
+     - ul_axs3_1's tables, made at trtol 1, lay up to 22.9 % off converged runs at their edges.
+     - high
+     - ul_axs3_1's circuit runs at trtol 0.003 (library reference, Characterisation, Simulator).
+     - tests/test_gdi_tables.py.

@@ -622,15 +622,17 @@ time step is a twentieth of the window. A window that turns out too short fails 
 delay cut off by the next edge: each edge must start within 5 % of VDD of the rail it leaves and end within 5 %
 of the rail it moves to, and a GDI output, which never reaches a rail, past its far slew threshold.
 
-Simulator. Besides ``gmin=1e-15`` and ngbehavior hsa, the transients run with ``method=gear trtol=1
-reltol=1e-3 chgtol=1e-16 abstol=1.8e-09`` and the klu solver. signoff's arcs check runs the same with trtol
-0.15. An input ramp is drawn through points on its line, 20 pieces, or pieces of 10 ps where it is shorter than
-0.2 ns, which make ngspice step through it. Without them the step of a slow ramp is set by the window alone: on
-ul_tgmux2_1 at tt_025C_1v80, a 5 ns ramp of A0 and 1.29 fF, a step of a twentieth of the window gave 104.5 and
-136.6 ps for the rise and fall delays against 101.9 and 147.6 ps with steps of at most 5 ps and trtol 0.15, and
-with 20 pieces and trtol 1 it gave 102.0 and 146.8 ps. On ul_axs3_1's BOUT falling with a 2.17 ns ramp of BIN,
-nine pieces of 240 ps gave 104.7 ps and 20 pieces 101.7 ps against 101.3 ps. On one copy of ul_fs_1 trtol 1
-moved delays by at most 0.1 % against trtol 0.5. The leakage operating points run with ``abstol=1e-15``.
+Simulator. Besides ``gmin=1e-15`` and ngbehavior hsa, the transients run with ``method=gear trtol=1 reltol=1e-3
+chgtol=1e-16 abstol=1.8e-09`` and the klu solver. ul_axs3_1's circuit runs with ``trtol=0.003``: a weak GDI edge
+can cross 50 % at a few mV a ns, where a small error in a level is a large one in time, and at trtol 1 its tables
+lay up to 22.9 % off converged runs (Cross-checks). signoff's arcs check runs the same options with trtol 0.15. An
+input ramp is drawn through points on its line, 20 pieces, or pieces of 10 ps where it is shorter than 0.2 ns,
+which make ngspice step through it. Without them the step of a slow ramp is set by the window alone: on ul_tgmux2_1
+at tt_025C_1v80, a 5 ns ramp of A0 and 1.29 fF, a step of a twentieth of the window gave 104.5 and 136.6 ps for the
+rise and fall delays against 101.9 and 147.6 ps with steps of at most 5 ps and trtol 0.15, and with 20 pieces and
+trtol 1 it gave 102.0 and 146.8 ps. On ul_axs3_1's BOUT falling with a 2.17 ns ramp of BIN, nine pieces of 240 ps
+gave 104.7 ps and 20 pieces 101.7 ps against 101.3 ps. On one copy of ul_fs_1 trtol 1 moved delays by at most 0.1 %
+against trtol 0.5. The leakage operating points run with ``abstol=1e-15``.
 
 Session. One ngspice session a corner holds one circuit for each subcircuit that it characterises: ul_fs_1, the
 kit's fa_1 with inv_1 (both references of it in one circuit), ul_axs3_1, ul_tgmux2_1, mux2_1 and the flop. A cell
@@ -871,6 +873,12 @@ GDI edge from its rail            a deck of its own (benches/gdi_rail_check.sp) 
                                   fresh extraction, ul_axs3_1's D started at 1.8 V by
                                   an initial condition, BIN falling with X = Y = 1, at
                                   tt, slew and load index 3
+ul_axs3_1 tables at their edges   a deck of its own (benches/gdi_table_check.sp) on a    built, within 5 % or 2 ps
+                                  fresh extraction: every arc at rows and columns 0, 3
+                                  and 6 and the three corners, outputs started at
+                                  their rails by initial conditions, each run made
+                                  again at a quarter of its step and truncation
+                                  tolerance
 ER, NMED, MRED of a cell          hand values                                            not built yet
 divider NMED                      Icarus against the Python model, exactly               not built yet
 block sleep leakage               the sum of per-cell leakages in the same states,       not built yet

@@ -106,27 +106,27 @@ library (ulvane_gdi__ss_100C_1v60) {
     }
     pin (X) {
       direction : input;
-      capacitance : 0.00170273;
-      rise_capacitance : 0.00170273;
-      fall_capacitance : 0.00170231;
+      capacitance : 0.00170471;
+      rise_capacitance : 0.00170471;
+      fall_capacitance : 0.00170406;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (Y) {
       direction : input;
-      capacitance : 0.00270828;
-      rise_capacitance : 0.00270828;
-      fall_capacitance : 0.00267833;
+      capacitance : 0.00270045;
+      rise_capacitance : 0.00270045;
+      fall_capacitance : 0.00266868;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
     }
     pin (BIN) {
       direction : input;
-      capacitance : 0.00429233;
-      rise_capacitance : 0.00429233;
-      fall_capacitance : 0.00428573;
+      capacitance : 0.00431657;
+      rise_capacitance : 0.00431657;
+      fall_capacitance : 0.00431516;
       max_transition : 1.5;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -144,46 +144,46 @@ library (ulvane_gdi__ss_100C_1v60) {
         cell_rise (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.305361, 0.368009, 0.483745, 0.685367, 1.03545, 1.67049, 2.8055", \
-                  "0.392375, 0.454771, 0.566944, 0.770047, 1.12212, 1.75584, 2.86459", \
-                  "0.71628, 0.776877, 0.880034, 1.06401, 1.40224, 2.02377, 3.12882", \
-                  "1.80448, 1.86614, 1.97197, 2.15599, 2.45807, 3.02337, 4.09008", \
-                  "5.36181, 5.45244, 5.57554, 5.75436, 6.07418, 6.62198, 7.59488", \
-                  "16.2278, 16.4937, 16.8503, 17.2972, 17.829, 18.4441, 19.4194", \
-                  "49.1296, 49.9427, 51.0233, 52.361, 53.9254, 55.6844, 57.624");
+          values ("0.310292, 0.374568, 0.489229, 0.692751, 1.05562, 1.70201, 2.85075", \
+                  "0.400355, 0.463551, 0.575935, 0.77623, 1.13421, 1.7752, 2.91969", \
+                  "0.720849, 0.782809, 0.892018, 1.0858, 1.43371, 2.05797, 3.18273", \
+                  "1.80363, 1.8655, 1.97235, 2.16008, 2.49405, 3.09568, 4.18038", \
+                  "5.36181, 5.45238, 5.57556, 5.75251, 6.06961, 6.63993, 7.6748", \
+                  "16.2278, 16.4938, 16.8503, 17.2972, 17.8288, 18.4422, 19.3976", \
+                  "49.1296, 49.9425, 51.0232, 52.3605, 53.9251, 55.6847, 57.6238");
         }
         rise_transition (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.232699, 0.286523, 0.386419, 0.559828, 0.85782, 1.39935, 2.36774", \
-                  "0.228216, 0.282434, 0.380442, 0.557499, 0.862302, 1.40946, 2.35791", \
-                  "0.246819, 0.294858, 0.380252, 0.540191, 0.839808, 1.38637, 2.34651", \
-                  "0.433554, 0.462756, 0.523789, 0.649459, 0.878502, 1.35409, 2.3022", \
-                  "1.32376, 1.32422, 1.32491, 1.34788, 1.47829, 1.8027, 2.51453", \
-                  "4.31212, 4.31177, 4.31152, 4.31247, 4.31587, 4.32383, 4.61429", \
-                  "14.0649, 14.0592, 14.0543, 14.0523, 14.0521, 14.0535, 14.0638");
+          values ("0.237248, 0.292226, 0.390256, 0.563739, 0.872303, 1.42107, 2.39531", \
+                  "0.236222, 0.291347, 0.389359, 0.5633, 0.871964, 1.42075, 2.39546", \
+                  "0.251383, 0.300785, 0.392234, 0.56198, 0.871327, 1.41941, 2.39492", \
+                  "0.432505, 0.461989, 0.524118, 0.653537, 0.914521, 1.42639, 2.39296", \
+                  "1.32375, 1.32414, 1.32496, 1.34595, 1.47371, 1.82066, 2.59457", \
+                  "4.31217, 4.31199, 4.31166, 4.31284, 4.31572, 4.32243, 4.59251", \
+                  "14.065, 14.0579, 14.0546, 14.0511, 14.0515, 14.0546, 14.0638");
         }
         cell_fall (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.155181, 0.18296, 0.231973, 0.318561, 0.471708, 0.745393, 1.22358", \
-                  "0.237381, 0.264206, 0.310803, 0.394165, 0.544939, 0.814412, 1.28831", \
-                  "0.534642, 0.561052, 0.604596, 0.681104, 0.820124, 1.07432, 1.53036", \
-                  "1.52019, 1.56533, 1.62655, 1.70533, 1.82657, 2.04797, 2.46161", \
-                  "4.3096, 4.45153, 4.63742, 4.86458, 5.12988, 5.43397, 5.80803", \
-                  "11.927, 12.4007, 13.0181, 13.7604, 14.5977, 15.505, 16.4771", \
-                  "31.8839, 33.4205, 35.4517, 37.9202, 40.7159, 43.7149, 46.827");
+          values ("0.15723, 0.185666, 0.235734, 0.324399, 0.481971, 0.762327, 1.26094", \
+                  "0.238251, 0.265588, 0.313661, 0.399304, 0.553107, 0.829557, 1.32474", \
+                  "0.534582, 0.560688, 0.605058, 0.683236, 0.824987, 1.08535, 1.56278", \
+                  "1.52025, 1.56538, 1.62654, 1.70531, 1.82544, 2.0515, 2.47875", \
+                  "4.30968, 4.45154, 4.63736, 4.86461, 5.12988, 5.43392, 5.80632", \
+                  "11.9269, 12.4008, 13.0182, 13.7605, 14.5976, 15.505, 16.4771", \
+                  "31.884, 33.4213, 35.4512, 37.9203, 40.7158, 43.7152, 46.8261");
         }
         fall_transition (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.701262, 0.874986, 1.15629, 1.6579, 2.54859, 4.12713, 6.65597", \
-                  "0.707673, 0.86661, 1.15014, 1.65014, 2.54106, 4.11813, 6.91424", \
-                  "0.692627, 0.84409, 1.12195, 1.61545, 2.51159, 4.09577, 6.89169", \
-                  "0.755332, 0.883148, 1.12882, 1.57432, 2.40229, 3.96802, 6.79751", \
-                  "1.39062, 1.46811, 1.62982, 1.94236, 2.60101, 3.90512, 6.48317", \
-                  "4.51298, 4.50838, 4.50063, 4.49055, 4.70953, 5.53067, 7.34156", \
-                  "14.7835, 14.7815, 14.766, 14.7406, 14.7027, 14.6576, 14.897");
+          values ("0.730748, 0.891122, 1.17665, 1.68308, 2.58417, 4.18349, 7.02444", \
+                  "0.730527, 0.891194, 1.17659, 1.68302, 2.58321, 4.18385, 7.02293", \
+                  "0.730141, 0.890673, 1.17614, 1.68253, 2.58393, 4.18327, 7.02092", \
+                  "0.77083, 0.915503, 1.18291, 1.6809, 2.5832, 4.18166, 7.02188", \
+                  "1.38974, 1.46296, 1.62542, 1.98163, 2.72516, 4.20338, 7.01375", \
+                  "4.51314, 4.50823, 4.50054, 4.4903, 4.68972, 5.55681, 7.69526", \
+                  "14.7839, 14.7808, 14.7665, 14.7401, 14.7031, 14.6573, 14.8576");
         }
       }
       timing () {
@@ -193,46 +193,46 @@ library (ulvane_gdi__ss_100C_1v60) {
         cell_rise (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.0492898, 0.0536011, 0.0612199, 0.0749592, 0.099318, 0.142074, 0.218", \
-                  "0.0993974, 0.108422, 0.121955, 0.141222, 0.167538, 0.209984, 0.287224", \
-                  "0.195579, 0.215349, 0.244908, 0.286312, 0.342431, 0.415621, 0.509487", \
-                  "0.355095, 0.400284, 0.467366, 0.559424, 0.682982, 0.842165, 1.04351", \
-                  "0.500334, 0.609494, 0.761291, 0.982389, 1.26278, 1.62605, 2.07167", \
-                  "0.232904, 0.394313, 0.67202, 1.19532, 1.88152, 2.7464, 3.78472", \
-                  "0.160954, 0.199804, 0.268242, 0.328498, 1.00497, 2.74322, 5.32866");
+          values ("0.049384, 0.0536804, 0.0612314, 0.0747128, 0.0987264, 0.141431, 0.217326", \
+                  "0.0994817, 0.108537, 0.122077, 0.14134, 0.167649, 0.210009, 0.285699", \
+                  "0.195596, 0.215466, 0.244982, 0.286587, 0.342719, 0.416052, 0.509924", \
+                  "0.354041, 0.399465, 0.466203, 0.559213, 0.682997, 0.842486, 1.04399", \
+                  "0.490933, 0.599183, 0.757962, 0.976615, 1.26243, 1.62333, 2.07052", \
+                  "0.210711, 0.346558, 0.657356, 1.16447, 1.85441, 2.71775, 3.76195", \
+                  "0.168924, 0.208616, 0.277046, 0.402917, 0.915794, 2.66924, 5.18416");
         }
         rise_transition (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.00443684, 0.0048436, 0.00641769, 0.00959686, 0.0151454, 0.0244896, 0.0410317", \
-                  "0.0100614, 0.0106748, 0.0117715, 0.0132252, 0.0154127, 0.0240081, 0.0418841", \
-                  "0.024479, 0.0256935, 0.0275414, 0.0305118, 0.0346387, 0.039944, 0.0474486", \
-                  "0.0659022, 0.0670503, 0.0705565, 0.0751879, 0.0826548, 0.0931573, 0.107511", \
-                  "0.211399, 0.206672, 0.197467, 0.205114, 0.209976, 0.232968, 0.257726", \
-                  "1.0504, 0.899051, 0.738552, 0.682591, 0.647327, 0.6579, 0.683936", \
-                  "8.13444, 7.08131, 5.99966, 4.29605, 2.86677, 2.25105, 2.15724");
+          values ("0.00439861, 0.00479565, 0.00634284, 0.00930649, 0.0145714, 0.0239266, 0.0405326", \
+                  "0.00997889, 0.0106456, 0.0116871, 0.0131993, 0.0153666, 0.0239185, 0.0405322", \
+                  "0.0239835, 0.0252048, 0.0271722, 0.0301093, 0.0342785, 0.0399253, 0.047418", \
+                  "0.0632343, 0.0648487, 0.0678734, 0.0729737, 0.08079, 0.0917756, 0.106541", \
+                  "0.197191, 0.192689, 0.19145, 0.195589, 0.206568, 0.225366, 0.252833", \
+                  "1.04096, 0.851241, 0.711404, 0.63563, 0.608486, 0.6169, 0.65354", \
+                  "8.28325, 7.32239, 6.00272, 4.35945, 2.77134, 2.13333, 1.97147");
         }
         cell_fall (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.116861, 0.144901, 0.19387, 0.279165, 0.432994, 0.706425, 1.18741", \
-                  "0.116905, 0.140083, 0.183211, 0.269475, 0.416714, 0.679805, 1.15446", \
-                  "0.131287, 0.159297, 0.209818, 0.297148, 0.440525, 0.682459, 1.13318", \
-                  "0.144434, 0.171588, 0.221503, 0.310973, 0.474263, 0.767347, 1.25192", \
-                  "0.157272, 0.189195, 0.243249, 0.339426, 0.501839, 0.782796, 1.29769", \
-                  "0.164962, 0.199709, 0.260447, 0.365311, 0.547117, 0.852671, 1.3842", \
-                  "0.168324, 0.204623, 0.268654, 0.381072, 0.577853, 0.917157, 1.50021");
+          values ("0.117243, 0.145851, 0.196008, 0.284689, 0.442248, 0.722566, 1.221", \
+                  "0.116811, 0.139985, 0.183094, 0.268419, 0.420076, 0.693854, 1.1867", \
+                  "0.130836, 0.159109, 0.209566, 0.296877, 0.440199, 0.681849, 1.13951", \
+                  "0.143263, 0.171207, 0.220739, 0.309636, 0.473337, 0.766238, 1.25072", \
+                  "0.15667, 0.188081, 0.242784, 0.336657, 0.498259, 0.780295, 1.29497", \
+                  "0.164657, 0.199263, 0.259782, 0.3647, 0.544672, 0.851259, 1.37057", \
+                  "0.168129, 0.204378, 0.268323, 0.380639, 0.576484, 0.91488, 1.4931");
         }
         fall_transition (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.692394, 0.859454, 1.13845, 1.63366, 2.51099, 4.05683, 6.42697", \
-                  "0.697744, 0.856285, 1.13701, 1.6252, 2.50048, 4.04064, 6.77531", \
-                  "0.719471, 0.887752, 1.16592, 1.65309, 2.50058, 4.03121, 6.7455", \
-                  "1.05058, 1.20392, 1.44794, 1.94895, 2.79521, 4.25633, 6.89093", \
-                  "1.89174, 2.08562, 2.44358, 3.04963, 4.02177, 5.49359, 8.06527", \
-                  "4.44815, 4.62446, 4.92664, 5.52546, 6.67328, 8.7451, 12.092", \
-                  "12.7963, 12.9749, 13.2906, 13.8385, 14.8194, 16.6458, 20.1746");
+          values ("0.730089, 0.890632, 1.17602, 1.68232, 2.58325, 4.18205, 7.02231", \
+                  "0.716427, 0.884174, 1.17588, 1.6829, 2.58278, 4.18271, 7.02284", \
+                  "0.721095, 0.893597, 1.1838, 1.68614, 2.5786, 4.18275, 7.02137", \
+                  "1.05017, 1.203, 1.44772, 1.94674, 2.81179, 4.3194, 7.04691", \
+                  "1.88804, 2.08544, 2.44085, 3.04948, 4.02111, 5.48908, 8.08602", \
+                  "4.44228, 4.61579, 4.92766, 5.51876, 6.66715, 8.74044, 12.0961", \
+                  "12.8022, 12.9805, 13.3046, 13.8559, 14.8347, 16.5765, 20.1581");
         }
       }
       internal_power () {
@@ -240,24 +240,24 @@ library (ulvane_gdi__ss_100C_1v60) {
         rise_power (ul_axs3_1_power_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.00115749, 0.00110326, 0.00112566, 0.00114299, 0.00114705, 0.00112409, 0.00103719", \
-                  "0.00101523, 0.00102767, 0.00104549, 0.00106717, 0.00108284, 0.0010835, 0.00102241", \
-                  "0.00100607, 0.00100554, 0.00100508, 0.000999833, 0.00100437, 0.00100978, 0.000981154", \
-                  "0.000720648, 0.000728472, 0.000736347, 0.00106243, 0.00104171, 0.000988238, 0.000888497", \
-                  "0.00156591, 0.00153689, 0.00149746, 0.000747294, 0.000735354, 0.00128266, 0.0011836", \
-                  "0.00331339, 0.00324103, 0.0031364, 0.00298829, 0.00279524, 0.000722667, 0.000666687", \
-                  "0.00952474, 0.00938163, 0.00915777, 0.00880588, 0.00833185, 0.00782424, 0.00703683");
+          values ("0.00118735, 0.00111974, 0.00114584, 0.00117523, 0.00120283, 0.00122428, 0.001286", \
+                  "0.00103004, 0.00104281, 0.00106283, 0.0010912, 0.00112646, 0.0011637, 0.0011954", \
+                  "0.00101449, 0.00101672, 0.00102225, 0.00103329, 0.00105283, 0.00108189, 0.00111834", \
+                  "0.00111233, 0.00110306, 0.00109157, 0.00107928, 0.00106939, 0.00106574, 0.00107225", \
+                  "0.00156969, 0.00154043, 0.00149992, 0.00144788, 0.00138572, 0.00131878, 0.00125416", \
+                  "0.00331269, 0.0032392, 0.00313282, 0.00299022, 0.00281241, 0.00260254, 0.00236943", \
+                  "0.00948201, 0.0093334, 0.00910897, 0.0087825, 0.00834296, 0.00080899, 0.00711453");
         }
         fall_power (ul_axs3_1_power_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.00115749, 0.00110326, 0.00112566, 0.00114299, 0.00114705, 0.00112409, 0.00103719", \
-                  "0.00101523, 0.00102767, 0.00104549, 0.00106717, 0.00108284, 0.0010835, 0.00102241", \
-                  "0.00100607, 0.00100554, 0.00100508, 0.000999833, 0.00100437, 0.00100978, 0.000981154", \
-                  "0.00110557, 0.00109443, 0.00108023, 0.00106243, 0.00104171, 0.000988238, 0.000888497", \
-                  "0.00156591, 0.00153689, 0.00149746, 0.00143513, 0.0013663, 0.00128266, 0.0011836", \
-                  "0.00331339, 0.00324103, 0.0031364, 0.00298829, 0.00279524, 0.00257118, 0.00232528", \
-                  "0.00952474, 0.00938163, 0.00915777, 0.00880588, 0.00833185, 0.000732921, 0.00703683");
+          values ("0.00118735, 0.00111974, 0.00114584, 0.00117523, 0.00120283, 0.00122428, 0.001286", \
+                  "0.00103004, 0.00104281, 0.00106283, 0.0010912, 0.00112646, 0.0011637, 0.0011954", \
+                  "0.00101449, 0.00101672, 0.00102225, 0.00103329, 0.00105283, 0.00108189, 0.00111834", \
+                  "0.00111233, 0.00110306, 0.00109157, 0.00107928, 0.00106939, 0.00106574, 0.00107225", \
+                  "0.00156969, 0.00154043, 0.00149992, 0.00144788, 0.00138572, 0.00131878, 0.00125416", \
+                  "0.00331269, 0.0032392, 0.00313282, 0.00299022, 0.00281241, 0.00260254, 0.00236943", \
+                  "0.00948201, 0.0093334, 0.00910897, 0.0087825, 0.00834296, 0.00779125, 0.00711453");
         }
       }
       internal_power () {
@@ -265,24 +265,24 @@ library (ulvane_gdi__ss_100C_1v60) {
         rise_power (ul_axs3_1_power_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("-0.000156748, -0.000219013, -0.00022076, -0.000222725, -0.000225439, -0.000227184, 1.83066e-06", \
-                  "-0.000213941, 2.84714e-05, -0.000215978, 1.29415e-05, -0.00022237, -0.000224532, -1.12412e-05", \
-                  "3.54105e-05, 3.10324e-05, 2.48528e-05, 1.73264e-05, -0.000217505, -0.000218459, -0.000223784", \
-                  "4.44276e-05, 3.92014e-05, 3.26538e-05, 2.51114e-05, 1.64921e-05, 8.33597e-06, -9.99716e-07", \
-                  "6.03768e-05, -0.000170134, 4.62189e-05, 3.97965e-05, 2.8561e-05, -0.000198884, -0.00020453", \
-                  "7.34368e-05, -0.000143579, -0.000147374, -0.000160444, 4.72924e-05, -0.000179714, -0.00018849", \
-                  "6.93541e-05, 6.90153e-05, 6.56749e-05, 5.06592e-05, -0.000142754, -0.0001538, -0.0001643");
+          values ("5.98622e-05, 2.57052e-05, 2.10136e-05, -0.000222343, 8.97141e-06, 2.12677e-06, -0.00019937", \
+                  "-0.000214981, -0.000216575, -0.000218483, -0.000220545, -0.000222147, 2.7326e-06, -4.39206e-06", \
+                  "3.47141e-05, -0.000210294, 2.51724e-05, 1.87978e-05, 1.16902e-05, 4.32553e-06, -0.000222285", \
+                  "-0.000192537, 3.82251e-05, 3.17654e-05, 2.44308e-05, 1.65232e-05, -0.000214897, 6.09581e-07", \
+                  "-0.000167508, 5.21023e-05, -0.000179298, -0.000187135, -0.000194418, -0.000201925, 7.18986e-06", \
+                  "7.21645e-05, 6.63784e-05, -0.00015227, 4.96877e-05, -0.000170823, -0.000181099, -0.000190558", \
+                  "8.80423e-05, 8.03752e-05, 7.33469e-05, -0.000134421, 5.38936e-05, -0.000155191, 3.00794e-05");
         }
         fall_power (ul_axs3_1_power_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("5.71583e-05, 2.09538e-05, 1.62304e-05, 9.98442e-06, 2.87773e-06, -4.97325e-06, 1.83066e-06", \
-                  "-0.000213941, -0.000213783, -0.000215978, -0.000218736, 4.61813e-06, -0.000224532, -1.12412e-05", \
-                  "-0.000205867, -0.000208341, -0.000212033, -0.000214534, -0.000217505, 9.19069e-07, -1.12403e-05", \
-                  "-0.000190144, -0.00019537, -0.000199157, -0.000204803, -0.000209861, -0.000212848, -0.000216237", \
-                  "6.03768e-05, 5.76946e-05, 4.62189e-05, 3.97965e-05, -0.000192385, -0.000198884, -0.00020453", \
-                  "7.34368e-05, 7.23546e-05, 6.81429e-05, -0.000160444, 4.72924e-05, 2.97593e-05, 2.05877e-05", \
-                  "6.93541e-05, 6.90153e-05, 6.56749e-05, 5.06592e-05, 4.25095e-05, 3.04932e-05, 2.07674e-05");
+          values ("5.98622e-05, 2.57052e-05, 2.10136e-05, 1.5279e-05, 8.97141e-06, -0.0002243, -0.00019937", \
+                  "-0.000214981, -0.000216575, -0.000218483, 1.62769e-05, 9.68924e-06, -0.000223366, -4.39206e-06", \
+                  "-0.00020766, -0.000210294, -0.000213177, -0.000216223, -0.000218777, 4.32553e-06, -0.000222285", \
+                  "-0.000192537, 3.82251e-05, -0.00020139, -0.000206588, -0.00021131, -0.000214897, 6.09581e-07", \
+                  "-0.000167508, 5.21023e-05, -0.000179298, -0.000187135, -0.000194418, -0.000201925, -0.000207687", \
+                  "7.21645e-05, 6.63784e-05, 5.90065e-05, 4.96877e-05, 3.95397e-05, -0.000181099, -0.000190558", \
+                  "8.80423e-05, 8.03752e-05, 7.33469e-05, 6.35952e-05, 5.38936e-05, 4.28694e-05, 3.00794e-05");
         }
       }
     }
@@ -299,46 +299,46 @@ library (ulvane_gdi__ss_100C_1v60) {
         cell_rise (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.33881, 0.415805, 0.539814, 0.753281, 1.12688, 1.78086, 2.87738", \
-                  "0.407365, 0.48293, 0.608058, 0.820624, 1.19001, 1.84067, 2.99293", \
-                  "0.5816, 0.670475, 0.810729, 1.03427, 1.40822, 2.0536, 3.20289", \
-                  "0.973755, 1.07366, 1.24763, 1.53035, 1.9864, 2.71825, 3.86985", \
-                  "1.87915, 1.98694, 2.18936, 2.56189, 3.15898, 4.07977, 5.58464", \
-                  "3.90718, 4.07028, 4.36424, 4.85951, 5.68423, 6.9901, 8.91651", \
-                  "9.13239, 9.36333, 9.79009, 10.5761, 11.7933, 13.6022, 16.4147");
+          values ("0.343903, 0.420322, 0.54984, 0.773201, 1.16462, 1.85587, 3.08209", \
+                  "0.411487, 0.487928, 0.617455, 0.840875, 1.2327, 1.92453, 3.14975", \
+                  "0.584231, 0.671938, 0.813967, 1.04942, 1.45175, 2.14964, 3.37735", \
+                  "0.976183, 1.07633, 1.25174, 1.53212, 1.98844, 2.75242, 4.04881", \
+                  "1.88122, 1.99356, 2.1983, 2.56715, 3.15509, 4.09156, 5.60576", \
+                  "3.89496, 4.0814, 4.38585, 4.87284, 5.69295, 6.98337, 8.98382", \
+                  "8.97528, 9.2685, 9.7553, 10.5362, 11.7347, 13.5895, 16.4599");
         }
         rise_transition (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.201484, 0.264525, 0.363774, 0.533544, 0.830557, 1.34905, 2.20693", \
-                  "0.202467, 0.264171, 0.364446, 0.533323, 0.825602, 1.34096, 2.25429", \
-                  "0.189802, 0.258779, 0.365944, 0.536825, 0.824521, 1.32941, 2.23796", \
-                  "0.191914, 0.253439, 0.366504, 0.554424, 0.868463, 1.39203, 2.23157", \
-                  "0.287135, 0.320967, 0.408166, 0.590537, 0.910419, 1.44105, 2.41046", \
-                  "0.513192, 0.531432, 0.617952, 0.760131, 1.0517, 1.56967, 2.46783", \
-                  "1.05844, 1.09607, 1.12733, 1.3357, 1.60551, 2.00324, 2.91404");
+          values ("0.206656, 0.269057, 0.373769, 0.553357, 0.867766, 1.42363, 2.41123", \
+                  "0.206568, 0.269024, 0.373778, 0.553377, 0.867992, 1.42405, 2.41017", \
+                  "0.192381, 0.260123, 0.369324, 0.551728, 0.86784, 1.42387, 2.41122", \
+                  "0.193268, 0.255801, 0.370335, 0.555605, 0.869911, 1.42597, 2.41083", \
+                  "0.289221, 0.328056, 0.413403, 0.596478, 0.90822, 1.45126, 2.42802", \
+                  "0.485402, 0.538751, 0.62407, 0.76421, 1.05828, 1.58742, 2.53114", \
+                  "0.88311, 0.953951, 1.07268, 1.26113, 1.54092, 2.02612, 2.93421");
         }
         cell_fall (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.0728444, 0.0789361, 0.0897826, 0.109158, 0.143729, 0.20464, 0.313414", \
-                  "0.118999, 0.126588, 0.139264, 0.160208, 0.194771, 0.255748, 0.364809", \
-                  "0.205124, 0.219142, 0.241518, 0.276101, 0.32756, 0.404213, 0.521503", \
-                  "0.327377, 0.358196, 0.40689, 0.478965, 0.581852, 0.724278, 0.915366", \
-                  "0.372184, 0.442087, 0.552258, 0.713457, 0.939152, 1.24082, 1.63053", \
-                  "-0.201089, -0.0496007, 0.190396, 0.54413, 1.03677, 1.69975, 2.55099", \
-                  "-3.34496, -3.01865, -2.52744, -1.8027, -0.758451, 0.621898, 2.44803");
+          values ("0.0728135, 0.0789193, 0.089734, 0.10893, 0.143029, 0.203598, 0.311175", \
+                  "0.119037, 0.126628, 0.13931, 0.160257, 0.194793, 0.255455, 0.363094", \
+                  "0.205279, 0.219387, 0.241872, 0.276355, 0.327754, 0.404425, 0.521715", \
+                  "0.327932, 0.359, 0.407641, 0.480135, 0.583298, 0.724985, 0.916619", \
+                  "0.373442, 0.444349, 0.554271, 0.716137, 0.942566, 1.24558, 1.63965", \
+                  "-0.192572, -0.0370979, 0.203854, 0.558746, 1.05565, 1.72051, 2.57836", \
+                  "-3.30344, -2.97966, -2.48118, -1.74724, -0.71392, 0.684959, 2.51839");
         }
         fall_transition (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.00503473, 0.00637335, 0.00871196, 0.0127534, 0.0201213, 0.0329336, 0.0564773", \
-                  "0.00629223, 0.0074584, 0.00958891, 0.0131135, 0.0202185, 0.0337913, 0.056194", \
-                  "0.0116164, 0.013419, 0.0162219, 0.0199635, 0.0265095, 0.0374435, 0.0566436", \
-                  "0.026798, 0.0301273, 0.0347988, 0.041624, 0.050444, 0.0625063, 0.0821494", \
-                  "0.0667608, 0.0741936, 0.080905, 0.0938324, 0.110989, 0.132462, 0.165015", \
-                  "0.162181, 0.17101, 0.191132, 0.219956, 0.258183, 0.299215, 0.360045", \
-                  "0.40999, 0.415202, 0.452176, 0.504278, 0.566079, 0.650912, 0.799353");
+          values ("0.00501588, 0.00631563, 0.00863881, 0.0127805, 0.0201291, 0.0331696, 0.0563306", \
+                  "0.00619566, 0.00743563, 0.00955897, 0.0130668, 0.0201292, 0.0331702, 0.0563284", \
+                  "0.0115646, 0.0132427, 0.0158297, 0.0198018, 0.0262547, 0.0373407, 0.0565306", \
+                  "0.026602, 0.0297136, 0.0343164, 0.0408271, 0.0498263, 0.062396, 0.0815457", \
+                  "0.065319, 0.0713051, 0.0801546, 0.0925899, 0.109276, 0.131279, 0.160454", \
+                  "0.159564, 0.170266, 0.187004, 0.211878, 0.246388, 0.29151, 0.348869", \
+                  "0.380988, 0.394481, 0.420681, 0.46626, 0.536671, 0.635589, 0.763695");
         }
       }
       timing () {
@@ -348,46 +348,46 @@ library (ulvane_gdi__ss_100C_1v60) {
         cell_rise (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.0887241, 0.10068, 0.121469, 0.157664, 0.220462, 0.33048, 0.52411", \
-                  "0.155944, 0.168074, 0.188312, 0.223982, 0.286777, 0.397366, 0.59203", \
-                  "0.315706, 0.341409, 0.380369, 0.435832, 0.511905, 0.622963, 0.817636", \
-                  "0.642982, 0.700353, 0.782845, 0.902034, 1.06302, 1.27349, 1.54589", \
-                  "1.33962, 1.44776, 1.62134, 1.86674, 2.20746, 2.65694, 3.23105", \
-                  "2.97446, 3.17998, 3.50659, 3.96856, 4.62287, 5.54581, 6.73285", \
-                  "7.56281, 7.84953, 8.34293, 9.09831, 10.295, 11.9822, 14.2383");
+          values ("0.0887397, 0.100678, 0.121487, 0.157632, 0.22046, 0.330378, 0.524032", \
+                  "0.156079, 0.168192, 0.188341, 0.223974, 0.2868, 0.397351, 0.591998", \
+                  "0.316129, 0.342018, 0.380818, 0.436248, 0.512406, 0.623091, 0.817493", \
+                  "0.646015, 0.701664, 0.784952, 0.903458, 1.06427, 1.27525, 1.54722", \
+                  "1.34586, 1.45652, 1.62602, 1.87246, 2.21308, 2.66298, 3.23926", \
+                  "3.01697, 3.21295, 3.51995, 3.98145, 4.64464, 5.55719, 6.76166", \
+                  "7.59527, 7.9061, 8.40724, 9.18411, 10.3408, 11.9995, 14.296");
         }
         rise_transition (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.00895194, 0.0113067, 0.0154449, 0.0228713, 0.0358373, 0.0591061, 0.100193", \
-                  "0.0109963, 0.011984, 0.0154841, 0.022857, 0.0358351, 0.0590305, 0.100183", \
-                  "0.0243905, 0.0261523, 0.0297001, 0.03468, 0.0415348, 0.0592976, 0.100779", \
-                  "0.052799, 0.060995, 0.0653217, 0.0763862, 0.0899217, 0.105919, 0.129855", \
-                  "0.115443, 0.122804, 0.147971, 0.163283, 0.197689, 0.230392, 0.274622", \
-                  "0.236525, 0.28219, 0.312277, 0.349644, 0.412855, 0.509742, 0.597492", \
-                  "0.631568, 0.618515, 0.659566, 0.741627, 0.912349, 1.10657, 1.2713");
+          values ("0.00891142, 0.0112444, 0.0153851, 0.0227429, 0.0358069, 0.0590124, 0.100226", \
+                  "0.0109602, 0.0119359, 0.0153846, 0.0227439, 0.0358092, 0.0590142, 0.100232", \
+                  "0.0241122, 0.0263298, 0.0296619, 0.0345246, 0.041489, 0.0590155, 0.100233", \
+                  "0.0540941, 0.0588972, 0.065809, 0.0754543, 0.0885659, 0.106013, 0.129643", \
+                  "0.11614, 0.127009, 0.143053, 0.165266, 0.194716, 0.231069, 0.277352", \
+                  "0.249341, 0.270178, 0.302101, 0.349269, 0.415077, 0.500537, 0.604462", \
+                  "0.60278, 0.631306, 0.680986, 0.76026, 0.879329, 1.05129, 1.28184");
         }
         cell_fall (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.0563722, 0.0627676, 0.0741138, 0.0937527, 0.128357, 0.189217, 0.297223", \
-                  "0.0954836, 0.106277, 0.122898, 0.147264, 0.182776, 0.243883, 0.351973", \
-                  "0.153769, 0.175294, 0.207568, 0.254551, 0.320398, 0.410095, 0.532065", \
-                  "0.203104, 0.246379, 0.311434, 0.406288, 0.537104, 0.712067, 0.943059", \
-                  "0.0796016, 0.166249, 0.294932, 0.489935, 0.753077, 1.10992, 1.56849", \
-                  "-0.838517, -0.674269, -0.424146, -0.045898, 0.46583, 1.18278, 2.11535", \
-                  "-4.70249, -4.41765, -3.95858, -3.26693, -2.31416, -0.95073, 0.881364");
+          values ("0.0564374, 0.0628607, 0.074128, 0.0938105, 0.128321, 0.189189, 0.296962", \
+                  "0.0955825, 0.106444, 0.123038, 0.147398, 0.182877, 0.243846, 0.351749", \
+                  "0.154304, 0.175701, 0.208104, 0.255062, 0.320809, 0.410637, 0.532464", \
+                  "0.204144, 0.247824, 0.313706, 0.4082, 0.538672, 0.713554, 0.944679", \
+                  "0.0818895, 0.169389, 0.30238, 0.494569, 0.760114, 1.11427, 1.57575", \
+                  "-0.833434, -0.669079, -0.415532, -0.0418231, 0.484566, 1.19781, 2.1361", \
+                  "-4.66023, -4.37679, -3.92842, -3.25217, -2.27392, -0.912593, 0.925099");
         }
         fall_transition (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.00501674, 0.00642633, 0.00863819, 0.0130713, 0.020643, 0.0333024, 0.0572165", \
-                  "0.00863909, 0.00971011, 0.0113095, 0.013828, 0.0202356, 0.0335391, 0.057107", \
-                  "0.0187223, 0.0201469, 0.0230066, 0.0270302, 0.0328169, 0.0414606, 0.0565481", \
-                  "0.0417117, 0.0443563, 0.0513659, 0.0575375, 0.0677804, 0.082031, 0.102239", \
-                  "0.0953002, 0.101781, 0.119063, 0.130658, 0.149112, 0.175044, 0.214148", \
-                  "0.225668, 0.241974, 0.271557, 0.294092, 0.341597, 0.394393, 0.4654", \
-                  "0.591384, 0.600936, 0.636573, 0.689255, 0.800865, 0.934223, 1.04833");
+          values ("0.00494249, 0.00629334, 0.00864356, 0.0127859, 0.0201345, 0.0331749, 0.0563295", \
+                  "0.00865702, 0.00967247, 0.0112779, 0.0137953, 0.020138, 0.0331754, 0.0563374", \
+                  "0.0184732, 0.0202267, 0.0229305, 0.0269762, 0.0328175, 0.0413566, 0.0563156", \
+                  "0.0417171, 0.0451244, 0.0501497, 0.0574799, 0.0677289, 0.0820295, 0.10205", \
+                  "0.0954037, 0.10278, 0.113599, 0.128803, 0.149108, 0.175946, 0.211557", \
+                  "0.219503, 0.234812, 0.25806, 0.291348, 0.336147, 0.393613, 0.466041", \
+                  "0.547455, 0.571188, 0.610638, 0.673007, 0.764155, 0.888702, 1.04868");
         }
       }
       timing () {
@@ -397,46 +397,46 @@ library (ulvane_gdi__ss_100C_1v60) {
         cell_rise (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.936933, 1.13293, 1.47286, 2.08243, 3.15538, 5.06803, 8.29536", \
-                  "0.904708, 1.0988, 1.43647, 2.03668, 3.10398, 5.00939, 8.42358", \
-                  "0.889387, 1.09165, 1.43012, 2.02964, 3.0651, 4.91752, 8.27383", \
-                  "0.985669, 1.16059, 1.46395, 2.04805, 3.15418, 5.02463, 8.33794", \
-                  "1.10195, 1.30693, 1.66464, 2.29361, 3.38497, 5.23732, 8.65124", \
-                  "1.19672, 1.40498, 1.73754, 2.36652, 3.51467, 5.58567, 9.21982", \
-                  "1.29597, 1.51794, 1.89716, 2.57964, 3.70916, 5.62159, 9.24108");
+          values ("0.984226, 1.18882, 1.55319, 2.20455, 3.36011, 5.41883, 9.06436", \
+                  "0.949105, 1.15266, 1.51475, 2.16174, 3.31388, 5.36204, 9.01928", \
+                  "0.88988, 1.09655, 1.45797, 2.0964, 3.23019, 5.25838, 8.87075", \
+                  "0.984274, 1.15937, 1.46321, 2.045, 3.15731, 5.13454, 8.67746", \
+                  "1.10092, 1.30319, 1.66004, 2.2897, 3.38005, 5.23048, 8.60879", \
+                  "1.17762, 1.37641, 1.72812, 2.35653, 3.50261, 5.57477, 9.20343", \
+                  "1.29354, 1.5125, 1.88938, 2.54915, 3.65623, 5.59907, 9.18257");
         }
         rise_transition (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.831299, 1.00421, 1.30365, 1.84021, 2.78001, 4.45719, 7.27283", \
-                  "0.825083, 0.998579, 1.2997, 1.83013, 2.77052, 4.44719, 7.45384", \
-                  "0.883357, 1.06563, 1.36836, 1.90132, 2.81504, 4.45111, 7.41112", \
-                  "1.2135, 1.36916, 1.63948, 2.16393, 3.16318, 4.82879, 7.7541", \
-                  "2.10523, 2.2895, 2.61085, 3.17601, 4.15834, 5.82667, 8.90542", \
-                  "4.74791, 4.93417, 5.22781, 5.78917, 6.82009, 8.68744, 11.971", \
-                  "13.1658, 13.3655, 13.7052, 14.3238, 15.3274, 17.0169, 20.2609");
+          values ("0.878185, 1.05903, 1.38103, 1.9565, 2.97656, 4.79348, 8.00868", \
+                  "0.869592, 1.05257, 1.37812, 1.95583, 2.97744, 4.78911, 8.02015", \
+                  "0.88413, 1.0711, 1.3965, 1.96838, 2.98044, 4.79254, 8.00883", \
+                  "1.21273, 1.36877, 1.63927, 2.16186, 3.16685, 4.93971, 8.095", \
+                  "2.10472, 2.28654, 2.60743, 3.17483, 4.1575, 5.82147, 8.8668", \
+                  "4.72952, 4.90589, 5.2191, 5.78049, 6.80909, 8.68015, 11.9628", \
+                  "13.1626, 13.3616, 13.6961, 14.2857, 15.2724, 16.994, 20.2043");
         }
         cell_fall (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.0707958, 0.0768977, 0.0877035, 0.107042, 0.141465, 0.20276, 0.310463", \
-                  "0.140193, 0.148309, 0.160892, 0.180465, 0.214529, 0.275855, 0.384531", \
-                  "0.305254, 0.322634, 0.349359, 0.388387, 0.442912, 0.51639, 0.624359", \
-                  "0.681125, 0.720306, 0.779915, 0.866043, 0.982585, 1.1379, 1.33844", \
-                  "1.51386, 1.6117, 1.75038, 1.94913, 2.21623, 2.56021, 2.99481", \
-                  "3.2087, 3.45549, 3.81088, 4.30781, 4.96406, 5.77588, 6.77724", \
-                  "5.91784, 6.54309, 7.4986, 8.86627, 10.616, 12.6517, 15.1272");
+          values ("0.0707861, 0.0769001, 0.0877138, 0.10691, 0.141009, 0.201578, 0.309159", \
+                  "0.140314, 0.148425, 0.160995, 0.180548, 0.214595, 0.275125, 0.382681", \
+                  "0.305346, 0.322826, 0.349609, 0.388706, 0.443299, 0.516935, 0.624682", \
+                  "0.681218, 0.72083, 0.78063, 0.866397, 0.983827, 1.1392, 1.3403", \
+                  "1.51415, 1.6103, 1.75281, 1.9529, 2.22017, 2.56495, 3.00029", \
+                  "3.19778, 3.4502, 3.81761, 4.32122, 4.97586, 5.79397, 6.79528", \
+                  "5.81381, 6.51489, 7.52556, 8.88735, 10.6142, 12.711, 15.1915");
         }
         fall_transition (ul_axs3_1_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.0051164, 0.00648604, 0.00882404, 0.0127943, 0.0200335, 0.0336691, 0.056514", \
-                  "0.00696864, 0.00775963, 0.0090599, 0.0129747, 0.020468, 0.0331853, 0.0558468", \
-                  "0.01618, 0.0177386, 0.0200969, 0.023436, 0.0276825, 0.0341675, 0.0571554", \
-                  "0.0408358, 0.044742, 0.0488535, 0.0539798, 0.0632697, 0.0743601, 0.0886477", \
-                  "0.127202, 0.126679, 0.132292, 0.144294, 0.155166, 0.180156, 0.202307", \
-                  "0.664425, 0.552717, 0.474449, 0.45509, 0.448102, 0.466733, 0.513691", \
-                  "6.21343, 5.61476, 4.7013, 3.38245, 2.02895, 1.56846, 1.5054");
+          values ("0.0050238, 0.00631707, 0.00864246, 0.0127811, 0.0201299, 0.033168, 0.0563266", \
+                  "0.00687428, 0.00768925, 0.00902468, 0.0127922, 0.0201284, 0.0331694, 0.0563251", \
+                  "0.0158973, 0.0174613, 0.0197763, 0.0230481, 0.0275117, 0.0338782, 0.0563246", \
+                  "0.0402841, 0.0430357, 0.0471969, 0.053218, 0.0615726, 0.0728329, 0.0877021", \
+                  "0.120796, 0.12259, 0.12718, 0.135755, 0.149479, 0.169458, 0.197008", \
+                  "0.657568, 0.537037, 0.458796, 0.423265, 0.419414, 0.439998, 0.481978", \
+                  "6.31855, 5.64132, 4.67297, 3.38659, 1.98515, 1.47541, 1.38572");
         }
       }
       internal_power () {
@@ -444,24 +444,24 @@ library (ulvane_gdi__ss_100C_1v60) {
         rise_power (ul_axs3_1_power_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.00293755, 0.00289068, 0.00289602, 0.002901, 0.00289967, 0.0028849, 0.002786", \
-                  "0.00274631, 0.00274968, 0.00275271, 0.00275926, 0.00276386, 0.00275712, 0.00271863", \
-                  "0.00270978, 0.00270777, 0.00270569, 0.0027009, 0.00268662, 0.00266457, 0.00262412", \
-                  "0.00288258, 0.00287745, 0.00286824, 0.00285398, 0.00284064, 0.00280739, 0.00272605", \
-                  "0.00375491, 0.00373386, 0.00370582, 0.00366655, 0.00361773, 0.00355701, 0.00347573", \
-                  "0.00711383, 0.00705298, 0.00695997, 0.00684191, 0.00668882, 0.00649596, 0.00626714", \
-                  "0.0194346, 0.0192728, 0.019019, 0.018668, 0.0181693, 0.0175202, 0.0167848");
+          values ("0.00296142, 0.00290753, 0.00291498, 0.00292464, 0.00293475, 0.00294305, 0.00297648", \
+                  "0.00276321, 0.00276699, 0.00277402, 0.00278547, 0.00280151, 0.00282028, 0.0028374", \
+                  "0.00271926, 0.00271875, 0.00271994, 0.00272343, 0.00273126, 0.00274514, 0.00276409", \
+                  "0.00289026, 0.00288398, 0.00287549, 0.00286614, 0.00285717, 0.00285154, 0.0028506", \
+                  "0.00375215, 0.00373209, 0.00370421, 0.0036666, 0.00362137, 0.00357102, 0.0035188", \
+                  "0.00711203, 0.00705237, 0.00696231, 0.0068365, 0.00667694, 0.00649091, 0.0062895", \
+                  "0.019355, 0.0191988, 0.0189536, 0.0185997, 0.0181098, 0.0174863, 0.0167681");
         }
         fall_power (ul_axs3_1_power_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.00293755, 0.00289068, 0.00289602, 0.002901, 0.00289967, 0.0028849, 0.002786", \
-                  "0.00274631, 0.00274968, 0.00275271, 0.00275926, 0.00276386, 0.00275712, 0.00271863", \
-                  "0.00270978, 0.00270777, 0.00270569, 0.0027009, 0.00268662, 0.00266457, 0.00262412", \
-                  "0.00288258, 0.00287745, 0.00286824, 0.00285398, 0.00284064, 0.00280739, 0.00272605", \
-                  "0.00375491, 0.00373386, 0.00370582, 0.00366655, 0.00361773, 0.00355701, 0.00347573", \
-                  "0.00711383, 0.00705298, 0.00695997, 0.00684191, 0.00668882, 0.00649596, 0.00626714", \
-                  "0.0194346, 0.0192728, 0.019019, 0.018668, 0.0181693, 0.0175202, 0.0167848");
+          values ("0.00296142, 0.00290753, 0.00291498, 0.00292464, 0.00293475, 0.00294305, 0.00297648", \
+                  "0.00276321, 0.00276699, 0.00277402, 0.00278547, 0.00280151, 0.00282028, 0.0028374", \
+                  "0.00271926, 0.00271875, 0.00271994, 0.00272343, 0.00273126, 0.00274514, 0.00276409", \
+                  "0.00289026, 0.00288398, 0.00287549, 0.00286614, 0.00285717, 0.00285154, 0.0028506", \
+                  "0.00375215, 0.00373209, 0.00370421, 0.0036666, 0.00362137, 0.00357102, 0.0035188", \
+                  "0.00711203, 0.00705237, 0.00696231, 0.0068365, 0.00667694, 0.00649091, 0.0062895", \
+                  "0.019355, 0.0191988, 0.0189536, 0.0185997, 0.0181098, 0.0174863, 0.0167681");
         }
       }
       internal_power () {
@@ -469,24 +469,24 @@ library (ulvane_gdi__ss_100C_1v60) {
         rise_power (ul_axs3_1_power_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.00115749, 0.00110326, 0.00112566, 0.00114299, 0.00114705, 0.00112409, 0.00103719", \
-                  "0.00101523, 0.00102767, 0.00104549, 0.00106717, 0.00108284, 0.0010835, 0.00102241", \
-                  "0.00100607, 0.00100554, 0.00100508, 0.000999833, 0.00100437, 0.00100978, 0.000981154", \
-                  "0.00110557, 0.00109443, 0.00108023, 0.00106243, 0.00104171, 0.000988238, 0.000888497", \
-                  "0.00156591, 0.00153689, 0.00149746, 0.00143513, 0.0013663, 0.00128266, 0.0011836", \
-                  "0.00331339, 0.00324103, 0.0031364, 0.00298829, 0.00279524, 0.00257118, 0.00232528", \
-                  "0.00952474, 0.00938163, 0.00915777, 0.00880588, 0.00833185, 0.00782424, 0.00703683");
+          values ("0.00118735, 0.00111974, 0.00114584, 0.00117523, 0.00120283, 0.00122428, 0.001286", \
+                  "0.00103004, 0.00104281, 0.00106283, 0.0010912, 0.00112646, 0.0011637, 0.0011954", \
+                  "0.00101449, 0.00101672, 0.00102225, 0.00103329, 0.00105283, 0.00108189, 0.00111834", \
+                  "0.00111233, 0.00110306, 0.00109157, 0.00107928, 0.00106939, 0.00106574, 0.00107225", \
+                  "0.00156969, 0.00154043, 0.00149992, 0.00144788, 0.00138572, 0.00131878, 0.00125416", \
+                  "0.00331269, 0.0032392, 0.00313282, 0.00299022, 0.00281241, 0.00260254, 0.00236943", \
+                  "0.00948201, 0.0093334, 0.00910897, 0.0087825, 0.00834296, 0.00779125, 0.00711453");
         }
         fall_power (ul_axs3_1_power_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.00115749, 0.00110326, 0.00112566, 0.00114299, 0.00114705, 0.00112409, 0.00103719", \
-                  "0.00101523, 0.00102767, 0.00104549, 0.00106717, 0.00108284, 0.0010835, 0.00102241", \
-                  "0.00100607, 0.00100554, 0.00100508, 0.000999833, 0.00100437, 0.00100978, 0.000981154", \
-                  "0.00110557, 0.00109443, 0.00108023, 0.00106243, 0.00104171, 0.000988238, 0.000888497", \
-                  "0.00156591, 0.00153689, 0.00149746, 0.00143513, 0.0013663, 0.00128266, 0.0011836", \
-                  "0.00331339, 0.00324103, 0.0031364, 0.00298829, 0.00279524, 0.00257118, 0.00232528", \
-                  "0.00952474, 0.00938163, 0.00915777, 0.00880588, 0.00833185, 0.00782424, 0.00703683");
+          values ("0.00118735, 0.00111974, 0.00114584, 0.00117523, 0.00120283, 0.00122428, 0.001286", \
+                  "0.00103004, 0.00104281, 0.00106283, 0.0010912, 0.00112646, 0.0011637, 0.0011954", \
+                  "0.00101449, 0.00101672, 0.00102225, 0.00103329, 0.00105283, 0.00108189, 0.00111834", \
+                  "0.00111233, 0.00110306, 0.00109157, 0.00107928, 0.00106939, 0.00106574, 0.00107225", \
+                  "0.00156969, 0.00154043, 0.00149992, 0.00144788, 0.00138572, 0.00131878, 0.00125416", \
+                  "0.00331269, 0.0032392, 0.00313282, 0.00299022, 0.00281241, 0.00260254, 0.00236943", \
+                  "0.00948201, 0.0093334, 0.00910897, 0.0087825, 0.00834296, 0.00779125, 0.00711453");
         }
       }
       internal_power () {
@@ -494,24 +494,24 @@ library (ulvane_gdi__ss_100C_1v60) {
         rise_power (ul_axs3_1_power_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.000358006, 0.000389739, 0.000390283, 0.00039091, 0.000392702, 0.000393396, 0.000382128", \
-                  "0.000386085, 0.0003878, 0.000388896, 0.000390307, 0.000390874, 0.000392535, 0.000394438", \
-                  "0.000383013, 0.00038416, 0.000385425, 0.000386987, 0.000387146, 0.000390199, 0.00039203", \
-                  "0.000377571, 0.000379015, 0.000380799, 0.000382737, 0.000385009, 0.000387094, 0.000389149", \
-                  "0.000368961, 0.00037098, 0.00037318, 0.000376654, 0.000379454, 0.000382299, 0.000386753", \
-                  "0.000366387, 0.000360719, 0.000360887, 0.000366048, 0.000370464, 0.000376292, 0.000380576", \
-                  "0.000344376, 0.000344016, 0.00034444, 0.000345618, 0.000346512, 0.000346482, 0.000356958");
+          values ("0.000354014, 0.000389465, 0.000389241, 0.00038909, 0.00038884, 0.000388593, 0.000377106", \
+                  "0.000388451, 0.000388463, 0.000388503, 0.000388552, 0.000388501, 0.000388255, 0.00038822", \
+                  "0.0003855, 0.000385959, 0.000386519, 0.000387104, 0.000387638, 0.000387823, 0.000388068", \
+                  "0.00037993, 0.000381022, 0.000382549, 0.000384143, 0.00038574, 0.000387254, 0.000388451", \
+                  "0.000370552, 0.000371987, 0.000374051, 0.00037706, 0.000380426, 0.000383899, 0.000386241", \
+                  "0.000360339, 0.000360894, 0.000362541, 0.000365575, 0.000370197, 0.000374927, 0.000379124", \
+                  "0.000353121, 0.000354073, 0.00035356, 0.000354682, 0.00035752, 0.000362026, 0.000370374");
         }
         fall_power (ul_axs3_1_power_7x7) {
           index_1 ("0.01, 0.0325984, 0.106266, 0.34641, 1.12924, 3.68116, 12");
           index_2 ("0.0005, 0.000888093, 0.00157742, 0.00280179, 0.00497649, 0.00883917, 0.0157");
-          values ("0.000358006, 0.000389739, 0.000390283, 0.00039091, 0.000392702, 0.000393396, 0.000382128", \
-                  "0.000386085, 0.0003878, 0.000388896, 0.000390307, 0.000390874, 0.000392535, 0.000394438", \
-                  "0.000383013, 0.00038416, 0.000385425, 0.000386987, 0.000387146, 0.000390199, 0.00039203", \
-                  "0.000377571, 0.000379015, 0.000380799, 0.000382737, 0.000385009, 0.000387094, 0.000389149", \
-                  "0.000368961, 0.00037098, 0.00037318, 0.000376654, 0.000379454, 0.000382299, 0.000386753", \
-                  "0.000366387, 0.000360719, 0.000360887, 0.000366048, 0.000370464, 0.000376292, 0.000380576", \
-                  "0.000344376, 0.000344016, 0.00034444, 0.000345618, 0.000346512, 0.000346482, 0.000356958");
+          values ("0.000354014, 0.000389465, 0.000389241, 0.00038909, 0.00038884, 0.000388593, 0.000377106", \
+                  "0.000388451, 0.000388463, 0.000388503, 0.000388552, 0.000388501, 0.000388255, 0.00038822", \
+                  "0.0003855, 0.000385959, 0.000386519, 0.000387104, 0.000387638, 0.000387823, 0.000388068", \
+                  "0.00037993, 0.000381022, 0.000382549, 0.000384143, 0.00038574, 0.000387254, 0.000388451", \
+                  "0.000370552, 0.000371987, 0.000374051, 0.00037706, 0.000380426, 0.000383899, 0.000386241", \
+                  "0.000360339, 0.000360894, 0.000362541, 0.000365575, 0.000370197, 0.000374927, 0.000379124", \
+                  "0.000353121, 0.000354073, 0.00035356, 0.000354682, 0.00035752, 0.000362026, 0.000370374");
         }
       }
     }

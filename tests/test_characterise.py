@@ -371,6 +371,16 @@ def test_the_flop_keeps_its_finer_truncation_limit(tmp_path):
     assert [" trtol=0.5 " in text for text in texts] == [False, False, True]
 
 
+def test_the_gdi_cell_alone_runs_at_its_finer_truncation_limit(tmp_path):
+    table = tomllib.loads(cells.TABLE.read_text())
+    corner = session.corner_named("tt_025C_1v80")
+    groups = ch.session_groups(corner, table, ["ul_fs_1", "ul_axs3_1"], tmp_path)
+    assert [[p.cell for p in group.plans] for group in groups] == [["ul_fs_1"], ["fa_1 + inv_1"] * 2, ["ul_axs3_1"]]
+    texts = [group.circuit("case", corner, tmp_path / "models.spice") for group in groups]
+    assert [" trtol=1 " in text for text in texts] == [True, True, False]
+    assert [" trtol=0.003 " in text for text in texts] == [False, False, True]
+
+
 def test_the_mux_data_pins_are_driven_through_the_stated_resistances_and_timed_from_their_sources(tmp_path):
     corner, groups, deck, _, _ = tgmux_session(tmp_path)
     plan = groups[0].plans[0]

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "doc" / "library.rst"
 REVIEW = ROOT / "doc" / "design_review.rst"
 FINDINGS = ([f"R{n}" for n in range(1, 11)] + [f"L{n}" for n in range(1, 8)] + [f"M{n}" for n in range(1, 8)]
-            + [f"N{n}" for n in range(1, 5)])
+            + [f"N{n}" for n in range(1, 6)])
 
 # patterns built from parts, so that this file does not match itself
 STRAY = [

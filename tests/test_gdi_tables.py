@@ -518,7 +518,7 @@ def test_a_missing_measure_fails(case):
 @pytest.mark.parametrize("old, new, message", [
     ("slew_upper_threshold_pct_rise : 56;", "", "no slew_upper_threshold_pct_rise"),
     ("input_threshold_pct_fall : 50;", "input_threshold_pct_fall : 40;", "input_threshold_pct_fall is not 50"),
-    ('values ("0.0689095, 0.0804404,', 'values ("0.0689095, x,', "not a list of numbers"),
+    ('values ("', 'values ("x, ', "not a list of numbers"),
     ("fall_transition (ul_axs3_1_7x7)", "fall_transition_x (ul_axs3_1_7x7)", "0 fall_transition tables"),
     ('function : "Y | BIN";', "", "output BOUT has no function"),
     ("library (ulvane_gdi__tt_025C_1v80) {", "library (ulvane_gdi__tt_025C_1v80) {{", "not Liberty"),

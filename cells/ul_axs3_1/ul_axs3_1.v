@@ -31,11 +31,11 @@ module ul_axs3_1 (
     assign D = ~X | ~Y | BIN;
 
     specify
-        (X => D) = (0.626, 0.175);
+        (X => D) = (0.627, 0.176);
         (Y => BOUT) = (1.067, 1.068);
-        (Y => D) = (0.492, 0.141);
-        (BIN => BOUT) = (0.356, 0.224);
-        (BIN => D) = (0.340, 0.411);
+        (Y => D) = (0.493, 0.142);
+        (BIN => BOUT) = (0.355, 0.224);
+        (BIN => D) = (0.340, 0.410);
     endspecify
 endmodule
 `endcelldefine

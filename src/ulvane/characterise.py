@@ -830,7 +830,8 @@ class CellGroup:
                 path = netlist if netlist.endswith(".spice") else str(self.extracted / f"{netlist}.spice")
                 if path not in includes:
                     includes.append(path)
-        lines = session.header(title, corner, models_file, includes)
+        trtol = session.GDI_TRTOL if any(plan.library == "ulvane_gdi" for plan in self.plans) else session.TRTOL
+        lines = session.header(title, corner, models_file, includes, trtol)
         if any(plan.subckt == "ulvane_kit_fs" for plan in self.plans):
             lines.append(COMPOSITE)
         if any(plan.hold for plan in self.plans):

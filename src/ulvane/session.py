@@ -23,6 +23,9 @@ SETTLE_FACTOR, SETTLE_MARGIN_NS = 1.3, 0.3
 # to 54 % and its constraints by up to 6 ps
 TRANSIENT_ABSTOL = "1.8e-09"
 TRTOL, FLOP_TRTOL = 1.0, 0.5
+# a GDI output's weak edge can cross 50 % at a few mV a ns, where a small error in its level is a large one in time:
+# at trtol 1 ul_axs3_1's tables lay up to 23 % off converged runs
+GDI_TRTOL = 0.003
 STEPS_PER_WINDOW = 20
 # leakage is read at the operating point, where currents of a few pA must converge
 LEAKAGE_ABSTOL = "1e-15"

@@ -19,9 +19,9 @@
 
 | pin | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|
-| X | 0.001749 | 0.00175 | 0.001703 | 0.001702 | 0.00179 | 0.001787 |
-| Y | 0.00276 | 0.002745 | 0.002708 | 0.002678 | 0.002808 | 0.002809 |
-| BIN | 0.004175 | 0.003975 | 0.004292 | 0.004286 | 0.004039 | 0.003789 |
+| X | 0.001751 | 0.00175 | 0.001705 | 0.001704 | 0.001789 | 0.001789 |
+| Y | 0.002752 | 0.002739 | 0.0027 | 0.002669 | 0.002807 | 0.002805 |
+| BIN | 0.004199 | 0.003999 | 0.004317 | 0.004315 | 0.004057 | 0.003803 |
 
 ## Delay, slew and energy at the table's centre
 
@@ -37,31 +37,31 @@ Every figure below is read at this point of the corner's tables (index counted f
 
 | arc | sense | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|---|
-| Y to BOUT | positive_unate | 1.067 | 1.068 | 2.156 | 1.705 | 0.7738 | 0.8189 |
-| BIN to BOUT | positive_unate | 0.3557 | 0.2242 | 0.5594 | 0.311 | 0.2561 | 0.156 |
-| X to D | negative_unate | 0.6258 | 0.1754 | 1.53 | 0.479 | 0.4128 | 0.06006 |
-| Y to D | negative_unate | 0.492 | 0.1407 | 0.902 | 0.4063 | 0.3451 | 0.03566 |
-| BIN to D | positive_unate | 0.3399 | 0.4106 | 2.048 | 0.866 | 0.0995 | 0.2386 |
+| Y to BOUT | positive_unate | 1.067 | 1.068 | 2.16 | 1.705 | 0.7738 | 0.8189 |
+| BIN to BOUT | positive_unate | 0.3555 | 0.2239 | 0.5592 | 0.3096 | 0.2554 | 0.1552 |
+| X to D | negative_unate | 0.6265 | 0.1756 | 1.532 | 0.4801 | 0.4127 | 0.0601 |
+| Y to D | negative_unate | 0.4929 | 0.1416 | 0.9035 | 0.4082 | 0.3453 | 0.03604 |
+| BIN to D | positive_unate | 0.3396 | 0.4105 | 2.045 | 0.8664 | 0.0989 | 0.2381 |
 
 ### Output slew (ns)
 
 | arc | sense | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|---|
-| Y to BOUT | positive_unate | 0.6937 | 1.634 | 0.6495 | 1.574 | 0.5537 | 1.705 |
-| BIN to BOUT | positive_unate | 0.08101 | 2.053 | 0.07519 | 1.949 | 0.08736 | 2.146 |
-| X to D | negative_unate | 0.5663 | 0.04138 | 0.5544 | 0.04162 | 0.3667 | 0.0386 |
-| Y to D | negative_unate | 0.07166 | 0.05457 | 0.07639 | 0.05754 | 0.06581 | 0.05038 |
-| BIN to D | positive_unate | 2.419 | 0.06067 | 2.164 | 0.05398 | 2.06 | 0.06807 |
+| Y to BOUT | positive_unate | 0.7183 | 1.736 | 0.6535 | 1.681 | 0.5634 | 1.823 |
+| BIN to BOUT | positive_unate | 0.07869 | 2.074 | 0.07297 | 1.947 | 0.0858 | 2.192 |
+| X to D | negative_unate | 0.5683 | 0.04067 | 0.5556 | 0.04083 | 0.3688 | 0.03844 |
+| Y to D | negative_unate | 0.07179 | 0.05472 | 0.07545 | 0.05748 | 0.06561 | 0.05034 |
+| BIN to D | positive_unate | 2.431 | 0.05911 | 2.162 | 0.05322 | 2.079 | 0.06664 |
 
 ### Energy per transition (internal_power, pJ)
 
 | arc | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|
-| Y to BOUT | 0.001481 | 0.001481 | 0.001062 | 0.001062 | 0.00221 | 0.00221 |
-| BIN to BOUT | -0.0002508 | -0.0002508 | 2.511e-05 | -0.0002048 | -0.0001359 | -0.0001359 |
-| X to D | 0.004019 | 0.004019 | 0.002854 | 0.002854 | 0.00589 | 0.00589 |
-| Y to D | 0.001481 | 0.001481 | 0.001062 | 0.001062 | 0.00221 | 0.00221 |
-| BIN to D | 0.0003579 | 0.0003579 | 0.0003827 | 0.0003827 | 0.000339 | 0.000339 |
+| Y to BOUT | 0.001498 | 0.001498 | 0.001079 | 0.001079 | 0.002227 | 0.002227 |
+| BIN to BOUT | -0.000254 | -8.177e-05 | 2.443e-05 | -0.0002066 | -0.0002775 | -0.0002775 |
+| X to D | 0.004026 | 0.004026 | 0.002866 | 0.002866 | 0.005891 | 0.005891 |
+| Y to D | 0.001498 | 0.001498 | 0.001079 | 0.001079 | 0.002227 | 0.002227 |
+| BIN to D | 0.0003606 | 0.0003606 | 0.0003841 | 0.0003841 | 0.0003428 | 0.0003428 |
 
 ## Leakage (nW)
 
@@ -110,6 +110,6 @@ Written by `python -m ulvane.datasheet` from cells/cells.toml, reports/swing.md 
 
 | corner | Liberty file | sha256 |
 |---|---|---|
-| tt_025C_1v80 | build/lib/ulvane_gdi__tt_025C_1v80.lib | 68c0e4595609 |
-| ss_100C_1v60 | build/lib/ulvane_gdi__ss_100C_1v60.lib | f7aff63aa23b |
-| ff_n40C_1v95 | build/lib/ulvane_gdi__ff_n40C_1v95.lib | 74d7ab5b7f1c |
+| tt_025C_1v80 | build/lib/ulvane_gdi__tt_025C_1v80.lib | cbca0535a151 |
+| ss_100C_1v60 | build/lib/ulvane_gdi__ss_100C_1v60.lib | 95b56d9a0a02 |
+| ff_n40C_1v95 | build/lib/ulvane_gdi__ff_n40C_1v95.lib | 2e3e306a84c5 |
