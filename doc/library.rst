@@ -925,6 +925,24 @@ fall took 0.410515 ns against the Liberty's 0.410583 ns, and its slew 0.0591945 
 Before the tables started every GDI edge at its rail, the Liberty gave 0.250678 and 0.152314 ns there. That check
 runs in CI.
 
+``python -m pytest -m slow tests/test_gdi_tables.py`` re-simulates ul_axs3_1's delay and slew tables at rows and
+columns 0, 3 and 6 at the three corners, 270 points of each kind, each point the slowest of its arc's scenarios.
+Each of its 216 runs a corner is made at a greatest step of 0.1 ns and trtol 0.004 and again at 25 ps and trtol
+0.001, and a figure that moves by more than 0.5 % and 0.5 ps between the two fails the check. At commit 365e741,
+on tables made at trtol 1, 14 delay and 40 slew points lay outside 5 % or 2 ps, the farthest BIN to BOUT's rise at
+12 ns and 0.0028 pF at ss_100C_1v60: 0.3285 ns in the table against 0.4038 ns. At commit 3701f0b every point lay
+inside, and the nearest to its limit at each corner was:
+
+=============  ===============================  ============  ============  ===============
+corner         point                            table (ns)    bench (ns)    share of limit
+=============  ===============================  ============  ============  ===============
+tt_025C_1v80   BIN to D rise, 12 ns, 0.5 fF     0.1844        0.18809       40 %
+ss_100C_1v60   BIN to BOUT rise, 12 ns, 0.5 fF  0.16892       0.17171       33 %
+ff_n40C_1v95   BIN to D rise, 12 ns, 0.5 fF     0.052668      0.053486      31 %
+=============  ===============================  ============  ============  ===============
+
+That check runs in CI.
+
 signoff's arcs check simulates every constraint of the flop but its non-sequential setup and hold.
 ``python -m pytest -m slow tests/test_nonseq_crosscheck.py`` at commit 8eff828 released SET_B and RESET_B, both at
 0.1225 ns, 0.01 pF on Q, in both orders. With RESET_B following SET_B by its non_seq_hold_rising of -0.0156 ns, Q
