@@ -590,14 +590,16 @@ the values that it prints, and ``ulvane.characterise`` makes it again from the p
 corner when the script skipped a scenario inside the margin. The script reads six digits and the printed lines
 give seven, so a delay within 0.002 % of the margin may go either way. A group's Liberty timing has no ``when``.
 
-Start of an edge. Every output edge in a table starts at the rail that it leaves, as signoff's arcs check starts
-it. A restoring or transmission-gate output gets there by itself: the operating point puts it on a rail before
-the first edge, and its window lets it reach the other rail before the second. A GDI output in ulvane_gdi does
-not, since its weak levels stay inside the rails, so each input edge of a GDI cell is a transient of its own. An
-initial condition puts every output of the cell on the rail of its value before the edge: a switch
+Start of an edge. Every output edge in a table starts at the rail that it leaves. signoff's arcs check starts it at
+the cell's operating point, which for a GDI output's weak level can lie inside the rails: in ``signoff run
+signoff/ulvane.toml`` at commit 3701f0b BOUT's rise from BIN with X = Y = 0 at ff_n40C_1v95 started at 0.134 V
+(signoff/pending). A restoring or transmission-gate output gets there by itself: the operating point puts it on a
+rail before the first edge, and its window lets it reach the other rail before the second. A GDI output in
+ulvane_gdi does not, since its weak levels stay inside the rails, so each input edge of a GDI cell is a transient
+of its own. An initial condition puts every output of the cell on the rail of its value before the edge: a switch
 (``ulvane_hold``, 1 ohm closed, 1e15 ohm open) ties the output to a source at that rail from the operating point
-until the input edge starts, and then opens. The cell's inner nodes take their operating point with the output
-held there.
+until the input edge starts, and then opens. The cell's inner nodes take their operating point with the output held
+there.
 
 Driven pins. A pass cell's data pins are driven through the output resistance of a stated kit cell, the
 ``driver`` of its ``driven`` pins in cells/cells.toml: ul_tgmux2_1's A0 and A1 by sky130_fd_sc_hd__inv_1. Before
@@ -724,44 +726,46 @@ The energy of an arc into Q is what its output edge adds to the related pin's ow
 VPWR over the edge, less leakage, less the load's charge on a rise, less the pin's own energy at the same slew.
 
 Budget. Each session prints the processor and wall seconds of every part: the load of each circuit and each
-plan's runs. ``.ci/run`` on a clean clone at commit 405d1c4, under ``taskset -c 0,1`` with an empty HOME and
-nothing else running on the machine, ran the three sessions side by side on 2 cores in 287 s (tt_025C_1v80), 492 s
-(ss_100C_1v60) and 475 s (ff_n40C_1v95) of wall time, for 2826, 2896 and 2803 copy-transients. A copy-transient is
+plan's runs. ``.ci/run`` on a clean clone at commit 3701f0b, under ``taskset -c 0,1`` with an empty HOME and
+nothing else running on those cores, ran the three sessions side by side on 2 cores in 259 s (tt_025C_1v80), 392 s
+(ss_100C_1v60) and 387 s (ff_n40C_1v95) of wall time, for 2826, 2896 and 2803 copy-transients. A copy-transient is
 one cell in one transient, and each of the flop's runs and trials is one. Processor seconds of each part in that
 run:
 
 ============================  ============  ============  ============
 part                          tt_025C_1v80  ss_100C_1v60  ff_n40C_1v95
 ============================  ============  ============  ============
-ul_fs_1                       71.1          74.5          78.2
-ul_axs3_1                     10.6          17.0          17.2
-ul_tgmux2_1                   10.8          11.9          12.1
-ul_dfrsbq_1                   158.8         184.9         172.6
-fa_1 + inv_1 for ul_fs_1      12.5          17.3          18.2
-fa_1 + inv_1 for ul_axs3_1    11.5          16.9          17.8
-mux2_1                        2.9           3.5           4.2
-six circuits' loads           4.3           5.2           5.4
-all                           282.5         331.2         325.7
+ul_fs_1                       63.4          65.4          68.1
+ul_axs3_1                     25.7          22.7          23.6
+ul_tgmux2_1                   9.0           11.7          11.2
+ul_dfrsbq_1                   124.3         122.6         118.8
+fa_1 + inv_1 for ul_fs_1      11.3          13.2          13.5
+fa_1 + inv_1 for ul_axs3_1    15.4          12.3          12.7
+mux2_1                        3.5           3.0           3.6
+six circuits' loads           3.8           3.8           3.3
+all                           256.4         254.7         254.8
 ============================  ============  ============  ============
 
-The same sessions, by ``make lib`` on the code of that commit without ``taskset``, each on a core of its own, took
-247 s, 262 s and 256 s of wall time, the flop 145 to 154 s of them. The four cells' 939 processor seconds in
-``.ci/run`` are 470 s on 2 cores, past the 6 minutes that ``make lib`` has for them, and ul_dfrsbq_1 takes more
-than half.
+The four cells' 766 processor seconds are 383 s on 2 cores, past the 6 minutes that ``make lib`` has for them, and
+ul_dfrsbq_1 takes 366 of them.
 
-The projection for ten cells takes each cell to come from its nearest built cell in the same run: ul_fs_2 as
-ul_fs_1 with its fa_2 and inv_1 reference as fa_1 and inv_1; ul_axs1_1 and ul_axs2_1 as ul_axs3_1 a run, by their
-scenarios (12 and 6 against 6) and devices (10 and 8 against 6), each with a reference of fa_1 and inv_1;
-ul_dfrsbp_1 as ul_dfrsbq_1 by devices (32 against 30), ul_dfrsbq_2 as ul_dfrsbq_1, and ul_dfrq_1 as ul_dfrsbq_1
-by its searches (72 against 114) and devices (24 against 30). That gives 851, 1017 and 987 processor seconds at
-the three corners, 1428 s on 2 cores against the 15 minutes that ``make lib`` has for ten cells. signoff/pending
-row library:budget:make_lib holds the miss.
+The projection for ten cells takes each cell to come from its nearest built cell in the same run, with a load of
+its own circuit: ul_fs_2 as ul_fs_1 with its fa_2 and inv_1 reference as fa_1 and inv_1; ul_axs1_1 and ul_axs2_1
+as ul_axs3_1 a run, by their scenarios (12 and 6 against 6) and devices (10 and 8 against 6), each with a
+reference of fa_1 and inv_1; ul_dfrsbp_1 as ul_dfrsbq_1 by devices (32 against 30), ul_dfrsbq_2 as ul_dfrsbq_1,
+and ul_dfrq_1 as ul_dfrsbq_1 by its searches (72 against 114) and devices (24 against 30). That gives 805, 783 and
+781 processor seconds at the three corners, 1185 s on 2 cores against the 15 minutes that ``make lib`` has for ten
+cells. signoff/pending row library:budget:make_lib holds the miss.
 
 Signoff's arcs check. ``signoff run signoff/ulvane.toml`` at commit 405d1c4, on the tables of ``make lib`` at
 that commit, passed all 587 arcs items of the four cells at the three corners, ul_axs3_1's among them. Before
 every GDI edge started at its rail, six items of ul_axs3_1 failed: D's fall when BIN falls with X = Y = 1 started
 in the table's transient from the weak 1 that BIN's rise left, and in signoff's from the full rail, 1270 ps
-against 1686 ps at ss_100C_1v60 and a 3.68 ns input.
+against 1686 ps at ss_100C_1v60 and a 3.68 ns input. At commit 3701f0b one item of ul_axs3_1 fails: BIN to
+BOUT's rise slew at slew index 2 and 0.5 fF at ff_n40C_1v95, 27.98 ps in the table against 30.27 ps in signoff's
+run, which starts BOUT at its operating point, 0.134 V. The same run from signoff's deck (models/ul_axs3_1, arcs1-1,
+run 15) with BOUT started at 0 V by ``.ic`` and steps of at most 1 ps gives 27.98 ps, and without the ``.ic``
+30.30 ps. The item stands in signoff/pending, and tests/test_gdi_tables.py re-simulates every arc at that point.
 
 ul_dfrsbq_1 passes every item of the logic, liberty and arcs checks at the three corners in the signoff run of
 ``.ci/run`` at commit c8ecc3b: its delays and slews, its setup, hold, recovery, removal and pulse widths (the cell

@@ -20,6 +20,9 @@ CELL = "ul_axs3_1"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 # rows and columns re-simulated: both ends of each index and its centre
 INDICES = (0, 3, 6)
+POINTS = tuple(itertools.product(INDICES, INDICES))
+# the point of signoff's arcs item that signoff/pending holds open (slew index 2, load index 0)
+SIGNOFF_POINT = (2, 0)
 LIMIT, LIMIT_NS = 0.05, 0.002
 # each run is made twice, at a greatest step and truncation tolerance and at a quarter of both; it is converged when
 # no figure moves by more than this share or by more than this time
@@ -189,13 +192,12 @@ def ramp_ns(view: View, slew_ns: float, rises: bool) -> float:
     return slew_ns * 100 / (upper - lower)
 
 
-def runs(view: View, corner: session.Corner, step_ns: float) -> tuple[list[str], list[Run]]:
+def runs(view: View, corner: session.Corner, step_ns: float, points=POINTS) -> tuple[list[str], list[Run]]:
     """The control lines of every scenario, point and input edge at the step and at a quarter of it."""
     vdd = corner.vdd
     lines, order = [".control", "set num_threads=1"], []
     steps = (step_ns, step_ns / FINER)
-    for scenario, row, column, rises, step in itertools.product(
-            scenarios(view), INDICES, INDICES, (True, False), steps):
+    for scenario, (row, column), rises, step in itertools.product(scenarios(view), points, (True, False), steps):
         number = len(order)
         tables = [view.tables[(scenario.pin, output, sense)] for output, sense in scenario.toggles
                   if (scenario.pin, output, sense) in view.tables]
@@ -235,11 +237,11 @@ def runs(view: View, corner: session.Corner, step_ns: float) -> tuple[list[str],
     return lines + [".endc", ".end", ""], order
 
 
-def deck(view: View, corner: session.Corner, models: Path, netlist: Path, step_ns: float
+def deck(view: View, corner: session.Corner, models: Path, netlist: Path, step_ns: float, points=POINTS
          ) -> tuple[spice.Deck, list[Run]]:
     fields = {"CORNER": corner.name, "MODELS": str(models), "NETLIST": str(netlist), "TEMP": f"{corner.temp:g}",
               "VDD": f"{corner.vdd:g}"}
-    control, order = runs(view, corner, step_ns)
+    control, order = runs(view, corner, step_ns, points)
     text = spice.fill(DECK.read_text(), fields, DECK.name) + "\n".join(control)
     names = [f"r{run.number}_{output.lower()}_{kind}" for run in order for output, _ in run.scenario.toggles
              for kind in "dtsv"]
@@ -266,7 +268,7 @@ def converged(coarse_ns: float, fine_ns: float, what: str) -> None:
         raise TableError(f"{what}: not converged, {coarse_ns:.6g} ns at the step and {fine_ns:.6g} ns at a quarter")
 
 
-def compare(view: View, corner: session.Corner, values: dict[str, float], order: list[Run]
+def compare(view: View, corner: session.Corner, values: dict[str, float], order: list[Run], points=POINTS
             ) -> tuple[list[str], list[str]]:
     """Every table at every point against the slowest scenario of its group at the finer step, once each run's
     start, end and convergence hold."""
@@ -302,7 +304,7 @@ def compare(view: View, corner: session.Corner, values: dict[str, float], order:
             if key not in fine or delay > fine[key][0]:
                 fine[key] = (delay, slew)
     for (pin, output, sense), found in view.tables.items():
-        for point in itertools.product(INDICES, INDICES):
+        for point in points:
             for way in ("rise", "fall"):
                 key = (pin, output, sense, point, way)
                 what = f"{pin} to {output} {sense} {way} at {point}"
@@ -332,6 +334,19 @@ def test_slow_every_table_re_simulates_within_5_percent_or_2_ps_at_its_edges(tmp
     result = spice.run(tmp_path / "run", text, RUN_LIMIT_S)
     lines, failures = compare(view, corner, result.values, order)
     print(f"\n{corner_name}: {len(order)} transients in {result.seconds:.0f} s\n" + "\n".join(lines))
+    assert not failures, "\n".join(failures)
+
+
+@pytest.mark.slow
+def test_slow_the_point_of_signoffs_open_slew_item_re_simulates_within_5_percent_or_2_ps(tmp_path, extracted):
+    """SLOW: every scenario at slew index 2 and load index 0 at ff_n40C_1v95, both edges, at two steps."""
+    corner = session.corner_named("ff_n40C_1v95")
+    view = read_view(LIB / "ulvane_gdi__ff_n40C_1v95.lib")
+    models = session.models(corner, Path(os.environ.get("PDK_ROOT", "/opt/pdk")), tmp_path)
+    text, order = deck(view, corner, models, extracted(CELL) / f"{CELL}.spice", STEP_NS, (SIGNOFF_POINT,))
+    result = spice.run(tmp_path / "run", text, RUN_LIMIT_S)
+    lines, failures = compare(view, corner, result.values, order, (SIGNOFF_POINT,))
+    print("\n" + "\n".join(lines))
     assert not failures, "\n".join(failures)
 
 
