@@ -13,6 +13,9 @@ from liberty.parser import parse_liberty
 from ulvane import session, spice
 from ulvane.liberty import text_of
 
+# pytest puts tests/ on sys.path (no __init__.py there), so the driven cross-check's limit is shared, not copied
+from test_driven_crosscheck import DrivenError, within
+
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "gdi_table_check.sp"
 LIB = ROOT / "lib"
@@ -23,7 +26,6 @@ INDICES = (0, 3, 6)
 POINTS = tuple(itertools.product(INDICES, INDICES))
 # the point of signoff's arcs item that signoff/pending holds open (slew index 2, load index 0)
 SIGNOFF_POINT = (2, 0)
-LIMIT, LIMIT_NS = 0.05, 0.002
 # each run is made twice, at a greatest step and truncation tolerance and at a quarter of both; it is converged when
 # no figure moves by more than this share or by more than this time
 STEP_NS, TRTOL = 0.1, 0.004
@@ -248,17 +250,6 @@ def deck(view: View, corner: session.Corner, models: Path, netlist: Path, step_n
     return spice.Deck(text, names, DECK.name), order
 
 
-def within(table_ns: float, bench_ns: float, what: str) -> float:
-    """BENCH_NS - TABLE_NS in ns; TableError past both 5 % of the table's size and 2 ps, either way."""
-    for side, value in (("table", table_ns), ("bench", bench_ns)):
-        if not (isinstance(value, (int, float)) and math.isfinite(value)):
-            raise TableError(f"{what}: the {side} value {value!r} is not a number")
-    difference = bench_ns - table_ns
-    if abs(difference) > LIMIT_NS and abs(difference) > LIMIT * abs(table_ns):
-        raise TableError(f"{what}: table {table_ns:.5g} ns, bench {bench_ns:.5g} ns, {difference / table_ns:+.1%}")
-    return difference
-
-
 def converged(coarse_ns: float, fine_ns: float, what: str) -> None:
     """TableError when a quarter of the step moves a figure by more than CONVERGED and CONVERGED_NS."""
     for value in (coarse_ns, fine_ns):
@@ -317,7 +308,7 @@ def compare(view: View, corner: session.Corner, values: dict[str, float], order:
                         difference = within(stated, bench, f"{what} {kind}")
                         lines.append(f"{what} {kind}: table {stated:.5g} ns, bench {bench:.5g} ns, "
                                      f"{difference * 1000:+.2f} ps")
-                    except TableError as error:
+                    except DrivenError as error:
                         failures.append(str(error))
                         lines.append(str(error))
     return lines, failures
@@ -473,18 +464,6 @@ def test_a_point_is_held_to_5_percent_either_way(case, share, passes):
     assert failures == [] if passes else len(failures) == 1 and "rise_transition" in failures[0], failures
 
 
-@pytest.mark.parametrize("table, bench, passes", [
-    (0.020, 0.0219, True), (0.020, 0.0221, False), (0.020, 0.0181, True), (0.020, 0.0179, False),
-    (0.100, 0.1049, True), (0.100, 0.1051, False),
-])
-def test_under_40_ps_the_2_ps_margin_is_the_wider(table, bench, passes):
-    if passes:
-        within(table, bench, "case")
-    else:
-        with pytest.raises(TableError):
-            within(table, bench, "case")
-
-
 @pytest.mark.parametrize("coarse, fine, passes", [
     (1.0049, 1.0, True), (1.0051, 1.0, False), (1.0, 1.0051, False), (0.9951, 1.0, True),
     (0.0504, 0.05, True), (0.0506, 0.05, False), (0.05, 0.0506, False),
@@ -499,8 +478,6 @@ def test_a_run_is_converged_within_half_a_percent_or_half_a_picosecond_either_wa
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, None, "1.0"])
 def test_a_figure_that_is_no_number_fails(value):
-    with pytest.raises(TableError, match="not a number"):
-        within(0.1, value, "case")
     with pytest.raises(TableError, match="not a number"):
         converged(value, 0.1, "case")
 
