@@ -282,8 +282,8 @@ the design.
        initial condition.
      - ``signoff run signoff/ulvane.toml`` passes every arcs item of ul_axs3_1 at the three corners but one, which
        starts BOUT off the rail (signoff/pending), and the six pending rows are gone.
-       tests/test_gdi_rail_crosscheck.py: a deck of its own (benches/gdi_rail_check.sp) starting D from 1.8 V with
-       ``.ic``, at tt_025C_1v80 and the tables' centre, against the Liberty's D fall from BIN within 5 %.
+       tests/test_gdi_tables.py: a deck of its own (benches/gdi_table_check.sp) starting every output at its rail
+       with ``.ic``, every arc at rows and columns 0, 3 and 6 and the three corners, within 5 % or 2 ps.
        tests/test_characterise.py: the held levels and the release at the edge.
    * - N4
      - ul_tgmux2_1's tables, made with ideal sources on A0 and A1, timed restore paths driven by inv_1 up to 20 %

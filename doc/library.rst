@@ -873,10 +873,6 @@ Liberty delay and energy          a hand-written deck (benches/crosscheck.sp) on
 flop's non-sequential setup and   a hand-written deck (benches/nonseq_check.sp) on a     built, works at the limit
 hold                              fresh extraction, at tt and the tables' centre: each   and not 5 ps sooner
                                   release order at the Liberty's limit and 5 ps sooner
-GDI edge from its rail            a deck of its own (benches/gdi_rail_check.sp) on a     built, within 5 %
-                                  fresh extraction, ul_axs3_1's D started at 1.8 V by
-                                  an initial condition, BIN falling with X = Y = 1, at
-                                  tt, slew and load index 3
 ul_axs3_1 tables at their edges   a deck of its own (benches/gdi_table_check.sp) on a    built, within 5 % or 2 ps
                                   fresh extraction: every arc at rows and columns 0, 3
                                   and 6 and the three corners, outputs started at
@@ -922,12 +918,6 @@ The bench starts each of ul_axs3_1's edges from the rails by an initial conditio
 tables do. Its two side states for Y to BOUT, X = 0 and X = 1, lie within 2 % in delay on both edges but differ
 in energy, so the bench takes each way of breaking the tie on each edge, 2.01, 2.54 and 3.07 fJ for rise plus
 fall, and the Liberty's figure is held to the nearest. That check runs in CI.
-
-``python -m pytest -m slow tests/test_gdi_rail_crosscheck.py`` at commit 405d1c4 starts ul_axs3_1's D at 1.8 V by
-``.ic`` and lets BIN fall with X = Y = 1, at tt_025C_1v80, slew and load index 3 (0.34641 ns, 0.00280179 pF): D's
-fall took 0.410515 ns against the Liberty's 0.410583 ns, and its slew 0.0591945 ns against 0.06067 ns (2.5 %).
-Before the tables started every GDI edge at its rail, the Liberty gave 0.250678 and 0.152314 ns there. That check
-runs in CI.
 
 ``python -m pytest -m slow tests/test_gdi_tables.py`` re-simulates ul_axs3_1's delay and slew tables at rows and
 columns 0, 3 and 6 at the three corners, 270 points of each kind, each point the slowest of its arc's scenarios.

@@ -264,17 +264,16 @@ def compare(view: View, corner: session.Corner, values: dict[str, float], order:
     """Every table at every point against the slowest scenario of its group at the finer step, once each run's
     start, end and convergence hold."""
     vdd, lines, failures = corner.vdd, [], []
-    fine = {}
+    pairs: dict[tuple, list[Run]] = {}
     for run in order:
-        if run.step_ns != min(r.step_ns for r in order if (r.scenario, r.point, r.rises) ==
-                              (run.scenario, run.point, run.rises)):
-            continue
-        coarse = [r for r in order if (r.scenario, r.point, r.rises) == (run.scenario, run.point, run.rises)
-                  and r is not run]
-        if len(coarse) != 1:
-            raise TableError(f"run {run.number}: {len(coarse)} runs at the coarser step")
+        pairs.setdefault((run.scenario, run.point, run.rises), []).append(run)
+    fine = {}
+    for found in pairs.values():
+        if len({r.step_ns for r in found}) != 2 or len(found) != 2:
+            raise TableError(f"run {found[0].number}: {len(found)} runs, one at each of two steps expected")
+        coarse, run = sorted(found, key=lambda r: -r.step_ns)
         for output, sense in run.scenario.toggles:
-            base, other = f"r{run.number}_{output.lower()}", f"r{coarse[0].number}_{output.lower()}"
+            base, other = f"r{run.number}_{output.lower()}", f"r{coarse.number}_{output.lower()}"
             way = "rise" if output_rises(sense, run.rises) else "fall"
             what = f"{run.scenario.pin} with {dict(run.scenario.side)} to {output} {way} at {run.point}"
             lower, upper = (vdd * share / 100 for share in view.thresholds[way])
@@ -497,6 +496,12 @@ def test_a_run_off_its_rail_short_of_its_end_or_not_converged_fails(case, measur
         values[f"r{fine.number}_d_{measure}"] = value
     failures = compare(view, TT, values, order)[1]
     assert any(message in failure for failure in failures), failures
+
+
+def test_a_run_without_its_partner_at_the_other_step_fails(case):
+    view, order = case
+    with pytest.raises(TableError, match="one at each of two steps expected"):
+        compare(view, TT, agreeing(view, order), order[:-1])
 
 
 def test_a_missing_measure_fails(case):

@@ -1,78 +1,0 @@
-/* ulvane_gdi_nothreshold__tt_025C_1v80: ulvane_gdi_case__tt_025C_1v80 without slew_upper_threshold_pct_fall */
-library (ulvane_gdi_nothreshold__tt_025C_1v80) {
-  delay_model : table_lookup;
-  time_unit : "1ns";
-  capacitive_load_unit (1, pf);
-  input_threshold_pct_rise : 50;
-  output_threshold_pct_rise : 50;
-  input_threshold_pct_fall : 50;
-  output_threshold_pct_fall : 50;
-  slew_lower_threshold_pct_rise : 20;
-  slew_upper_threshold_pct_rise : 80;
-  slew_lower_threshold_pct_fall : 40;
-  cell (ul_axs3_1) {
-    area : 10.0096;
-    pin (BIN) {
-      direction : input;
-      capacitance : 0.002;
-    }
-    pin (D) {
-      direction : output;
-      function : "!X | !Y | BIN";
-      timing () {
-        related_pin : X;
-        timing_sense : negative_unate;
-        timing_type : combinational;
-        cell_fall (case_7x7) {
-          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("3, 3.01, 3.02, 3.03, 3.04, 3.05, 3.06", \
-                  "3.1, 3.11, 3.12, 3.13, 3.14, 3.15, 3.16", \
-                  "3.2, 3.21, 3.22, 3.23, 3.24, 3.25, 3.26", \
-                  "3.3, 3.31, 3.32, 3.33, 3.34, 3.35, 3.36", \
-                  "3.4, 3.41, 3.42, 3.43, 3.44, 3.45, 3.46", \
-                  "3.5, 3.51, 3.52, 3.53, 3.54, 3.55, 3.56", \
-                  "3.6, 3.61, 3.62, 3.63, 3.64, 3.65, 3.66");
-        }
-        fall_transition (case_7x7) {
-          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("4, 4.01, 4.02, 4.03, 4.04, 4.05, 4.06", \
-                  "4.1, 4.11, 4.12, 4.13, 4.14, 4.15, 4.16", \
-                  "4.2, 4.21, 4.22, 4.23, 4.24, 4.25, 4.26", \
-                  "4.3, 4.31, 4.32, 4.33, 4.34, 4.35, 4.36", \
-                  "4.4, 4.41, 4.42, 4.43, 4.44, 4.45, 4.46", \
-                  "4.5, 4.51, 4.52, 4.53, 4.54, 4.55, 4.56", \
-                  "4.6, 4.61, 4.62, 4.63, 4.64, 4.65, 4.66");
-        }
-      }
-      timing () {
-        related_pin : BIN;
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_fall (case_7x7) {
-          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("1, 1.01, 1.02, 1.03, 1.04, 1.05, 1.06", \
-                  "1.1, 1.11, 1.12, 1.13, 1.14, 1.15, 1.16", \
-                  "1.2, 1.21, 1.22, 1.23, 1.24, 1.25, 1.26", \
-                  "1.3, 1.31, 1.32, 1.33, 1.34, 1.35, 1.36", \
-                  "1.4, 1.41, 1.42, 1.43, 1.44, 1.45, 1.46", \
-                  "1.5, 1.51, 1.52, 1.53, 1.54, 1.55, 1.56", \
-                  "1.6, 1.61, 1.62, 1.63, 1.64, 1.65, 1.66");
-        }
-        fall_transition (case_7x7) {
-          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-          index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-          values ("2, 2.01, 2.02, 2.03, 2.04, 2.05, 2.06", \
-                  "2.1, 2.11, 2.12, 2.13, 2.14, 2.15, 2.16", \
-                  "2.2, 2.21, 2.22, 2.23, 2.24, 2.25, 2.26", \
-                  "2.3, 2.31, 2.32, 2.33, 2.34, 2.35, 2.36", \
-                  "2.4, 2.41, 2.42, 2.43, 2.44, 2.45, 2.46", \
-                  "2.5, 2.51, 2.52, 2.53, 2.54, 2.55, 2.56", \
-                  "2.6, 2.61, 2.62, 2.63, 2.64, 2.65, 2.66");
-        }
-      }
-    }
-  }
-}

@@ -51,8 +51,8 @@ stated swing of ul_axs3_1. Areas are signoff's `CELL.area_um2` figures (`signoff
                               datasheet.md and delay.svg (generated from the Liberty)
     benches/                  ngspice decks: swing.sp, swing_check.sp, bin_switch.sp, bin_switch_check.sp,
                               probe_idle_borrow.sp, leak.sp (written by leak_deck.py), retain.sp, compare.sp,
-                              crosscheck.sp, nonseq_check.sp, gdi_rail_check.sp, gdi_table_check.sp,
-                              driven_check.sp, mux_path.sp, mux_driver.sp
+                              crosscheck.sp, nonseq_check.sp, gdi_table_check.sp, driven_check.sp,
+                              mux_path.sp, mux_driver.sp
     src/ulvane/               cells.py (the table), cdl.py (CDL clean-up), spice.py (filling decks, running
                               ngspice, reading measures), swing.py (the swing runner), binpoint.py (ul_fs_1's
                               BIN switching point), leakage.py (the leakage bench's post script),
