@@ -314,8 +314,9 @@ ff_n40C_1v95   0.747         1.225        1.160           0.840          0.134  
 =============  ============  ===========  ==============  =============  ==========  ==========  ==============
 
 D's highest 0 is 0.000 V at every corner. With MP3 as pfet_01v8_hvt the weak 0 would sit above a kit inverter's
-switching point at every corner, which is why MP3 is a standard-Vt device. The swing at ss_n40C_1v60 and the
-settled levels at ff, 125 C are not stated yet.
+switching point at every corner, which is why MP3 is a standard-Vt device. At ss_n40C_1v60 the cell as built fails
+at a 10 ns period: its weak edges do not settle, and no swing holds there. The settled levels at ff, 125 C are not
+stated yet.
 
 The borrow from idle through chains of ul_axs3_1 is measured in reports/idle_borrow.md. With four cells the
 receiving inverter switches after 10 ns at tt_025C_1v80 and at ff_n40C_1v95, so a 10 ns period does not hold with
