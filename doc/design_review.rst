@@ -297,3 +297,9 @@ the design.
      - high
      - ul_axs3_1's circuit runs at trtol 0.003 (library reference, Characterisation, Simulator).
      - tests/test_gdi_tables.py.
+   * - N6
+     - Tables give the slowest side state: where states differ, as from X to D of ul_fs_1, STA's early arrival
+       and hold analysis are optimistic.
+     - medium
+     - Stated as late delays only (library reference, Characterisation).
+     - Not built yet (the div8 block).

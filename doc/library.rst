@@ -593,6 +593,8 @@ scenarios run there, and its slew and energy come from the same scenario. The co
 the values that it prints, and ``ulvane.characterise`` makes it again from the printed values and fails the
 corner when the script skipped a scenario inside the margin. The script reads six digits and the printed lines
 give seven, so a delay within 0.002 % of the margin may go either way. A group's Liberty timing has no ``when``.
+The tables are therefore late delays only: where side states differ in delay, as from X to D of ul_fs_1, the cell
+is faster than its table in some states, so STA's early arrival, and with it hold analysis, is optimistic there.
 
 Start of an edge. Every output edge in a table starts at the rail that it leaves. signoff's arcs check starts it at
 the cell's operating point, which for a GDI output's weak level can lie inside the rails: in ``signoff run
