@@ -59,7 +59,7 @@ def numbers(text, where: str) -> list[float]:
     texts = text if isinstance(text, list) else [text]
     try:
         found = [float(v) for v in ",".join(text_of(t) for t in texts).split(",")]
-    except ValueError:
+    except (ValueError, TypeError):
         raise DrivenError(f"{where}: not a list of numbers") from None
     if not found or not all(math.isfinite(v) for v in found):
         raise DrivenError(f"{where}: not a list of numbers")

@@ -10,11 +10,11 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from ulvane import session, spice
+from ulvane import characterise, logic, session, spice
 from ulvane.liberty import text_of
 
-# pytest puts tests/ on sys.path (no __init__.py there), so the driven cross-check's limit is shared, not copied
-from test_driven_crosscheck import DrivenError, within
+# pytest puts tests/ on sys.path (no __init__.py there), so the driven cross-check's reader and limit are shared
+from test_driven_crosscheck import DrivenError, numbers, within
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "gdi_table_check.sp"
@@ -36,11 +36,6 @@ SETTLE_SHARE, SETTLE_NS = 1.5, 0.2
 START_MARGIN_V = 0.001
 RUN_LIMIT_S = 1800
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-TOKEN = re.compile(r"\s*(!|&|\||\(|\)|[A-Za-z_][A-Za-z0-9_]*)")
-
-
-class TableError(Exception):
-    """The Liberty and the re-simulation disagree, or either lacks a figure; the message says which."""
 
 
 @dataclasses.dataclass
@@ -54,38 +49,20 @@ class View:
 
 
 @dataclasses.dataclass(frozen=True)
-class Scenario:
-    pin: str
-    side: tuple[tuple[str, int], ...]
-    toggles: tuple[tuple[str, str], ...]     # (output, timing_sense)
-
-
-@dataclasses.dataclass(frozen=True)
 class Run:
     number: int
-    scenario: Scenario
+    scenario: characterise.Scenario
     point: tuple[int, int]
     rises: bool                              # the input's edge
     step_ns: float
 
 
-def numbers(text, where: str) -> list[float]:
-    texts = text if isinstance(text, list) else [text]
-    try:
-        found = [float(v) for v in ",".join(text_of(t) for t in texts).split(",")]
-    except (ValueError, TypeError):
-        raise TableError(f"{where}: not a list of numbers") from None
-    if not found or not all(math.isfinite(v) for v in found):
-        raise TableError(f"{where}: not a list of numbers")
-    return found
-
-
 def one(group, name: str, where: str) -> float:
     if group[name] is None:
-        raise TableError(f"{where}: no {name}")
+        raise DrivenError(f"{where}: no {name}")
     found = numbers(group[name], f"{where} {name}")
     if len(found) != 1:
-        raise TableError(f"{where}: {name} holds {len(found)} values")
+        raise DrivenError(f"{where}: {name} holds {len(found)} values")
     return found[0]
 
 
@@ -95,30 +72,30 @@ def table(group, where: str) -> tuple[list[float], list[float], list[list[float]
     values = group["values"]
     rows = [numbers(row, f"{where} values") for row in (values if isinstance(values, list) else [values])]
     if len(slews) != 7 or len(loads) != 7 or len(rows) != 7 or any(len(row) != 7 for row in rows):
-        raise TableError(f"{where}: a 7 x 7 table expected")
+        raise DrivenError(f"{where}: a 7 x 7 table expected")
     return slews, loads, rows
 
 
 def read_view(path: Path) -> View:
     """The cell's inputs, output functions, slew thresholds and delay and slew tables from one Liberty file."""
     if not path.is_file():
-        raise TableError(f"{path} is missing")
+        raise DrivenError(f"{path} is missing")
     try:
         library = parse_liberty(path.read_text())
     except Exception as error:
-        raise TableError(f"{path.name}: not Liberty: {str(error).splitlines()[0]}") from None
+        raise DrivenError(f"{path.name}: not Liberty: {str(error).splitlines()[0]}") from None
     for edge in ("rise", "fall"):
         for name in ("input_threshold_pct", "output_threshold_pct"):
             if one(library, f"{name}_{edge}", path.name) != 50:
-                raise TableError(f"{path.name}: {name}_{edge} is not 50 %")
+                raise DrivenError(f"{path.name}: {name}_{edge} is not 50 %")
     thresholds = {edge: (one(library, f"slew_lower_threshold_pct_{edge}", path.name),
                          one(library, f"slew_upper_threshold_pct_{edge}", path.name)) for edge in ("rise", "fall")}
     for edge, (lower, upper) in thresholds.items():
         if not 0 <= lower < upper <= 100:
-            raise TableError(f"{path.name}: {edge} slew thresholds {lower} and {upper} %")
+            raise DrivenError(f"{path.name}: {edge} slew thresholds {lower} and {upper} %")
     cells = [g for g in library.get_groups("cell") if text_of(g.args[0]) == CELL]
     if len(cells) != 1:
-        raise TableError(f"{path.name}: {len(cells)} cells {CELL}")
+        raise DrivenError(f"{path.name}: {len(cells)} cells {CELL}")
     inputs, functions, tables = [], {}, {}
     for pin in cells[0].get_groups("pin"):
         name, direction = text_of(pin.args[0]), text_of(pin["direction"])
@@ -126,7 +103,7 @@ def read_view(path: Path) -> View:
             inputs.append(name)
             continue
         if pin["function"] is None:
-            raise TableError(f"{path.name}: output {name} has no function")
+            raise DrivenError(f"{path.name}: output {name} has no function")
         functions[name] = text_of(pin["function"])
         for timing in pin.get_groups("timing"):
             key = (text_of(timing["related_pin"]), name, text_of(timing["timing_sense"]))
@@ -135,54 +112,17 @@ def read_view(path: Path) -> View:
             for kind in KINDS:
                 groups = timing.get_groups(kind)
                 if len(groups) != 1:
-                    raise TableError(f"{where}: {len(groups)} {kind} tables")
+                    raise DrivenError(f"{where}: {len(groups)} {kind} tables")
                 found[kind] = table(groups[0], f"{where} {kind}")
             tables[key] = found
     if not inputs or not functions or not tables:
-        raise TableError(f"{path.name}: {CELL} has no inputs, outputs or timing")
+        raise DrivenError(f"{path.name}: {CELL} has no inputs, outputs or timing")
     return View(inputs, functions, tables, thresholds)
 
 
-def evaluate(function: str, levels: dict[str, int]) -> int:
-    """A Liberty function of !, &, | and brackets at LEVELS."""
-    tokens, at = [], 0
-    while at < len(function.rstrip()):
-        match = TOKEN.match(function, at)
-        if not match:
-            raise TableError(f"function {function!r}: can't read it at {function[at:]!r}")
-        tokens.append(match.group(1))
-        at = match.end()
-    words = {"!": " not ", "&": " and ", "|": " or ", "(": "(", ")": ")"}
-    text = ""
-    for token in tokens:
-        if token in words:
-            text += words[token]
-        elif token in levels:
-            text += f" {bool(levels[token])} "
-        else:
-            raise TableError(f"function {function!r}: {token} is no input")
-    try:
-        return int(eval(text, {"__builtins__": {}}))
-    except SyntaxError:
-        raise TableError(f"function {function!r} is not a formula") from None
-
-
-def scenarios(view: View) -> list[Scenario]:
-    """Each input with each state of the other inputs in which an output follows it, and the outputs that do."""
-    found = []
-    for pin in view.inputs:
-        others = [p for p in view.inputs if p != pin]
-        for levels in itertools.product((0, 1), repeat=len(others)):
-            side = tuple(zip(others, levels))
-            toggles = []
-            for output, function in view.functions.items():
-                low = evaluate(function, dict(side, **{pin: 0}))
-                high = evaluate(function, dict(side, **{pin: 1}))
-                if low != high:
-                    toggles.append((output, "positive_unate" if high else "negative_unate"))
-            if toggles:
-                found.append(Scenario(pin, side, tuple(toggles)))
-    return found
+def scenarios(view: View) -> list[characterise.Scenario]:
+    """Each input with each state of the other inputs in which an output follows it, as the characteriser runs it."""
+    return characterise.scenarios(view.inputs, list(view.functions), view.functions)
 
 
 def output_rises(sense: str, input_rises: bool) -> bool:
@@ -204,7 +144,7 @@ def runs(view: View, corner: session.Corner, step_ns: float, points=POINTS) -> t
         tables = [view.tables[(scenario.pin, output, sense)] for output, sense in scenario.toggles
                   if (scenario.pin, output, sense) in view.tables]
         if len(tables) != len(scenario.toggles):
-            raise TableError(f"{scenario.pin} with {dict(scenario.side)}: an output follows it without a table")
+            raise DrivenError(f"{scenario.pin} with {dict(scenario.side)}: an output follows it without a table")
         slew, load = tables[0]["cell_rise"][0][row], tables[0]["cell_rise"][1][column]
         ramp = ramp_ns(view, slew, rises)
         longest = 0.0
@@ -219,7 +159,7 @@ def runs(view: View, corner: session.Corner, step_ns: float, points=POINTS) -> t
             second = 1 - first if pin == scenario.pin else first
             settings[f"{pin.lower()}_0"], settings[f"{pin.lower()}_1"] = f"{vdd * first:g}", f"{vdd * second:g}"
         for output, function in view.functions.items():
-            settings[f"{output.lower()}_ic"] = f"{vdd * evaluate(function, before):g}"
+            settings[f"{output.lower()}_ic"] = f"{vdd * logic.evaluate(function, before):g}"
         lines += [f"alterparam {key}={value}" for key, value in settings.items()]
         trtol = TRTOL * step / step_ns
         lines += ["reset", f"option trtol={trtol:.6g}", f"tran 1p {stop:.6g}n 0 {step * 1000:.6g}p"]
@@ -251,12 +191,12 @@ def deck(view: View, corner: session.Corner, models: Path, netlist: Path, step_n
 
 
 def converged(coarse_ns: float, fine_ns: float, what: str) -> None:
-    """TableError when a quarter of the step moves a figure by more than CONVERGED and CONVERGED_NS."""
+    """DrivenError when a quarter of the step moves a figure by more than CONVERGED and CONVERGED_NS."""
     for value in (coarse_ns, fine_ns):
         if not (isinstance(value, (int, float)) and math.isfinite(value)):
-            raise TableError(f"{what}: {value!r} is not a number")
+            raise DrivenError(f"{what}: {value!r} is not a number")
     if abs(fine_ns - coarse_ns) > max(CONVERGED * abs(fine_ns), CONVERGED_NS):
-        raise TableError(f"{what}: not converged, {coarse_ns:.6g} ns at the step and {fine_ns:.6g} ns at a quarter")
+        raise DrivenError(f"{what}: not converged, {coarse_ns:.6g} ns at the step and {fine_ns:.6g} ns at a quarter")
 
 
 def compare(view: View, corner: session.Corner, values: dict[str, float], order: list[Run], points=POINTS
@@ -270,7 +210,7 @@ def compare(view: View, corner: session.Corner, values: dict[str, float], order:
     fine = {}
     for found in pairs.values():
         if len({r.step_ns for r in found}) != 2 or len(found) != 2:
-            raise TableError(f"run {found[0].number}: {len(found)} runs, one at each of two steps expected")
+            raise DrivenError(f"run {found[0].number}: {len(found)} runs, one at each of two steps expected")
         coarse, run = sorted(found, key=lambda r: -r.step_ns)
         for output, sense in run.scenario.toggles:
             base, other = f"r{run.number}_{output.lower()}", f"r{coarse.number}_{output.lower()}"
@@ -281,12 +221,12 @@ def compare(view: View, corner: session.Corner, values: dict[str, float], order:
                 start, end = values[f"{base}_s"], values[f"{base}_v"]
                 rail = vdd if way == "fall" else 0.0
                 if not abs(start - rail) <= START_MARGIN_V:
-                    raise TableError(f"{what}: starts at {start:.4f} V, not at {rail:g} V")
+                    raise DrivenError(f"{what}: starts at {start:.4f} V, not at {rail:g} V")
                 if not (end > upper if way == "rise" else end < lower):
-                    raise TableError(f"{what}: ends at {end:.4f} V, short of its far threshold")
+                    raise DrivenError(f"{what}: ends at {end:.4f} V, short of its far threshold")
                 for kind in "dt":
                     converged(values[f"{other}_{kind}"] * 1e9, values[f"{base}_{kind}"] * 1e9, f"{what} {kind}")
-            except TableError as error:
+            except DrivenError as error:
                 failures.append(str(error))
                 continue
             key = (run.scenario.pin, output, sense, run.point, way)
@@ -369,20 +309,12 @@ def test_the_functions_give_six_scenarios_read_by_hand():
     }
 
 
-@pytest.mark.parametrize("function, levels, value", [
-    ("Y | BIN", {"Y": 0, "BIN": 0}, 0), ("Y | BIN", {"Y": 0, "BIN": 1}, 1),
-    ("!X | !Y | BIN", {"X": 1, "Y": 1, "BIN": 0}, 0), ("!(X & Y)", {"X": 1, "Y": 0}, 1),
-])
-def test_a_function_is_evaluated_as_liberty_reads_it(function, levels, value):
-    assert evaluate(function, levels) == value
-
-
-@pytest.mark.parametrize("function, message", [
-    ("X + Y", "can't read it"), ("X & Z", "Z is no input"), ("X &", "not a formula"), ("(X", "not a formula"),
-])
-def test_a_garbled_function_fails(function, message):
-    with pytest.raises(TableError, match=message):
-        evaluate(function, {"X": 1, "Y": 0})
+@pytest.mark.parametrize("function", ["Y + BIN", "Y | Z", "Y |", "(Y | BIN"])
+def test_a_garbled_function_fails_the_deck(tmp_path, function):
+    view = read_view(LIB / "ulvane_gdi__tt_025C_1v80.lib")
+    view.functions["BOUT"] = function
+    with pytest.raises(logic.LogicError):
+        deck(view, TT, tmp_path / "m.spice", tmp_path / "n.spice", STEP_NS)
 
 
 def test_deck_runs_each_point_twice_with_one_thread_and_starts_the_outputs_at_their_rails(tmp_path):
@@ -471,13 +403,13 @@ def test_a_run_is_converged_within_half_a_percent_or_half_a_picosecond_either_wa
     if passes:
         converged(coarse, fine, "case")
     else:
-        with pytest.raises(TableError, match="not converged"):
+        with pytest.raises(DrivenError, match="not converged"):
             converged(coarse, fine, "case")
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, None, "1.0"])
 def test_a_figure_that_is_no_number_fails(value):
-    with pytest.raises(TableError, match="not a number"):
+    with pytest.raises(DrivenError, match="not a number"):
         converged(value, 0.1, "case")
 
 
@@ -500,7 +432,7 @@ def test_a_run_off_its_rail_short_of_its_end_or_not_converged_fails(case, measur
 
 def test_a_run_without_its_partner_at_the_other_step_fails(case):
     view, order = case
-    with pytest.raises(TableError, match="one at each of two steps expected"):
+    with pytest.raises(DrivenError, match="one at each of two steps expected"):
         compare(view, TT, agreeing(view, order), order[:-1])
 
 
@@ -525,10 +457,10 @@ def test_a_liberty_without_a_threshold_table_or_function_or_garbled_fails(tmp_pa
     assert old in text
     path = tmp_path / "ulvane_gdi__tt_025C_1v80.lib"
     path.write_text(text.replace(old, new, 1))
-    with pytest.raises(TableError, match=message):
+    with pytest.raises(DrivenError, match=message):
         read_view(path)
 
 
 def test_a_missing_liberty_fails(tmp_path):
-    with pytest.raises(TableError, match="is missing"):
+    with pytest.raises(DrivenError, match="is missing"):
         read_view(tmp_path / "ulvane_gdi__tt_025C_1v80.lib")
