@@ -1,7 +1,7 @@
 ul_fs_1 BIN switching point at tt_025C_1v80 from slow BIN ramps, X = Y = 0, one copy
 * a second way for benches/bin_switch.sp (library reference, Cross-checks)
-* fields filled by tests/test_binpoint_crosscheck.py: PDK_ROOT, NETLIST; no load, as in the DC bench
-.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
+* fields filled by tests/test_binpoint_crosscheck.py: MODELS, NETLIST; no load, as in the DC bench
+.include @MODELS@
 .include @NETLIST@
 .temp 25
 .option gmin=1e-15

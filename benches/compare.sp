@@ -1,7 +1,7 @@
 ul_dfrsbq_1 against the kit's dfbbp_1, dfrtp_1 and dfstp_1: CLK to Q, Q slews, setup, hold and energies
-* fields filled by src/ulvane/flopcompare.py: LIB, CORNER, TEMP (C), VDD (V), SLEW (ns, 20 to 80 %), LOAD (pF on Q
+* fields filled by src/ulvane/flopcompare.py: MODELS, TEMP (C), VDD (V), SLEW (ns, 20 to 80 %), LOAD (pF on Q
 * and on Q_N), the four netlists, STEP (s), the search's bracket (ns) and step counts, MARGIN (on CLK to Q)
-.lib @LIB@ @CORNER@
+.include @MODELS@
 .include @NETLIST_DFRSBQ@
 .include @NETLIST_DFBBP@
 .include @NETLIST_DFRTP@

@@ -1,5 +1,5 @@
 ulvane Liberty cross-check at tt_025C_1v80: one copy each of ul_fs_1, ul_tgmux2_1 and ul_axs3_1, one load each
-.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include @MODELS@
 .include @NETLIST_FS@
 .include @NETLIST_TGMUX@
 .include @NETLIST_AXS@

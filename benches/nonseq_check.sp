@@ -1,5 +1,5 @@
 ulvane non-sequential check at tt_025C_1v80: ul_dfrsbq_1 with SET_B and RESET_B released in turn
-.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include @MODELS@
 .include @NETLIST@
 .temp 25
 .options gmin=1e-15 klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09

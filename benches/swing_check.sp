@@ -1,7 +1,7 @@
 ul_axs3_1 BOUT highest 0 at tt_025C_1v80, BIN falling with X = Y = 0, one copy
 * a second deck for one level of benches/swing.sp (library reference, Cross-checks)
-* fields filled by tests/test_swing_crosscheck.py: PDK_ROOT, NETLIST; load 0.0157 pF (max_load_pf) on BOUT and on D
-.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
+* fields filled by tests/test_swing_crosscheck.py: MODELS, NETLIST; load 0.0157 pF (max_load_pf) on BOUT and on D
+.include @MODELS@
 .include @NETLIST@
 .temp 25
 .option gmin=1e-15

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ulvane import binpoint, spice
+from ulvane import binpoint, session, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "bin_switch_check.sp"
@@ -22,8 +22,8 @@ ROW = re.compile(r"^\| (\S+) \| [^|]* \| ([^|]*) \| [^|]* \| [^|]* \| [^|]* \| [
 POINT = re.compile(r"(\d+\.\d{3}) \(X=(\d) Y=(\d), (D|BOUT)\)")
 
 
-def filled(netlist: Path) -> spice.Deck:
-    fields = {"PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "NETLIST": str(netlist)}
+def filled(netlist: Path, models: Path) -> spice.Deck:
+    fields = {"MODELS": str(models), "NETLIST": str(netlist)}
     return spice.Deck(spice.fill(DECK.read_text(), fields, DECK.name), MEASURES, "check.sp")
 
 
@@ -60,7 +60,9 @@ def differences(values: dict[str, float], dc: float, out: str) -> dict[str, floa
 def test_dc_switching_point_at_tt_agrees_with_slow_ramps(tmp_path, extracted):
     """SLOW: a fresh extraction of ul_fs_1, then one ngspice run at tt_025C_1v80, about 13 s."""
     dc, out = stated(REPORT.read_text())
-    ramps = spice.run(tmp_path / "ramps", filled(extracted("ul_fs_1") / "ul_fs_1.spice"), 600).values
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    models = session.models(session.corner_named("tt_025C_1v80"), pdk_root, tmp_path)
+    ramps = spice.run(tmp_path / "ramps", filled(extracted("ul_fs_1") / "ul_fs_1.spice", models), 600).values
     found = differences(ramps, dc, out)
     print(f"stated {dc:.3f} V ({out.upper()}); " + " ".join(f"{name} {value * 1000:+.2f} mV"
                                                              for name, value in found.items()))
@@ -68,7 +70,7 @@ def test_dc_switching_point_at_tt_agrees_with_slow_ramps(tmp_path, extracted):
 
 
 def test_second_deck_is_one_copy_that_prints_its_measures():
-    deck = filled(Path("ul_fs_1.spice"))
+    deck = filled(Path("ul_fs_1.spice"), Path("models_tt.spice"))
     spice.check_threads(deck.text, DECK.name)
     assert len(re.findall(r"^X\S* x y bin 0 0 vpwr vpwr bout d ul_fs_1$", deck.text, re.M)) == 1
     for name in MEASURES:

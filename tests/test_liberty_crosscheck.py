@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from ulvane import liberty, spice
+from ulvane import liberty, session, spice
 from ulvane.liberty import text_of
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -173,8 +173,8 @@ def stated(check: Check, folder: Path = LIB) -> Stated:
     return Stated(slew, load, slew * 100 / (upper - lower), delay, energy, driver and driver["ohms"])
 
 
-def filled(netlists: dict[str, Path], points: dict[str, Stated]) -> spice.Deck:
-    fields = {"PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
+def filled(netlists: dict[str, Path], models: Path, points: dict[str, Stated]) -> spice.Deck:
+    fields = {"MODELS": str(models)}
     for check in CHECKS:
         fields[f"NETLIST_{check.field}"] = str(netlists[check.cell])
         fields[f"{check.field}_RAMP_NS"] = f"{points[check.cell].ramp_ns:.6g}"
@@ -272,7 +272,9 @@ def extract(folder: Path) -> dict[str, Path]:
 def test_slow_one_delay_and_one_energy_per_cell_within_5_percent_of_the_liberty(tmp_path):
     """SLOW: signoff extract of three cells, then benches/crosscheck.sp (six transients, about 35 s)."""
     points = {check.cell: stated(check) for check in CHECKS}
-    result = spice.run(tmp_path / "run", filled(extract(tmp_path), points), 600)
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    models = session.models(session.corner_named("tt_025C_1v80"), pdk_root, tmp_path)
+    result = spice.run(tmp_path / "run", filled(extract(tmp_path), models, points), 600)
     lines, failures = [f"{CORNER}, slew index {ROW}, load index {COLUMN}, bench {result.seconds:.1f} s"], []
     for check in CHECKS:
         point = points[check.cell]
@@ -305,7 +307,7 @@ CASE = Check("ul_case_1", "ulvane_case", "CASE", "A", "Z", "positive_unate",
 
 def test_deck_is_one_copy_of_each_cell_with_one_thread_and_the_stated_options():
     points = {check.cell: Stated(0.1, 0.005, 0.2, 0.0, 0.0, {"rise": 1e4, "fall": 6e3}) for check in CHECKS}
-    deck = filled({check.cell: Path(f"{check.cell}.spice") for check in CHECKS}, points)
+    deck = filled({check.cell: Path(f"{check.cell}.spice") for check in CHECKS}, Path("models_tt.spice"), points)
     spice.check_threads(deck.text, DECK.name)
     assert not deck.text.startswith(("*", "."))
     for check in CHECKS:

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from ulvane import spice
+from ulvane import session, spice
 from ulvane.liberty import text_of
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -79,9 +79,9 @@ def verdicts(values: dict[str, float]) -> list[str]:
     return problems
 
 
-def filled(netlist: Path, slew_ns: float, clear_ns: float, preset_ns: float) -> spice.Deck:
+def filled(netlist: Path, models: Path, slew_ns: float, clear_ns: float, preset_ns: float) -> spice.Deck:
     text = spice.fill(DECK.read_text(), {
-        "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "NETLIST": str(netlist),
+        "MODELS": str(models), "NETLIST": str(netlist),
         "RAMP_NS": f"{slew_ns / 0.6:.6g}", "CLEAR_WINS_NS": f"{clear_ns:.6g}", "PRESET_WINS_NS": f"{preset_ns:.6g}",
         "LOAD_PF": f"{LOAD_PF:g}"}, DECK.name)
     return spice.Deck(text, MEASURES, DECK.name)
@@ -98,7 +98,10 @@ def test_slow_release_order_at_the_liberty_limits(tmp_path):
     done = subprocess.run(["signoff", "extract", "signoff/ulvane.toml", CELL, "--to", str(tmp_path / "x"),
                            "--out", str(tmp_path / "log")], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stdout + done.stderr
-    result = spice.run(tmp_path / "run", filled(tmp_path / "x" / f"{CELL}.spice", slew, clear, preset), 600)
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    models = session.models(session.corner_named("tt_025C_1v80"), pdk_root, tmp_path)
+    result = spice.run(tmp_path / "run", filled(tmp_path / "x" / f"{CELL}.spice", models, slew, clear, preset),
+                       600)
     print(f"\nslew {slew} ns, clear wins at {clear} ns, preset wins at {preset} ns: " +
           ", ".join(f"{k} {v:.4g}" for k, v in result.values.items()))
     assert not verdicts(result.values), "\n".join(verdicts(result.values))

@@ -6,21 +6,23 @@ from pathlib import Path
 
 import pytest
 
-from ulvane import cells, spice
+from ulvane import cells, session, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "swing_check.sp"
 MEASURES = ("check_bout_at_11ns", "check_bin_at_11ns")
 
 
-def filled(netlist: Path) -> spice.Deck:
-    fields = {"PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "NETLIST": str(netlist)}
+def filled(netlist: Path, models: Path) -> spice.Deck:
+    fields = {"MODELS": str(models), "NETLIST": str(netlist)}
     return spice.Deck(spice.fill(DECK.read_text(), fields, DECK.name), MEASURES, "check.sp")
 
 
 @pytest.mark.slow
 def test_bout_highest_zero_at_tt_agrees_with_a_second_simulation(tmp_path, extracted):
-    values = spice.run(tmp_path / "check", filled(extracted("ul_axs3_1") / "ul_axs3_1.spice"), 600).values
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    models = session.models(session.corner_named("tt_025C_1v80"), pdk_root, tmp_path)
+    values = spice.run(tmp_path / "check", filled(extracted("ul_axs3_1") / "ul_axs3_1.spice", models), 600).values
     assert values["check_bin_at_11ns"] < 0.01  # the edge was applied
     second = values["check_bout_at_11ns"]
     stated = cells.load()["ul_axs3_1"]["swing"]["tt_025C_1v80"]["bout_hi0_v"]
@@ -29,7 +31,7 @@ def test_bout_highest_zero_at_tt_agrees_with_a_second_simulation(tmp_path, extra
 
 
 def test_second_deck_is_one_copy_that_prints_its_measures():
-    deck = filled(Path("ul_axs3_1.spice"))
+    deck = filled(Path("ul_axs3_1.spice"), Path("models_tt.spice"))
     spice.check_threads(deck.text, DECK.name)
     assert len(re.findall(r"^X\S* .* ul_axs3_1$", deck.text, re.M)) == 1
     for name in MEASURES:
