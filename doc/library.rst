@@ -534,14 +534,14 @@ Every simulation, signoff's and the project's benches alike, sets ``gmin=1e-15``
 (``ulvane.leakage.run`` on benches/leak.sp, ngspice 45, at commit 9006afa).
 
 Models are $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice with the corner's section. signoff writes the
-section's own lines into each deck. ``make lib``, ``make flop-compare``, ``make mux-path`` and the cross-checks of
-tables, swing, switching point and release order do the same through a file that ``ulvane.session`` writes into the
-run folder (Characterisation, Session). ``make swing``, ``make binpoint`` and the other benches read the section
-with ``.lib``. ulvane's cells come from ``signoff extract signoff/ulvane.toml CELL``: flat, in the schematic's port
-order, with Magic's parasitics. The kit cells that they are compared with, dfbbp_1 of the leakage row among them,
-come from the same command on the kit's layout. The kit's sky130_fd_sc_hd SPICE netlist has no diffusion areas and
-so no junction leakage, and against it ul_dfrsbq_1 leaks more than dfbbp_1 at ss_100C_1v60, 125 C. That netlist
-serves only the inv_1 of ``make swing`` and of benches/probe_idle_borrow.sp.
+section's own lines into each deck. So do the project's runs, through a file that ``ulvane.session`` writes into
+the run folder (Characterisation, Session) or, in ``ulvane.leakage`` and the retention test, in the deck itself.
+``make swing``, ``make binpoint``, benches/probe_idle_borrow.sp and tests/test_session.py, which compares the two
+ways, read the section with ``.lib`` instead. ulvane's cells come from ``signoff extract signoff/ulvane.toml
+CELL``: flat, in the schematic's port order, with Magic's parasitics. The kit cells that they are compared with,
+dfbbp_1 of the leakage row among them, come from the same command on the kit's layout. The kit's sky130_fd_sc_hd
+SPICE netlist has no diffusion areas and so no junction leakage, and against it ul_dfrsbq_1 leaks more than dfbbp_1
+at ss_100C_1v60, 125 C. That netlist serves only the inv_1 of ``make swing`` and of benches/probe_idle_borrow.sp.
 
 Every ngspice run is ``ngspice -b`` on one deck, with ``set num_threads=1``, in its own run folder, under a
 time-out that fails the run. The runner (``ulvane.spice``) fails a run on a non-zero exit, on any error line and

@@ -141,7 +141,7 @@ def deck(netlist: Path, process: str, temp: int, vdd: float, text: str = TEXT) -
     """TEXT with what signoff supplies after its title line: models, temperature, vdd and the cell."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     title, rest = text.split("\n", 1)
-    header = f".lib {kit} {process}\n.temp {temp}\n.param vdd={vdd}\n.include {netlist}\n"
+    header = spice.model_section(kit, process) + f".temp {temp}\n.param vdd={vdd}\n.include {netlist}\n"
     return spice.Deck(title + "\n" + header + rest, names(text), "retain.sp")
 
 

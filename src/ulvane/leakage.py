@@ -91,7 +91,7 @@ def header(section: str, temp: float, vdd: float, netlists: Sequence[Path], pdk_
     for path in [pdk_root / MODELS, *netlists]:
         if not Path(path).is_file():
             raise LeakageError(f"{path}: no such file")
-    lines = [f".lib {pdk_root / MODELS} {section}", f".temp {temp:g}", f".param vdd={vdd:g}"]
+    lines = [spice.model_section(pdk_root / MODELS, section).rstrip("\n"), f".temp {temp:g}", f".param vdd={vdd:g}"]
     return "\n".join(lines + [f".include {Path(path).resolve()}" for path in netlists]) + "\n"
 
 
