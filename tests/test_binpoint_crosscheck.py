@@ -58,7 +58,7 @@ def differences(values: dict[str, float], dc: float, out: str) -> dict[str, floa
 
 @pytest.mark.slow
 def test_dc_switching_point_at_tt_agrees_with_slow_ramps(tmp_path, extracted):
-    """SLOW: a fresh extraction of ul_fs_1, then one ngspice run at tt_025C_1v80, about 13 s."""
+    """SLOW: a fresh extraction of ul_fs_1, then one ngspice run at tt_025C_1v80."""
     dc, out = stated(REPORT.read_text())
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     models = session.models(session.corner_named("tt_025C_1v80"), pdk_root, tmp_path)

@@ -239,7 +239,7 @@ def test_deck_takes_the_header_after_the_title_and_the_gmin():
 
 @pytest.mark.slow
 def test_slow_real_deck_at_tt_holds_every_state(tmp_path):
-    """SLOW: signoff extract of the three kit flops, then ngspice (about 12 s) at tt_025C_1v80 and 25 C."""
+    """SLOW: signoff extract of the three kit flops, then ngspice at tt_025C_1v80 and 25 C."""
     assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing"
     extract = subprocess.run(["signoff", "extract", "signoff/ulvane.toml", *KIT, "--to", str(tmp_path / "x"),
                               "--out", str(tmp_path / "log")], cwd=ROOT, capture_output=True, text=True, timeout=600)

@@ -275,7 +275,7 @@ def test_one_copy_deck_takes_the_header_and_reads_only_its_state():
 
 @pytest.mark.slow
 def test_slow_one_state_at_gmin_1e_18_within_2_percent(tmp_path, extracted):
-    """SLOW: signoff extract of ul_dfrsbq_1, then its copy in GMIN_STATE from benches/leak.sp twice, about 11 s each."""
+    """SLOW: signoff extract of ul_dfrsbq_1, then its copy in GMIN_STATE from benches/leak.sp twice."""
     # ss at 25 C and 1.6 V: the least current of the leakage corners, so there gmin's share is the largest
     section, temp, vdd = "ss", 25, 1.6
     head = leakage.header(section, temp, vdd, [extracted(leakage.DESIGN) / f"{leakage.DESIGN}.spice"])
@@ -294,7 +294,7 @@ def test_slow_one_state_at_gmin_1e_18_within_2_percent(tmp_path, extracted):
 @pytest.mark.slow
 def test_slow_quiet_transient_mean_within_5_percent(tmp_path, extracted):
     """SLOW: signoff extract of ul_dfrsbq_1, then its copy in QUIET_STATE from benches/leak.sp and from
-    benches/leak_quiet.sp, about 11 s each."""
+    benches/leak_quiet.sp."""
     # ff at 125 C and 1.95 V: the slowest node settles in 35 us there, against about 3 ms at tt 25 C
     section, temp, vdd = "ff", 125, 1.95
     head = leakage.header(section, temp, vdd, [extracted(leakage.DESIGN) / f"{leakage.DESIGN}.spice"])

@@ -270,7 +270,7 @@ def extract(folder: Path) -> dict[str, Path]:
 
 @pytest.mark.slow
 def test_slow_one_delay_and_one_energy_per_cell_within_5_percent_of_the_liberty(tmp_path):
-    """SLOW: signoff extract of three cells, then benches/crosscheck.sp (six transients, about 35 s)."""
+    """SLOW: signoff extract of three cells, then benches/crosscheck.sp (six transients)."""
     points = {check.cell: stated(check) for check in CHECKS}
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     models = session.models(session.corner_named("tt_025C_1v80"), pdk_root, tmp_path)

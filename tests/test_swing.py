@@ -311,7 +311,7 @@ def test_missing_models_fail(setup, capsys):
 
 @pytest.mark.slow
 def test_slow_ngspice_at_tt_on_the_hand_netlist(tmp_path):
-    """SLOW: runs ngspice (about 12 s) at tt_025C_1v80 on the hand netlist, MP3 as pfet_01v8; matches good_tt.out."""
+    """SLOW: runs ngspice at tt_025C_1v80 on the hand netlist, MP3 as pfet_01v8; matches good_tt.out."""
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     ngspice = swing.shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
