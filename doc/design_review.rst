@@ -303,3 +303,9 @@ the design.
      - medium
      - Stated as late delays only (library reference, Characterisation).
      - Not built yet (the div8 block).
+   * - N7
+     - The documents gave ul_tgmux2_1's tables as late only for drivers stronger than inv_1. Its S arcs are late
+       with cells holding A0 and A1, so STA's early arrival there is optimistic.
+     - medium
+     - Stated (library reference, Characterisation, and the datasheet).
+     - tests/test_datasheet.py.

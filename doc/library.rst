@@ -598,6 +598,7 @@ corner when the script skipped a scenario inside the margin. The script reads si
 give seven, so a delay within 0.002 % of the margin may go either way. A group's Liberty timing has no ``when``.
 The tables are therefore late delays only: where side states differ in delay, as from X to D of ul_fs_1, the cell
 is faster than its table in some states, so STA's early arrival, and with it hold analysis, is optimistic there.
+They are optimistic too on ul_tgmux2_1's S arcs with real cells holding A0 and A1 (Driven pins below).
 
 Start of an edge. Every output edge in a table starts at the rail that it leaves. signoff's arcs check starts it at
 the cell's operating point, which for a GDI output's weak level can lie inside the rails: in ``signoff run
@@ -621,8 +622,9 @@ A0 and A1. A delay from a driven pin is timed from its source, less the time tha
 50 % after the source with only its own Liberty capacitance on that resistance, worked out for the ramp through
 a resistance and a capacitor. That crossing is where STA puts its arrival at the pin, since the driver's own
 tables time it into the pin's capacitance. The slew index is the source's. The Liberty names the driver and its
-resistances in a comment inside the cell, which the datasheet and the cross-checks read. The tables are late for
-a stronger driver than the stated one and early for a weaker one.
+resistances in a comment inside the cell, which the datasheet and the cross-checks read. The A0 and A1 arcs are
+late for a stronger driver than the stated one and early for a weaker one. The S arcs are late with real cells
+holding A0 and A1, inv_1 among them, because a held output conducts more than its switching resistance.
 
 Windows. The transient at the greatest input slew and load has a fixed window: the ramp and 12 ns after each edge
 (25 ns for a pass output). Every other point is sized from points already run: the ramp, then 1.3 times the

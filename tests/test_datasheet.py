@@ -3,6 +3,7 @@ import re
 import shutil
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -299,11 +300,22 @@ def test_the_mux_page_names_the_driver_of_its_data_pins_and_its_resistances(tmp_
     assert "A0 and A1 reach BOUT and D through a transmission gate" in text
     assert "each driven through the output resistance of sky130_fd_sc_hd__inv_1" in text
     assert "| tt_025C_1v80 | 10756 | 6286 |" in text and "| ff_n40C_1v95 | 9744 | 5561 |" in text
+    assert "The A0 and A1 arcs are late for a stronger driver than the stated one and early for a weaker one" in text
+    assert "holding A0 and A1" not in text
     assert "## Output swing" not in text
     assert (tmp_path / "out" / "ul_tgmux2_1.delay.svg").is_file()
     (tmp_path / "none").mkdir()
     run(tmp_path / "plain", lib=mux_case(tmp_path / "none", None)[0], entry=entry, name="ul_tgmux2_1")
     assert "## Data-pin delay" not in (tmp_path / "plain" / "ul_tgmux2_1.datasheet.md").read_text()
+
+
+def test_the_select_arcs_are_late_with_cells_holding_the_driven_pins(tmp_path):
+    lib, _ = mux_case(tmp_path, DRIVEN)
+    views = {corner: SimpleNamespace(path=lib / f"ulvane_gdi__{corner}.lib") for corner in DRIVEN}
+    text = " ".join(datasheet.driver_lines("ul_tgmux2_1", ["A0", "A1", "S"], ["X"], views))
+    assert ("The S arcs are late with real cells holding A0 and A1, sky130_fd_sc_hd__inv_1 among them, because a "
+            "held output conducts more than its switching resistance.") in text
+    assert "The A0 and A1 arcs are late for a stronger driver" in text
 
 
 @pytest.mark.parametrize("ohms, message", [

@@ -430,13 +430,16 @@ def driver_lines(name: str, inputs: list[str], outputs: list[str], views: dict[s
     if not set(pins) <= set(inputs):
         raise DatasheetError(f"{name}: driven pins {list(pins)} are not among its inputs {inputs}")
     named = " and ".join(pins)
+    others = " and ".join(p for p in inputs if p not in pins)
+    held = (f" The {others} arcs are late with real cells holding {named}, {cell} among them, because a held "
+            f"output conducts more than its switching resistance." if others else "")
     lines = ["## Data-pin delay and its driver", "",
              f"{named} reach {' and '.join(outputs)} through a transmission gate, so their delay depends on the cell "
              f"that drives them. The tables were made with {named} each driven through the output resistance of "
              f"{cell} below, and a delay from {named} is timed from where the pin would cross 50 % with only its own "
              f"capacitance on that driver, which is where STA puts its arrival. The tables so hold the load that "
-             f"the driver charges through the gate. For a stronger driver they are late. For a weaker driver, one "
-             f"whose delay grows by more per fF of load, they are early.", ""]
+             f"the driver charges through the gate. The {named} arcs are late for a stronger driver than the stated "
+             f"one and early for a weaker one, one whose delay grows by more per fF of load.{held}", ""]
     lines += markdown_table(["corner", "rising output (ohm)", "falling output (ohm)"],
                             [[c, f"{found[c]['ohms']['rise']:.0f}", f"{found[c]['ohms']['fall']:.0f}"]
                              for c in CORNERS])

@@ -76,7 +76,7 @@ cells.toml max_load_pf: 0.0157 pF.
 
 ## Data-pin delay and its driver
 
-A0 and A1 reach X through a transmission gate, so their delay depends on the cell that drives them. The tables were made with A0 and A1 each driven through the output resistance of sky130_fd_sc_hd__inv_1 below, and a delay from A0 and A1 is timed from where the pin would cross 50 % with only its own capacitance on that driver, which is where STA puts its arrival. The tables so hold the load that the driver charges through the gate. For a stronger driver they are late. For a weaker driver, one whose delay grows by more per fF of load, they are early.
+A0 and A1 reach X through a transmission gate, so their delay depends on the cell that drives them. The tables were made with A0 and A1 each driven through the output resistance of sky130_fd_sc_hd__inv_1 below, and a delay from A0 and A1 is timed from where the pin would cross 50 % with only its own capacitance on that driver, which is where STA puts its arrival. The tables so hold the load that the driver charges through the gate. The A0 and A1 arcs are late for a stronger driver than the stated one and early for a weaker one, one whose delay grows by more per fF of load. The S arcs are late with real cells holding A0 and A1, sky130_fd_sc_hd__inv_1 among them, because a held output conducts more than its switching resistance.
 
 | corner | rising output (ohm) | falling output (ohm) |
 |---|---|---|
