@@ -1,11 +1,14 @@
 from __future__ import annotations
 
 import itertools
+import os
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from ulvane import session
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -37,3 +40,18 @@ def extracted(tmp_path_factory):
             done.add(cell)
         return folder / "x"
     return extract
+
+
+@pytest.fixture(scope="session")
+def models(tmp_path_factory):
+    """A function that writes a corner's section of the kit's model library, once a session (a worker's under
+    xdist), and returns the file."""
+    folder = tmp_path_factory.mktemp("models")
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    written: dict[str, Path] = {}
+
+    def section(corner_name: str) -> Path:
+        if corner_name not in written:
+            written[corner_name] = session.models(session.corner_named(corner_name), pdk_root, folder)
+        return written[corner_name]
+    return section

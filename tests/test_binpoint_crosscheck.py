@@ -1,12 +1,11 @@
 from __future__ import annotations
 
-import os
 import re
 from pathlib import Path
 
 import pytest
 
-from ulvane import binpoint, session, spice
+from ulvane import binpoint, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "bin_switch_check.sp"
@@ -57,12 +56,10 @@ def differences(values: dict[str, float], dc: float, out: str) -> dict[str, floa
 
 
 @pytest.mark.slow
-def test_dc_switching_point_at_tt_agrees_with_slow_ramps(tmp_path, extracted):
+def test_dc_switching_point_at_tt_agrees_with_slow_ramps(tmp_path, extracted, models):
     """SLOW: a fresh extraction of ul_fs_1, then one ngspice run at tt_025C_1v80."""
     dc, out = stated(REPORT.read_text())
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    models = session.models(session.corner_named("tt_025C_1v80"), pdk_root, tmp_path)
-    ramps = spice.run(tmp_path / "ramps", filled(extracted("ul_fs_1") / "ul_fs_1.spice", models), 600).values
+    ramps = spice.run(tmp_path / "ramps", filled(extracted("ul_fs_1") / "ul_fs_1.spice", models("tt_025C_1v80")), 600).values
     found = differences(ramps, dc, out)
     print(f"stated {dc:.3f} V ({out.upper()}); " + " ".join(f"{name} {value * 1000:+.2f} mV"
                                                              for name, value in found.items()))

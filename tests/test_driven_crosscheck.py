@@ -2,7 +2,6 @@ from __future__ import annotations
 
 import dataclasses
 import math
-import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -213,14 +212,13 @@ def netlist(tmp_path_factory) -> Path:
 
 @pytest.mark.slow
 @pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
-def test_slow_the_driven_tables_re_simulate_within_5_percent_or_2_ps(tmp_path, corner_name, netlist):
+def test_slow_the_driven_tables_re_simulate_within_5_percent_or_2_ps(tmp_path, corner_name, netlist, models):
     """SLOW: 36 transients with A0 and A1 driven through the stated resistance, on one extraction of the mux."""
     corner = session.corner_named(corner_name)
     view = read_view(LIB / f"ulvane__{corner_name}.lib")
     folder = tmp_path / "run"
     folder.mkdir()
-    models = session.models(corner, Path(os.environ.get("PDK_ROOT", "/opt/pdk")), folder)
-    text, order = deck(view, corner, models, netlist)
+    text, order = deck(view, corner, models(corner_name), netlist)
     result = spice.run(folder, text, RUN_LIMIT_S, where=f"driven cross-check at {corner_name}")
     lines, failures = compare(view, result.values, order)
     print(f"\n{corner_name}, bench {result.seconds:.1f} s\n" + "\n".join(lines))

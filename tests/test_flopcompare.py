@@ -69,8 +69,8 @@ def ramp_trial(late: float, q_rises: bool, relaxed_ns: float = 0.7, slew_ns: flo
 def test_bench_matches_the_module():
     text = flopcompare.BENCH.read_text()
     flopcompare.check_bench(text)
-    filled = spice.fill(text, flopcompare.fields(TT, {tag: f"{tag}.spice" for tag in flopcompare.FLOPS}),
-                        "compare.sp")
+    names = {tag: f"{tag}.spice" for tag in flopcompare.FLOPS}
+    filled = spice.fill(text, flopcompare.fields(TT, "models_tt.spice", names), "compare.sp")
     spice.check_threads(filled, "compare.sp")
     assert "@" not in filled
     for tag, (cell, ports) in flopcompare.FLOPS.items():

@@ -3,7 +3,6 @@ from __future__ import annotations
 import dataclasses
 import itertools
 import math
-import os
 import re
 from pathlib import Path
 
@@ -255,12 +254,12 @@ def compare(view: View, corner: session.Corner, values: dict[str, float], order:
 
 @pytest.mark.slow
 @pytest.mark.parametrize("corner_name", CORNERS)
-def test_slow_every_table_re_simulates_within_5_percent_or_2_ps_at_its_edges(tmp_path, corner_name, extracted):
+def test_slow_every_table_re_simulates_within_5_percent_or_2_ps_at_its_edges(tmp_path, corner_name, extracted,
+                                                                             models):
     """SLOW: every scenario at rows and columns 0, 3 and 6, both edges, at two steps, on signoff extract."""
     corner = session.corner_named(corner_name)
     view = read_view(LIB / f"ulvane_gdi__{corner_name}.lib")
-    models = session.models(corner, Path(os.environ.get("PDK_ROOT", "/opt/pdk")), tmp_path)
-    text, order = deck(view, corner, models, extracted(CELL) / f"{CELL}.spice", STEP_NS)
+    text, order = deck(view, corner, models(corner_name), extracted(CELL) / f"{CELL}.spice", STEP_NS)
     result = spice.run(tmp_path / "run", text, RUN_LIMIT_S)
     lines, failures = compare(view, corner, result.values, order)
     print(f"\n{corner_name}: {len(order)} transients in {result.seconds:.0f} s\n" + "\n".join(lines))
@@ -268,12 +267,13 @@ def test_slow_every_table_re_simulates_within_5_percent_or_2_ps_at_its_edges(tmp
 
 
 @pytest.mark.slow
-def test_slow_the_point_of_signoffs_open_slew_item_re_simulates_within_5_percent_or_2_ps(tmp_path, extracted):
+def test_slow_the_point_of_signoffs_open_slew_item_re_simulates_within_5_percent_or_2_ps(tmp_path, extracted,
+                                                                                      models):
     """SLOW: every scenario at slew index 2 and load index 0 at ff_n40C_1v95, both edges, at two steps."""
     corner = session.corner_named("ff_n40C_1v95")
     view = read_view(LIB / "ulvane_gdi__ff_n40C_1v95.lib")
-    models = session.models(corner, Path(os.environ.get("PDK_ROOT", "/opt/pdk")), tmp_path)
-    text, order = deck(view, corner, models, extracted(CELL) / f"{CELL}.spice", STEP_NS, (SIGNOFF_POINT,))
+    text, order = deck(view, corner, models(corner.name), extracted(CELL) / f"{CELL}.spice", STEP_NS,
+                       (SIGNOFF_POINT,))
     result = spice.run(tmp_path / "run", text, RUN_LIMIT_S)
     lines, failures = compare(view, corner, result.values, order, (SIGNOFF_POINT,))
     print("\n" + "\n".join(lines))

@@ -3,7 +3,6 @@ from __future__ import annotations
 import dataclasses
 import itertools
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -12,7 +11,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from ulvane import liberty, session, spice
+from ulvane import liberty, spice
 from ulvane.liberty import text_of
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -269,12 +268,10 @@ def extract(folder: Path) -> dict[str, Path]:
 
 
 @pytest.mark.slow
-def test_slow_one_delay_and_one_energy_per_cell_within_5_percent_of_the_liberty(tmp_path):
+def test_slow_one_delay_and_one_energy_per_cell_within_5_percent_of_the_liberty(tmp_path, models):
     """SLOW: signoff extract of three cells, then benches/crosscheck.sp (six transients)."""
     points = {check.cell: stated(check) for check in CHECKS}
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    models = session.models(session.corner_named("tt_025C_1v80"), pdk_root, tmp_path)
-    result = spice.run(tmp_path / "run", filled(extract(tmp_path), models, points), 600)
+    result = spice.run(tmp_path / "run", filled(extract(tmp_path), models("tt_025C_1v80"), points), 600)
     lines, failures = [f"{CORNER}, slew index {ROW}, load index {COLUMN}, bench {result.seconds:.1f} s"], []
     for check in CHECKS:
         point = points[check.cell]

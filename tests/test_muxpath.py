@@ -570,7 +570,7 @@ def opensta_sum(tmp_path: Path, library: Path, drive: muxpath.Drive) -> float:
 
 
 @pytest.mark.slow
-def test_opensta_sums_data_rise_at_tt_as_the_module_does(tmp_path, extracted):
+def test_opensta_sums_data_rise_at_tt_as_the_module_does(tmp_path, extracted, models):
     folder = extracted(muxpath.INVERTER)
     library_path = ROOT / "lib" / "ulvane__tt_025C_1v80.lib"
     library = muxpath.read_liberty(library_path)
@@ -578,8 +578,8 @@ def test_opensta_sums_data_rise_at_tt_as_the_module_does(tmp_path, extracted):
     load = muxpath.capacitance(a0, "rise", "lib")
     netlist = tmp_path / f"{muxpath.INVERTER}.spice"
     netlist.write_text(muxpath.netlist_of(folder, muxpath.INVERTER))
-    models = session.models(TT, PDK_ROOT, tmp_path)
-    drive = muxpath.drive(muxpath.Setting(TT, models, {muxpath.INVERTER: netlist}), load, False, tmp_path / "driver")
+    drive = muxpath.drive(muxpath.Setting(TT, models(TT.name), {muxpath.INVERTER: netlist}), load, False,
+                          tmp_path / "driver")
     mine = muxpath.liberty_sum(library, "data_rise", drive, str(library_path))["ns"]
     theirs = opensta_sum(tmp_path, library_path, drive)
     print(f"data_rise at tt_025C_1v80: module {mine:.7f} ns, OpenSTA {theirs:.7f} ns, {(theirs - mine) * 1e3:+.4f} ps")

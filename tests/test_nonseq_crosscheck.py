@@ -1,7 +1,6 @@
 from __future__ import annotations
 
 import math
-import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from ulvane import session, spice
+from ulvane import spice
 from ulvane.liberty import text_of
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -88,7 +87,7 @@ def filled(netlist: Path, models: Path, slew_ns: float, clear_ns: float, preset_
 
 
 @pytest.mark.slow
-def test_slow_release_order_at_the_liberty_limits(tmp_path):
+def test_slow_release_order_at_the_liberty_limits(tmp_path, models):
     """SLOW: signoff extract of the flop, then benches/nonseq_check.sp (one transient, five copies)."""
     for tool in ("signoff", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on PATH"
@@ -98,9 +97,7 @@ def test_slow_release_order_at_the_liberty_limits(tmp_path):
     done = subprocess.run(["signoff", "extract", "signoff/ulvane.toml", CELL, "--to", str(tmp_path / "x"),
                            "--out", str(tmp_path / "log")], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stdout + done.stderr
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    models = session.models(session.corner_named("tt_025C_1v80"), pdk_root, tmp_path)
-    result = spice.run(tmp_path / "run", filled(tmp_path / "x" / f"{CELL}.spice", models, slew, clear, preset),
+    result = spice.run(tmp_path / "run", filled(tmp_path / "x" / f"{CELL}.spice", models("tt_025C_1v80"), slew, clear, preset),
                        600)
     print(f"\nslew {slew} ns, clear wins at {clear} ns, preset wins at {preset} ns: " +
           ", ".join(f"{k} {v:.4g}" for k, v in result.values.items()))

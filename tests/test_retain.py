@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ulvane import spice
+from ulvane import leakage, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "retain.sp"
@@ -139,9 +139,8 @@ def problems(text: str) -> list[str]:
 
 def deck(netlist: Path, process: str, temp: int, vdd: float, text: str = TEXT) -> spice.Deck:
     """TEXT with what signoff supplies after its title line: models, temperature, vdd and the cell."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    header = leakage.header(process, temp, vdd, [netlist], Path(os.environ.get("PDK_ROOT", "/opt/pdk")))
     title, rest = text.split("\n", 1)
-    header = spice.model_section(kit, process) + f".temp {temp}\n.param vdd={vdd}\n.include {netlist}\n"
     return spice.Deck(title + "\n" + header + rest, names(text), "retain.sp")
 
 

@@ -1,12 +1,11 @@
 from __future__ import annotations
 
-import os
 import re
 from pathlib import Path
 
 import pytest
 
-from ulvane import cells, session, spice
+from ulvane import cells, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "swing_check.sp"
@@ -19,10 +18,8 @@ def filled(netlist: Path, models: Path) -> spice.Deck:
 
 
 @pytest.mark.slow
-def test_bout_highest_zero_at_tt_agrees_with_a_second_simulation(tmp_path, extracted):
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    models = session.models(session.corner_named("tt_025C_1v80"), pdk_root, tmp_path)
-    values = spice.run(tmp_path / "check", filled(extracted("ul_axs3_1") / "ul_axs3_1.spice", models), 600).values
+def test_bout_highest_zero_at_tt_agrees_with_a_second_simulation(tmp_path, extracted, models):
+    values = spice.run(tmp_path / "check", filled(extracted("ul_axs3_1") / "ul_axs3_1.spice", models("tt_025C_1v80")), 600).values
     assert values["check_bin_at_11ns"] < 0.01  # the edge was applied
     second = values["check_bout_at_11ns"]
     stated = cells.load()["ul_axs3_1"]["swing"]["tt_025C_1v80"]["bout_hi0_v"]

@@ -138,10 +138,11 @@ def check_bench(text: str, where: str = BENCH.name) -> None:
         raise FlopCompareError(f"{where}: leakage window {leak} ns, this module reads {LEAK_NS}")
 
 
-def fields(corner: session.Corner, netlists: dict[str, str], bracket: Bracket = BRACKET) -> dict[str, str]:
-    """The bench's fields; the corner's model section and the netlists sit beside the deck."""
+def fields(corner: session.Corner, models: str, netlists: dict[str, str], bracket: Bracket = BRACKET
+           ) -> dict[str, str]:
+    """The bench's fields; the corner's model section (MODELS) and the netlists sit beside the deck."""
     bracket.check()
-    found = {"MODELS": f"models_{corner.process}.spice", "TEMP": f"{corner.temp:g}",
+    found = {"MODELS": models, "TEMP": f"{corner.temp:g}",
              "VDD": f"{corner.vdd:g}", "SLEW": f"{SLEW_NS:g}", "LOAD": f"{LOAD_PF:g}", "STEP": STEP,
              "SETUP_HI": f"{bracket.setup_hi:g}", "SETUP_LO": f"{bracket.setup_lo:g}",
              "HOLD_HI": f"{bracket.hold_hi:g}", "HOLD_LO": f"{bracket.hold_lo:g}", "WIDEN": f"{bracket.widen:g}",
@@ -303,7 +304,7 @@ def compare(corner: session.Corner, folder: Path, extracted: Path, pdk_root: Pat
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    session.models(corner, pdk_root, folder)
+    models = session.models(corner, pdk_root, folder).name
     names, sources = {}, {}
     for tag, (cell, ports) in FLOPS.items():
         text = netlist_of(extracted, cell, ports)
@@ -311,7 +312,7 @@ def compare(corner: session.Corner, folder: Path, extracted: Path, pdk_root: Pat
         names[tag] = f"{cell}.spice"
         sources[cell] = {"netlist": str(extracted / f"{cell}.spice"),
                          "sha256": hashlib.sha256(text.encode()).hexdigest()[:12]}
-    deck = spice.Deck(spice.fill(template, fields(corner, names, bracket), BENCH.name), (END,),
+    deck = spice.Deck(spice.fill(template, fields(corner, models, names, bracket), BENCH.name), (END,),
                       BENCH.name)
     where = f"flop comparison at {corner.name}"
     result = spice.run(folder, deck, SESSION_LIMIT_S, ngspice=ngspice, where=where)

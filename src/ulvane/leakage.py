@@ -8,11 +8,11 @@ from collections.abc import Mapping, Sequence
 from decimal import ROUND_CEILING, Decimal
 from pathlib import Path
 
-from ulvane import spice
+from ulvane import session, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "leak.sp"
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS = session.MODELS
 # printed prefix of each cell, in the deck's order; the first is the design, the second its reference
 CELLS = ("ul_dfrsbq_1", "dfbbp_1", "dfrtp_1", "dfstp_1")
 DESIGN, REFERENCE = CELLS[0], CELLS[1]
