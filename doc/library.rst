@@ -105,7 +105,7 @@ ul_dfrsbq_1  SET_B    4      4
 ul_dfrsbq_1  Q        6      6
 ul_fs_1      X        3      2
 ul_fs_1      Y        2      2
-ul_fs_1      BIN      2      2
+ul_fs_1      BIN      1      1
 ul_fs_1      BOUT     2      2
 ul_fs_1      D        2      2
 ul_axs3_1    X        2      2
@@ -355,11 +355,14 @@ every other pFET    pfet_01v8_hvt, 0.42 / 0.18    L 0.18 rather than 0.15 for le
 every nFET          nfet_01v8, 0.42 / 0.15        the least size
 ==================  ============================  ==================================================
 
-The layout is 19 sites wide. The two input inverters share one diffusion, and the carry gate, the sum gate and
-the D inverter lie in a second one, 13 gate columns on a 0.48 um pitch, widened to 0.68 um on either side of the
-li1 straps that join BOUT's and SN's n and p drains. X, YN and BINN run on met1 at y 0.865, 1.19 and 1.515 um,
-BOUT and SN on y 1.84 um. The two ends of the carry's and the sum's parallel nodes are joined on met1 over the
-diffusion rows, and their contacts keep li1 low (n) or high (p), so that the gate pads have the band between.
+The layout is 19 sites wide. The two input inverters share one diffusion, and the carry gate, the sum gate and the
+D inverter lie in a second one, 13 gate columns on a 0.48 um pitch, widened to 0.68 um on either side of the li1
+straps that join BOUT's and SN's n and p drains, and to 0.51 um between MP8 and MPD, with 0.47 um before MP8. X,
+YN and BINN run on met1 at y 0.865, 1.19 and 1.515 um, BOUT and SN on y 1.84 um. The two ends of the carry's and
+the sum's parallel nodes are joined on met1 over the diffusion rows, and their contacts keep li1 low (n) or high
+(p), so that the gate pads have the band between. MPB's and MPD's pdiff is widened down into the band, and reaches
+0.25 um past the gate on both sides over the whole width. MPB sits 0.50 um from MPY for it, and Y's gate contact
+sits below that pdiff, at y 1.17 um.
 
 BIN switching point. ``make binpoint`` sweeps BIN by DC from 0 to VDD in 1 mV steps on the extracted netlist,
 with four copies at X Y = 00, 01, 10 and 11, and reads where D crosses VDD/2, and BOUT where X = Y. The lowest

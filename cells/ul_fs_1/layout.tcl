@@ -66,20 +66,22 @@ proc fs::strap {x {xs ""}} {
 }
 
 # diffusion: the two inverters, then carry, sum and the D inverter in one strip
+# MPB's and MPD's widened pdiff reaches 0.25 um left of the gate, so that each source is 0.25 um long over
+# the whole width, and stays 0.08 um off MPY's and MP8's poly
 ul::rect ndiff 0.195 0.235 1.425 0.655
 ul::rect pdiff 0.195 2.065 1.425 2.485
-ul::rect pdiff 0.90 1.485 1.425 2.065
+ul::rect pdiff 0.74 1.485 1.425 2.065
 ul::rect ndiff 1.695 0.235 8.605 0.655
 ul::rect pdiff 1.695 2.065 8.605 2.485
 ul::rect pdiff 1.695 1.835 3.45 2.065
-ul::rect pdiff 8.075 1.835 8.605 2.065
+ul::rect pdiff 7.91 1.835 8.605 2.065
 
 # gate columns
 fs::column 0.57 MNY MPY
-fs::column 1.05 MNB MPB
+fs::column 1.07 MNB MPB
 foreach {x n p} {2.07 MN4 MP4  2.55 MN5 MP5  3.03 MN3 MP3  3.71 MN1 MP1  4.19 MN2 MP2  4.67 MN12 MP12
-                 5.15 MN10 MP10  5.63 MN11 MP11  6.11 MN9 MP9  6.79 MN6 MP6  7.27 MN7 MP7  7.75 MN8 MP8
-                 8.23 MND MPD} {
+                 5.15 MN10 MP10  5.63 MN11 MP11  6.11 MN9 MP9  6.79 MN6 MP6  7.27 MN7 MP7  7.74 MN8 MP8
+                 8.25 MND MPD} {
     fs::column $x $n $p
 }
 
@@ -92,14 +94,14 @@ foreach x {0.81 2.31 4.43 5.39 7.99} {
 fs::strap 0.34 0.23
 fs::strap 3.37
 fs::strap 6.45
-fs::strap 8.46 8.55
+fs::strap 8.48 8.55
 # BINN's strap steps right to x 1.575 below y 1.275, clear of BIN's pad on the x 1.15 track
-ul::con ndiffc 1.195 0.335
-ul::con pdiffc 1.195 2.215
-ul::rect locali 1.195 0.255 1.575 0.585
+ul::con ndiffc 1.205 0.335
+ul::con pdiffc 1.205 2.215
+ul::rect locali 1.205 0.255 1.575 0.585
 ul::rect locali 1.405 0.255 1.575 1.275
 ul::rect locali 1.325 1.105 1.495 2.465
-ul::rect locali 1.195 2.135 1.495 2.465
+ul::rect locali 1.205 2.135 1.495 2.465
 # n2 and p2, n5 and p5
 fs::hop 1.84 2.79
 fs::hop 4.91 5.87
@@ -116,10 +118,10 @@ ul::rect locali 5.545 1.025 5.855 1.355
 ul::rect locali 4.585 1.35 4.895 1.68
 fs::pc 6.11 1.60 1.435 1.925
 ul::rect locali 5.825 1.755 6.195 1.925
-# MND/MPD's pad sits low, off MPD's 0.65 um drain and 0.02 um off the column, clear of the D strap
+# MND/MPD's pad sits low, off MPD's 0.65 um drain and 0.04 um off the column, clear of the D strap
 fs::pc 8.21 0.975 0.81 1.925
-# Y and BIN gate pads
-fs::pc 0.57 1.53 1.365 1.695
+# Y and BIN gate pads; Y's contact sits low, 0.235 um off MPB's widened pdiff
+fs::pc 0.57 1.17 1.005 1.365
 fs::pc 1.05 1.0 0.835 1.165
 
 # met1: buses and the BOUT and SN runs
@@ -136,14 +138,15 @@ foreach x {6.45 8.21} { fs::via $x 1.84 }
 
 # npc over the poly contacts, kept off MPB's and MPD's gates
 ul::npc_band 0.745 1.40
-set ul::hints(NPC) "$ul::hints(NPC) 0 [ul::u 1.40] [ul::u 0.875] [ul::u 1.785] [ul::u 1.22] [ul::u 1.40] [ul::u 8.05] [ul::u 1.785]"
+set ul::hints(NPC) "$ul::hints(NPC) [ul::u 1.24] [ul::u 1.40] [ul::u 8.05] [ul::u 1.785]"
 
 # pins, each over hd track crossings whose met1 pad keeps clear of the buses
 # X's pads reach the x 3.91 and 5.29 tracks on row 0.85
 ul::rect locali 3.625 0.765 3.995 0.935
 ul::pin X 5.065 0.765 5.375 0.935
 ul::pin Y 0.485 1.365 0.775 1.955
-ul::pin BIN 0.605 0.765 1.235 0.935
+# BIN's pin starts 0.17 um right of Y's pad, so it holds the x 1.15 track only
+ul::pin BIN 0.825 0.765 1.235 0.935
 # BOUT's pad also holds its mcon right of the strap, clear of MN3/MP3's mcon
 ul::pin BOUT 3.285 1.755 3.605 2.465
 # D's straps reach rows 0.51 and 2.21 on the x 8.51 track

@@ -19,9 +19,9 @@
 
 | pin | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|
-| X | 0.007203 | 0.006985 | 0.007043 | 0.006827 | 0.007332 | 0.007151 |
-| Y | 0.00171 | 0.001696 | 0.001666 | 0.001635 | 0.001746 | 0.00171 |
-| BIN | 0.002217 | 0.002195 | 0.002171 | 0.002132 | 0.002251 | 0.002245 |
+| X | 0.007203 | 0.006985 | 0.007043 | 0.006836 | 0.007332 | 0.007063 |
+| Y | 0.001796 | 0.001775 | 0.001752 | 0.001734 | 0.001831 | 0.001779 |
+| BIN | 0.002183 | 0.002183 | 0.002138 | 0.002101 | 0.002217 | 0.002191 |
 
 ## Delay, slew and energy at the table's centre
 
@@ -37,54 +37,54 @@ Every figure below is read at this point of the corner's tables (index counted f
 
 | arc | sense | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|---|
-| X to BOUT | negative_unate | 0.5095 | 0.1429 | 0.8722 | 0.2289 | 0.3586 | 0.1029 |
-| Y to BOUT | positive_unate | 0.5779 | 0.4053 | 0.9934 | 0.6895 | 0.3981 | 0.2887 |
-| BIN to BOUT | positive_unate | 0.4128 | 0.2504 | 0.6151 | 0.378 | 0.2853 | 0.1906 |
-| X to D | negative_unate | 0.8036 | 0.5471 | 1.432 | 0.9776 | 0.535 | 0.3606 |
-| X to D | positive_unate | 0.2485 | 0.5573 | 0.3975 | 1.014 | 0.1712 | 0.3686 |
-| Y to D | negative_unate | 0.5063 | 0.6503 | 0.8481 | 1.16 | 0.3537 | 0.4295 |
-| Y to D | positive_unate | 0.8744 | 0.8044 | 1.558 | 1.429 | 0.5761 | 0.5446 |
-| BIN to D | negative_unate | 0.3577 | 0.6716 | 0.5591 | 1.214 | 0.258 | 0.4365 |
-| BIN to D | positive_unate | 0.6773 | 0.619 | 1.081 | 1.065 | 0.4472 | 0.4264 |
+| X to BOUT | negative_unate | 0.5094 | 0.1429 | 0.8722 | 0.2289 | 0.3586 | 0.1029 |
+| Y to BOUT | positive_unate | 0.5785 | 0.4066 | 0.9943 | 0.692 | 0.3984 | 0.2895 |
+| BIN to BOUT | positive_unate | 0.4125 | 0.25 | 0.6146 | 0.3772 | 0.2851 | 0.1904 |
+| X to D | negative_unate | 0.8033 | 0.5467 | 1.431 | 0.9769 | 0.5348 | 0.3603 |
+| X to D | positive_unate | 0.2482 | 0.5567 | 0.397 | 1.013 | 0.171 | 0.3684 |
+| Y to D | negative_unate | 0.5072 | 0.6504 | 0.85 | 1.16 | 0.3543 | 0.4297 |
+| Y to D | positive_unate | 0.8743 | 0.8053 | 1.558 | 1.431 | 0.5762 | 0.5451 |
+| BIN to D | negative_unate | 0.3569 | 0.6705 | 0.5576 | 1.212 | 0.2575 | 0.4358 |
+| BIN to D | positive_unate | 0.6767 | 0.6184 | 1.08 | 1.064 | 0.4469 | 0.426 |
 
 ### Output slew (ns)
 
 | arc | sense | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|---|
 | X to BOUT | negative_unate | 0.5376 | 0.1111 | 0.922 | 0.2002 | 0.3752 | 0.07851 |
-| Y to BOUT | positive_unate | 0.5392 | 0.1303 | 0.9242 | 0.232 | 0.3764 | 0.08801 |
-| BIN to BOUT | positive_unate | 0.3617 | 0.1116 | 0.5233 | 0.1969 | 0.2508 | 0.07508 |
-| X to D | negative_unate | 0.119 | 0.08758 | 0.1794 | 0.1482 | 0.08246 | 0.06247 |
-| X to D | positive_unate | 0.121 | 0.1112 | 0.182 | 0.1899 | 0.08313 | 0.07978 |
-| Y to D | negative_unate | 0.122 | 0.1114 | 0.1856 | 0.1903 | 0.08372 | 0.08021 |
-| Y to D | positive_unate | 0.1196 | 0.08751 | 0.1792 | 0.1492 | 0.08221 | 0.06203 |
-| BIN to D | negative_unate | 0.1208 | 0.1109 | 0.1829 | 0.1902 | 0.08342 | 0.07982 |
-| BIN to D | positive_unate | 0.12 | 0.0847 | 0.1807 | 0.145 | 0.08242 | 0.05989 |
+| Y to BOUT | positive_unate | 0.5393 | 0.1303 | 0.9242 | 0.2319 | 0.3764 | 0.08812 |
+| BIN to BOUT | positive_unate | 0.3617 | 0.1115 | 0.5233 | 0.1968 | 0.2509 | 0.07505 |
+| X to D | negative_unate | 0.1188 | 0.08743 | 0.1789 | 0.1483 | 0.08219 | 0.06238 |
+| X to D | positive_unate | 0.1204 | 0.111 | 0.1821 | 0.19 | 0.083 | 0.0797 |
+| Y to D | negative_unate | 0.1217 | 0.1116 | 0.1847 | 0.19 | 0.0837 | 0.08011 |
+| Y to D | positive_unate | 0.1188 | 0.08735 | 0.1785 | 0.1489 | 0.08211 | 0.06192 |
+| BIN to D | negative_unate | 0.1204 | 0.111 | 0.1823 | 0.1899 | 0.08311 | 0.07973 |
+| BIN to D | positive_unate | 0.1193 | 0.08455 | 0.1799 | 0.1445 | 0.08221 | 0.05979 |
 
 ### Energy per transition (internal_power, pJ)
 
 | arc | tt_025C_1v80 rise | tt_025C_1v80 fall | ss_100C_1v60 rise | ss_100C_1v60 fall | ff_n40C_1v95 rise | ff_n40C_1v95 fall |
 |---|---|---|---|---|---|---|
-| X to BOUT | 0.01031 | 0.01024 | 0.008287 | 0.008238 | 0.01178 | 0.01172 |
-| Y to BOUT | 0.01693 | 0.01725 | 0.01346 | 0.01375 | 0.01969 | 0.02002 |
-| BIN to BOUT | 0.0157 | 0.01556 | 0.01256 | 0.01246 | 0.01816 | 0.01801 |
-| X to D | 0.01074 | 0.01146 | 0.008676 | 0.009354 | 0.01228 | 0.01302 |
-| Y to D | 0.02562 | 0.02594 | 0.02035 | 0.02052 | 0.02981 | 0.03029 |
-| BIN to D | 0.02553 | 0.02524 | 0.02046 | 0.02015 | 0.02952 | 0.02927 |
+| X to BOUT | 0.01028 | 0.01022 | 0.008272 | 0.00822 | 0.01176 | 0.0117 |
+| Y to BOUT | 0.01694 | 0.01726 | 0.01347 | 0.01376 | 0.0197 | 0.02003 |
+| BIN to BOUT | 0.01565 | 0.01552 | 0.01253 | 0.01242 | 0.01812 | 0.01797 |
+| X to D | 0.0107 | 0.01143 | 0.00864 | 0.009322 | 0.01226 | 0.01298 |
+| Y to D | 0.02565 | 0.02597 | 0.02037 | 0.02054 | 0.02984 | 0.03032 |
+| BIN to D | 0.02542 | 0.02514 | 0.02036 | 0.02006 | 0.02941 | 0.02916 |
 
 ## Leakage (nW)
 
 | corner | worst state | worst | mean | states |
 |---|---|---|---|---|
-| tt_025C_1v80 | `X&Y&BIN` | 0.01182 | 0.007941 | 8 |
-| ss_100C_1v60 | `X&!Y&BIN` | 0.01994 | 0.01554 | 8 |
+| tt_025C_1v80 | `X&Y&BIN` | 0.01183 | 0.007942 | 8 |
+| ss_100C_1v60 | `X&!Y&BIN` | 0.01976 | 0.01537 | 8 |
 | ff_n40C_1v95 | `X&Y&BIN` | 0.0294 | 0.02003 | 8 |
 
 ## Load limit (pF)
 
 | output | tt_025C_1v80 max_capacitance | ss_100C_1v60 max_capacitance | ff_n40C_1v95 max_capacitance |
 |---|---|---|---|
-| BOUT | 0.02287 | 0.01124 | 0.03428 |
+| BOUT | 0.02288 | 0.01123 | 0.03428 |
 | D | 0.05 | 0.05 | 0.05 |
 
 cells.toml max_load_pf: 0.05 pF.
@@ -101,6 +101,6 @@ Written by `python -m ulvane.datasheet` from cells/cells.toml and the Liberty fi
 
 | corner | Liberty file | sha256 |
 |---|---|---|
-| tt_025C_1v80 | build/lib/ulvane__tt_025C_1v80.lib | 1f3558712283 |
-| ss_100C_1v60 | build/lib/ulvane__ss_100C_1v60.lib | 18d364884070 |
-| ff_n40C_1v95 | build/lib/ulvane__ff_n40C_1v95.lib | 712ab65d57e3 |
+| tt_025C_1v80 | build/lib/ulvane__tt_025C_1v80.lib | e28a6958d7c2 |
+| ss_100C_1v60 | build/lib/ulvane__ss_100C_1v60.lib | 111e3c3cad01 |
+| ff_n40C_1v95 | build/lib/ulvane__ff_n40C_1v95.lib | 80e83d7aa01c |
