@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "doc" / "library.rst"
 REVIEW = ROOT / "doc" / "design_review.rst"
 FINDINGS = ([f"R{n}" for n in range(1, 11)] + [f"L{n}" for n in range(1, 8)] + [f"M{n}" for n in range(1, 8)]
-            + [f"N{n}" for n in range(1, 8)])
+            + [f"N{n}" for n in range(1, 9)])
 
 # patterns built from parts, so that this file does not match itself
 STRAY = [
@@ -117,7 +117,7 @@ def cell_table_problems(rows: list[list[str]], table: dict[str, dict]) -> list[s
 
 
 def review_problems(rows: list[list[str]], pending_keys: set[str]) -> list[str]:
-    """The review table's rows are R1 to R10, L1 to L7, M1 to M7 and N1 to N7 in order, five columns each, and every path
+    """The review table's rows are R1 to R10, L1 to L7, M1 to M7 and N1 to N8 in order, five columns each, and every path
     and pending row that a row names exists."""
     problems = []
     ids = [row[0] if row else "" for row in rows]
