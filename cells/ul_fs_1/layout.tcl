@@ -122,7 +122,7 @@ ul::rect locali 5.825 1.755 6.195 1.925
 fs::pc 8.21 0.975 0.81 1.925
 # Y and BIN gate pads; Y's contact sits low, 0.235 um off MPB's widened pdiff
 fs::pc 0.57 1.17 1.005 1.365
-fs::pc 1.05 1.0 0.835 1.165
+fs::pc 1.07 1.0 0.835 1.165
 
 # met1: buses and the BOUT and SN runs
 fs::m1 0.865 2.07 6.79

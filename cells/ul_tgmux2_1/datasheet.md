@@ -96,6 +96,6 @@ Written by `python -m ulvane.datasheet` from cells/cells.toml and the Liberty fi
 
 | corner | Liberty file | sha256 |
 |---|---|---|
-| tt_025C_1v80 | build/lib/ulvane__tt_025C_1v80.lib | e28a6958d7c2 |
-| ss_100C_1v60 | build/lib/ulvane__ss_100C_1v60.lib | 111e3c3cad01 |
-| ff_n40C_1v95 | build/lib/ulvane__ff_n40C_1v95.lib | 80e83d7aa01c |
+| tt_025C_1v80 | build/lib/ulvane__tt_025C_1v80.lib | 5bc14b2ca4d9 |
+| ss_100C_1v60 | build/lib/ulvane__ss_100C_1v60.lib | d3e254e5ae4c |
+| ff_n40C_1v95 | build/lib/ulvane__ff_n40C_1v95.lib | 24b89aba7807 |
