@@ -31,7 +31,7 @@ the design.
      - MP3's model in the schematic, checked by lvs and by tests/test_cdl.py. ``make swing`` writes
        reports/swing.md, which tests/test_cells.py holds equal to cells/cells.toml. tests/test_swing.py, and
        tests/test_swing_crosscheck.py, a second deck within 10 %. The receiver: ``make binpoint`` at commit
-       920c76a puts ul_fs_1's BIN switching point inside the window at the three corners, at least 0.100 V
+       81633f2 puts ul_fs_1's BIN switching point inside the window at the three corners, at least 0.100 V
        from either edge (ff_n40C_1v95), beside the window in reports/swing.md (library reference, Exact
        subtractor). tests/test_binpoint.py holds each miss to a row in signoff/pending, and
        tests/test_binpoint_crosscheck.py compares it with slow ramps in a transient at tt. Not built yet:
@@ -314,4 +314,4 @@ the design.
        0.25 um. Magic's DRC and signoff's drc passed it.
      - high
      - The widened pdiff reaches 0.25 um past each gate (library reference, Exact subtractor).
-     - Nothing in CI. The kit's KLayout deck with FEOL on, run here at commit 920c76a, finds no poly.7.
+     - Nothing in CI. The kit's KLayout deck with FEOL on, run here at commit 81633f2, finds no poly.7.

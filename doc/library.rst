@@ -91,7 +91,7 @@ the LEF, kept off the met1 pads of the pins' sites where the cell allows. Where 
 met1, Magic's ``lef write`` puts that met1 into the pin, where a router reaches it directly: ul_dfrsbq_1's CLK,
 SET_B and RESET_B are so.
 
-Contact sites of each signal pin, from ``make pins`` at commit 920c76a. "sites" counts the crossings that hold an
+Contact sites of each signal pin, from ``make pins`` at commit 81633f2. "sites" counts the crossings that hold an
 mcon inside the pin's li1, "clear" those whose met1 pad is also clear. No cell changed its width or its devices
 when the pins were redrawn onto the tracks.
 
@@ -368,7 +368,7 @@ BIN switching point. ``make binpoint`` sweeps BIN by DC from 0 to VDD in 1 mV st
 with four copies at X Y = 00, 01, 10 and 11, and reads where D crosses VDD/2, and BOUT where X = Y. The lowest
 and the highest of those six must lie inside ul_axs3_1's stated BOUT window (GDI cells, rule 4). A corner outside
 it is listed in signoff/pending as ``library:receiver:ul_fs_1_bin:CORNER``. reports/swing.md names the copy and
-output of each point. Results of ``make binpoint`` at commit 920c76a, in V:
+output of each point. Results of ``make binpoint`` at commit 81633f2, in V:
 
 =============  ================  ===========  ===========  ============  ============  =======
 corner         window, highest   lowest       highest      margin below  margin above  verdict

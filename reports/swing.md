@@ -70,8 +70,8 @@ settled_lo1_v = 1.601
 
 ## ul_fs_1: BIN switching point
 
-Command: `python -m ulvane.binpoint --run-dir build/binpoint --report reports/swing.md`. Commit: 920c76a.
-Netlist: build/extracted/ul_fs_1.spice (sha256 2505ecda6179).
+Command: `python -m ulvane.binpoint --run-dir build/binpoint --report reports/swing.md`. Commit: 81633f2.
+Netlist: build/extracted/ul_fs_1.spice (sha256 9a53b08de964).
 Bench: benches/bin_switch.sp, ngspice -b, one run per corner, set num_threads=1, gmin 1e-15, ngbehavior hsa, $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice with the corner's section.
 Four copies of ul_fs_1 with X Y at 00, 01, 10 and 11, no load; BIN swept by DC from 0 to VDD in 1 mV steps. A switching point is the BIN voltage where D of a copy crosses VDD/2, or BOUT of a copy with X = Y (BOUT = BIN there); each output crosses once. The window is ul_axs3_1's stated BOUT swing 10 ns after the edge (cells.toml [ul_axs3_1.swing]).
 Margin below is the lowest switching point less the highest 0; margin above is the lowest 1 less the highest switching point. A corner is inside when both are above 0.
@@ -88,6 +88,6 @@ No miss.
 
 | corner | run folder | ngspice time (s) |
 |---|---|---|
-| tt_025C_1v80 | build/binpoint/tt_025C_1v80 | 47.3 |
-| ss_100C_1v60 | build/binpoint/ss_100C_1v60 | 36.7 |
-| ff_n40C_1v95 | build/binpoint/ff_n40C_1v95 | 55.2 |
+| tt_025C_1v80 | build/binpoint/tt_025C_1v80 | 45.2 |
+| ss_100C_1v60 | build/binpoint/ss_100C_1v60 | 32.9 |
+| ff_n40C_1v95 | build/binpoint/ff_n40C_1v95 | 48.0 |
